@@ -1,0 +1,1 @@
+"""Corner re-characterisation of sky130_fd_sc_hd combinational cells."""

@@ -1,0 +1,181 @@
+"""Characterisation decks: one per cell, corner and netlist, rendered from templates/spice/cell.sp.j2."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from . import kit, logic
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "spice"
+START = 10e-12                  # input edge start, after the operating point
+STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or the output transition
+MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
+SETTLE = 0.01                   # share of the supply within which an output has settled
+FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
+HALF_STEP_POINTS = ((0, 0), (0, -1), (-1, 0), (-1, -1), (3, 3))
+
+
+@dataclass
+class Point:
+    id: int
+    arc: int
+    edge: str                   # output edge: rise or fall
+    row: int                    # slew index
+    column: int                 # load index
+    slew: float                 # ns, as the grid gives it
+    load: float                 # pF
+    ramp: float = 0.0           # s, rail to rail
+    charge: bool = False
+    half: bool = False
+    t0: float = START
+    need_est: str = ""
+    step: str = ""
+
+    @property
+    def t1(self):
+        return self.t0 + self.ramp
+
+
+@dataclass
+class Sweep:
+    arc: int
+    title: str
+    pin: str
+    output: str
+    edge: str
+    in_edge: str
+    levels: dict
+    loads: dict
+    points: list = field(default_factory=list)
+
+
+def _number(value):
+    return f"{value:.6e}"
+
+
+def _larger(first, second):
+    return f"(({first}) + ({second}) + abs(({first}) - ({second}))) / 2"
+
+
+def _smaller(first, second):
+    return f"(({first}) + ({second}) - abs(({first}) - ({second}))) / 2"
+
+
+def _estimate(point, grid, previous, slews, loads):
+    """Need (input 50 % crossing to settled output) and step from points simulated earlier in the deck.
+
+    The estimate is the nearest simulated neighbour's need plus the increment between the same two
+    positions in the row above or in the previous sweep, never less than the neighbour's own need.
+    Where neither exists, the neighbour's need is scaled by the index ratio.
+    """
+    row, column = point.row, point.column
+
+    def at(sweep_grid, i, j):
+        return sweep_grid[i][j].id
+
+    if row == 0 and column == 0:
+        near = at(previous, 0, 0) if previous else None
+        pair = None
+        ratio = None
+    elif column >= 1:
+        near = at(grid, row, column - 1)
+        if row >= 1:
+            pair = (at(grid, row - 1, column), at(grid, row - 1, column - 1))
+        elif previous:
+            pair = (at(previous, 0, column), at(previous, 0, column - 1))
+        else:
+            pair = None
+        ratio = loads[column] / loads[column - 1]
+    else:
+        near = at(grid, row - 1, 0)
+        pair = (at(previous, row, 0), at(previous, row - 1, 0)) if previous else None
+        ratio = slews[row] / slews[row - 1]
+
+    if row == 0 and column == 0:
+        # another arc's first point can settle much sooner, so it only raises the deck's first guess
+        point.need_est = _larger(_number(FIRST_GUESS), f"$need_{near}") if near is not None else _number(FIRST_GUESS)
+        point.step = f"{_number(point.ramp)} / {STEPS_PER_EDGE}"
+        return
+    if pair:
+        point.need_est = _larger(f"$need_{near}", f"$need_{near} + $need_{pair[0]} - $need_{pair[1]}")
+    elif ratio:
+        point.need_est = f"$need_{near} * {ratio:.6f}"
+    else:
+        point.need_est = f"$need_{near}"
+    point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
+
+
+def sweeps(arcs, grids, header, charge_arcs, vdd):
+    """Every arc, edge and grid point in deck order, with the neighbour each estimate comes from."""
+    low = header.slew_lower_threshold_pct_rise / 100
+    high = header.slew_upper_threshold_pct_rise / 100
+    derate = header.slew_derate_from_library
+    found = []
+    count = 0
+    previous = {}
+    for index, arc in enumerate(arcs):
+        slews, loads = grids[arc.output]
+        others = {output: grids[output][1][0] for output in grids if output != arc.output}
+        for edge in ("rise", "fall"):
+            rising_input = (edge == "rise") == (arc.sense == "positive_unate")
+            sweep = Sweep(arc=index, title=f"{arc.title}, output {edge}", pin=arc.pin, output=arc.output,
+                          edge=edge, in_edge="rise" if rising_input else "fall",
+                          levels={name: level * vdd for name, level in arc.side},
+                          loads={name: load * 1e-12 for name, load in others.items()})
+            grid = []
+            for row, slew in enumerate(slews):
+                grid.append([])
+                for column, load in enumerate(loads):
+                    point = Point(id=count, arc=index, edge=edge, row=row, column=column, slew=slew, load=load,
+                                  ramp=slew * 1e-9 * derate / (high - low))
+                    count += 1
+                    point.charge = index in charge_arcs and row == 2 and column == 0
+                    _estimate(point, grid, previous.get((arc.output, edge)), slews, loads)
+                    grid[-1].append(point)
+                    sweep.points.append(point)
+            if index == 0:
+                for row, column in HALF_STEP_POINTS:
+                    grid[row][column].half = True
+            previous[(arc.output, edge)] = grid
+            found.append(sweep)
+    return found
+
+
+def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None):
+    inputs = [port for port in subckt.ports if port not in logic.SUPPLIES and port not in grids]
+    vdd = corner.vdd
+    found = sweeps(arcs, grids, header, charge_arcs, vdd)
+    environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    context = {
+        "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
+        "netlist": str(Path(path).resolve()), "inputs": inputs,
+        "outputs": {output: f"{grids[output][1][0]}p" for output in grids},
+        "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd) for sweep in found],
+        "margin": MARGIN, "settle": SETTLE * vdd, "half": header.output_threshold_pct_rise / 100 * vdd,
+        "in_half": header.input_threshold_pct_rise / 100 * vdd,
+        "low": header.slew_lower_threshold_pct_rise / 100 * vdd,
+        "high": header.slew_upper_threshold_pct_rise / 100 * vdd,
+    }
+    return environment.get_template("cell.sp.j2").render(**context), found
+
+
+def _view(sweep, vdd):
+    rising_output = sweep.edge == "rise"
+    rising_input = sweep.in_edge == "rise"
+    return {
+        "title": sweep.title, "pin": sweep.pin, "output": sweep.output,
+        "levels": {name: _number(level) for name, level in sweep.levels.items()},
+        "loads": {name: _number(load) for name, load in sweep.loads.items()},
+        "v0": _number(0.0 if rising_input else vdd), "v1": _number(vdd if rising_input else 0.0),
+        "in_dir": "rise" if rising_input else "fall", "out_dir": "rise" if rising_output else "fall",
+        "final": _number(vdd if rising_output else 0.0),
+        "band": _number((1 - SETTLE) * vdd if rising_output else SETTLE * vdd),
+        "points": [{
+            "id": point.id, "t0": _number(point.t0), "t1": _number(point.t1),
+            "t50": _number(point.t0 + point.ramp / 2), "load": _number(point.load * 1e-12),
+            "ramp": _number(point.ramp), "need_est": point.need_est,
+            "step": point.step, "charge": point.charge, "half": point.half,
+        } for point in sweep.points],
+    }

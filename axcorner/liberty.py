@@ -1,0 +1,192 @@
+"""NLDM Liberty writer."""
+
+import json
+from pathlib import Path
+
+from . import header as kit_header, kit
+
+TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+PG_PINS = (
+    ("VGND", "primary_ground", "VNB"),
+    ("VNB", "pwell", None),
+    ("VPB", "nwell", None),
+    ("VPWR", "primary_power", "VPB"),
+)
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def _row(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def library_name(corner):
+    return f"axcorner_{kit.LIBRARY}__{corner.name}"
+
+
+def file_name(corner):
+    return f"{library_name(corner)}.lib"
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("    " * self.depth + text)
+
+    def attribute(self, name, value, quoted=False):
+        self.line(f'{name} : "{value}";' if quoted else f"{name} : {value};")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def _template_name(slews, loads):
+    return f"delay_template_{len(slews)}x{len(loads)}"
+
+
+def _table(writer, kind, values, slews, loads):
+    rows = len(slews)
+    if len(values) != rows or any(len(row) != len(loads) for row in values):
+        raise LibertyError(f"{kind} is {len(values)} rows where the grid has {rows} by {len(loads)}")
+    if any(value is None for row in values for value in row):
+        raise LibertyError(f"{kind} has an empty entry")
+    writer.open(f'{kind} ("{_template_name(slews, loads)}")')
+    writer.line(f"index_1 ({_row(slews)});")
+    writer.line(f"index_2 ({_row(loads)});")
+    writer.line("values (" + ", \\\n".join(("" if index == 0 else "    " * (writer.depth + 2)) + _row(row)
+                                          for index, row in enumerate(values)) + ");")
+    writer.close()
+
+
+def _cell(writer, data, area):
+    cell = data["cell"]
+    writer.open(f'cell ("{cell}")')
+    writer.attribute("area", number(area))
+    for name, kind, bias in PG_PINS:
+        writer.open(f'pg_pin ("{name}")')
+        writer.attribute("pg_type", kind)
+        if bias:
+            writer.attribute("related_bias_pin", bias, quoted=True)
+        else:
+            writer.attribute("physical_connection", "device_layer")
+        writer.attribute("voltage_name", name, quoted=True)
+        writer.close()
+
+    largest_slew = max(max(output["index_1"]) for output in data["outputs"].values())
+    for pin in data["inputs"]:
+        capacitance = data["capacitance"][pin]
+        writer.open(f'pin ("{pin}")')
+        writer.attribute("direction", "input")
+        writer.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2))
+        writer.attribute("rise_capacitance", number(capacitance["rise"]))
+        writer.attribute("fall_capacitance", number(capacitance["fall"]))
+        writer.attribute("max_transition", number(largest_slew))
+        writer.attribute("related_power_pin", "VPWR", quoted=True)
+        writer.attribute("related_ground_pin", "VGND", quoted=True)
+        writer.close()
+
+    for output, grid in data["outputs"].items():
+        slews, loads = grid["index_1"], grid["index_2"]
+        writer.open(f'pin ("{output}")')
+        writer.attribute("direction", "output")
+        writer.attribute("function", grid["function"], quoted=True)
+        writer.attribute("max_capacitance", number(max(loads)))
+        writer.attribute("related_power_pin", "VPWR", quoted=True)
+        writer.attribute("related_ground_pin", "VGND", quoted=True)
+        for arc in data["arcs"]:
+            if arc["output"] != output:
+                continue
+            writer.open("timing ()")
+            writer.attribute("related_pin", arc["pin"], quoted=True)
+            writer.attribute("timing_sense", arc["sense"])
+            writer.attribute("timing_type", "combinational")
+            if arc["when"]:
+                writer.attribute("when", arc["when"], quoted=True)
+            for kind in TABLES:
+                if kind not in arc["tables"]:
+                    raise LibertyError(f"{cell} {arc['pin']} to {output}: no {kind}")
+                _table(writer, kind, arc["tables"][kind], slews, loads)
+            writer.close()
+        writer.close()
+    writer.close()
+
+
+def write(cells, corner, target, command, notes=(), header=None):
+    """Writes the library of the characterised cells (dicts as build/char writes them) to target."""
+    header = header or kit_header.read_header()
+    writer = Writer()
+    writer.open(f'library ("{library_name(corner)}")')
+    comment = f"Written by {command}. Every table comes from this run's own ngspice simulations."
+    for note in notes:
+        comment += " " + note[0].upper() + note[1:].rstrip(".") + "."
+    writer.attribute("comment", comment, quoted=True)
+    writer.attribute("delay_model", "table_lookup")
+    writer.attribute("time_unit", header.time_unit, quoted=True)
+    writer.attribute("voltage_unit", header.voltage_unit, quoted=True)
+    writer.attribute("current_unit", header.current_unit, quoted=True)
+    writer.attribute("leakage_power_unit", header.leakage_power_unit, quoted=True)
+    writer.attribute("pulling_resistance_unit", header.pulling_resistance_unit, quoted=True)
+    value, unit = header.capacitive_load_unit
+    writer.line(f'capacitive_load_unit ({number(float(value))}, "{unit}");')
+    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        writer.attribute(name, number(getattr(header, name)))
+    writer.attribute("nom_process", number(1.0))
+    writer.attribute("nom_voltage", number(corner.vdd))
+    writer.attribute("nom_temperature", number(corner.temp))
+    writer.open(f'operating_conditions ("{corner.name}")')
+    writer.attribute("process", number(1.0))
+    writer.attribute("voltage", number(corner.vdd))
+    writer.attribute("temperature", number(corner.temp))
+    writer.close()
+    writer.attribute("default_operating_conditions", corner.name, quoted=True)
+    for name, level in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
+        writer.line(f'voltage_map ("{name}", {number(level)});')
+
+    shapes = sorted({(len(output["index_1"]), len(output["index_2"])) for data in cells
+                     for output in data["outputs"].values()})
+    for rows, columns in shapes:
+        writer.open(f'lu_table_template ("delay_template_{rows}x{columns}")')
+        writer.attribute("variable_1", "input_net_transition")
+        writer.attribute("variable_2", "total_output_net_capacitance")
+        writer.line(f'index_1 ("{", ".join(str(index + 1) for index in range(rows))}");')
+        writer.line(f'index_2 ("{", ".join(str(index + 1) for index in range(columns))}");')
+        writer.close()
+
+    for data in sorted(cells, key=lambda item: item["cell"]):
+        if data["corner"]["name"] != corner.name:
+            raise LibertyError(f"{data['cell']} was characterised at {data['corner']['name']}, not {corner.name}")
+        _cell(writer, data, kit_header.area(data["cell"]))
+    writer.close()
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(writer.text())
+    return target
+
+
+def read_char(folder, cells):
+    found = []
+    for cell in cells:
+        path = Path(folder) / f"{cell}.json"
+        if not path.is_file():
+            raise LibertyError(f"{cell}: no characterisation at {path}")
+        found.append(json.loads(path.read_text()))
+    return found

@@ -1,0 +1,271 @@
+"""Delay, transition and pin capacitance from the deck's printed crossings, and the characterisation stage."""
+
+import json
+import math
+from pathlib import Path
+
+from . import deck, header as kit_header, jobs, kit, logic, netlist
+
+FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried")
+HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
+HALF_STEP_PCT = 0.5             # half-step rerun against the point, or
+HALF_STEP_PS = 0.2              # this many picoseconds, whichever is larger
+NETLISTS = {"reduced": "reduce", "full": "extract"}
+PINCAP_RATIO = 1.25             # delay-equivalent against charge-based pin capacitance, either way
+# The pin's delay is taken where it has covered 90 % of the swing. At 50 % the Miller charge of a cell
+# whose output switches later is not yet drawn, and clkinv_8's pin came out 30 % under its charge.
+PINCAP_LEVEL = 0.9
+PINCAP_TAU = 50e-12             # driver resistance times pin capacitance
+PINCAP_EDGE = 1e-12             # driver step, rail to rail
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _numbers(line, names):
+    words = line.split()
+    if len(words) != 2 + len(names):
+        raise MeasureError(f"garbled or incomplete line (a measurement failed): {line.strip()}")
+    values = [netlist.number(word) for word in words[2:]]
+    if any(value is None or math.isnan(value) for value in values):
+        raise MeasureError(f"garbled line: {line.strip()}")
+    return int(words[1]), dict(zip(names, values))
+
+
+def lines(stdout):
+    """{id: fields} of the AXPOINT lines and of the AXHALF lines."""
+    points, halves = {}, {}
+    for line in stdout.splitlines():
+        if line.startswith("AXPOINT"):
+            index, values = _numbers(line, FIELDS)
+            points[index] = values
+        elif line.startswith("AXHALF"):
+            index, values = _numbers(line, HALF_FIELDS)
+            halves[index] = values
+    return points, halves
+
+
+def timing(values, edge, derate):
+    """Delay and transition in seconds; a transition whose crossings come in the wrong order fails."""
+    delay = values["tout"] - values["tin"]
+    if edge == "rise":
+        transition = (values["thigh"] - values["tlow"]) / derate
+    else:
+        transition = (values["tlow"] - values["thigh"]) / derate
+    if transition <= 0:
+        raise MeasureError(f"the output's {edge} crossings are out of order")
+    return delay, transition
+
+
+def check_settled(values, edge, vdd):
+    final = vdd if edge == "rise" else 0.0
+    start = vdd - final
+    if abs(values["vlast"] - final) > deck.SETTLE * vdd:
+        raise MeasureError(f"output ends at {values['vlast']:.4f} V, not within {deck.SETTLE:.0%} of {final} V")
+    if abs(values["vfirst"] - start) > deck.SETTLE * vdd:
+        raise MeasureError(f"output starts at {values['vfirst']:.4f} V, not at the other rail {start} V")
+
+
+def half_step_error(point, full, half, edge, derate):
+    """The larger excess of delay or transition over the half-step bound, in ps; zero or less passes."""
+    worst = -math.inf
+    for first, second in zip(timing(full, edge, derate), timing(half, edge, derate)):
+        bound = max(HALF_STEP_PCT / 100 * abs(second), HALF_STEP_PS * 1e-12)
+        worst = max(worst, (abs(first - second) - bound) * 1e12)
+    return worst
+
+
+def measure(sweeps, stdout, header, vdd):
+    """Tables, pin charges and run statistics of one deck's output; any failed point fails the deck."""
+    points, halves = lines(stdout)
+    derate = header.slew_derate_from_library
+    arcs = {}
+    charges = {}
+    stats = {"transients": 0, "stop_s": 0.0, "settle_s": 0.0, "retries": 0, "half_step": []}
+    for sweep in sweeps:
+        rows = 1 + max(point.row for point in sweep.points)
+        columns = 1 + max(point.column for point in sweep.points)
+        delays = [[None] * columns for _ in range(rows)]
+        transitions = [[None] * columns for _ in range(rows)]
+        for point in sweep.points:
+            if point.id not in points:
+                raise MeasureError(f"{sweep.title}: point {point.id} missing from the output")
+            values = points[point.id]
+            try:
+                check_settled(values, sweep.edge, vdd)
+                delay, transition = timing(values, sweep.edge, derate)
+            except MeasureError as error:
+                raise MeasureError(f"{sweep.title}, slew {point.slew} ns, load {point.load} pF: {error}") from None
+            delays[point.row][point.column] = delay * 1e9
+            transitions[point.row][point.column] = transition * 1e9
+            stats["transients"] += 1 + int(values["retried"])
+            stats["retries"] += int(values["retried"])
+            # a retried point ran once to half its final stop before
+            stats["stop_s"] += values["stop"] * (1.5 if values["retried"] else 1.0)
+            stats["settle_s"] += values["tsettle"]
+            if point.charge:
+                sign = -1 if sweep.in_edge == "rise" else 1
+                capacitance = sign * values["charge"] / vdd
+                if capacitance <= 0:
+                    raise MeasureError(f"{sweep.title}: pin {sweep.pin} drew charge of the wrong sign")
+                charges[(sweep.pin, sweep.in_edge)] = capacitance * 1e12
+            if point.half:
+                if point.id not in halves:
+                    raise MeasureError(f"{sweep.title}: half-step rerun of point {point.id} missing")
+                excess = half_step_error(point, values, halves[point.id], sweep.edge, derate)
+                stats["transients"] += 1
+                stats["half_step"].append({"arc": sweep.title, "slew": point.slew, "load": point.load,
+                                           "excess_ps": round(excess, 4)})
+                if excess > 0:
+                    raise MeasureError(f"{sweep.title}, slew {point.slew} ns, load {point.load} pF: the half-step "
+                                       f"rerun differs by {excess:.3f} ps more than {HALF_STEP_PCT} % or "
+                                       f"{HALF_STEP_PS} ps")
+        tables = arcs.setdefault(sweep.arc, {})
+        tables[f"cell_{sweep.edge}"] = delays
+        tables[f"{sweep.edge}_transition"] = transitions
+    return arcs, charges, stats
+
+
+# PIN CAPACITANCE BY DRIVER DELAY
+
+def pincap_deck(cell, subckt, path, corner, arc, capacitance, loads, pdk=None):
+    """A resistor drives the pin and, beside it, an ideal capacitor of the measured value."""
+    from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+    mean = (capacitance["rise"] + capacitance["fall"]) / 2 * 1e-12
+    resistance = PINCAP_TAU / mean
+    stop = deck.START + PINCAP_EDGE + 12 * PINCAP_TAU
+    edges = [{"name": edge, "dir": edge, "capacitance": f"{capacitance[edge] * 1e-12:.6e}",
+              "v0": 0.0 if edge == "rise" else corner.vdd, "v1": corner.vdd if edge == "rise" else 0.0,
+              "t1": f"{deck.START + PINCAP_EDGE:.6e}",
+              "level": corner.vdd * (PINCAP_LEVEL if edge == "rise" else 1 - PINCAP_LEVEL)}
+             for edge in ("rise", "fall")]
+    environment = Environment(loader=FileSystemLoader(deck.TEMPLATES), undefined=StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    return environment.get_template("pincap.sp.j2").render(
+        cell=cell, pin=arc.pin, corner=corner, models=str(kit.models(pdk)), netlist=str(Path(path).resolve()),
+        resistance=f"{resistance:.6e}", capacitance=capacitance, edges=edges, start=f"{deck.START:.6e}",
+        step=f"{PINCAP_TAU / 100:.6e}", stop=f"{stop:.6e}",
+        levels={name: level * corner.vdd for name, level in arc.side}, loads=loads, ports=logic.wiring(subckt))
+
+
+def pincap_check(stdout, capacitance, ratio=PINCAP_RATIO):
+    """Equivalent capacitance per edge from the delay ratio; fails beyond the ratio either way."""
+    found = {}
+    for line in stdout.splitlines():
+        if not line.startswith("AXPINCAP"):
+            continue
+        words = line.split()
+        values = [netlist.number(word) for word in words[2:]]
+        if len(words) != 5 or any(value is None for value in values):
+            raise MeasureError(f"garbled pin capacitance line: {line.strip()}")
+        drive, pin, ideal = values
+        if pin <= drive or ideal <= drive:
+            raise MeasureError(f"pin capacitance deck: a node crossed before its driver: {line.strip()}")
+        found[words[1]] = capacitance[words[1]] * (pin - drive) / (ideal - drive)
+    if set(found) != {"rise", "fall"}:
+        raise MeasureError(f"pin capacitance deck printed {sorted(found)} of rise and fall")
+    for edge, equivalent in found.items():
+        measured = capacitance[edge]
+        if not measured / ratio <= equivalent <= measured * ratio:
+            raise MeasureError(f"{edge} capacitance {measured * 1e3:.4g} fF by charge, {equivalent * 1e3:.4g} fF "
+                               f"by driver delay, more than a factor {ratio} apart")
+    return found
+
+
+# STAGE
+
+def netlist_path(build, cell, kind):
+    if kind not in NETLISTS:
+        raise MeasureError(f"unknown netlist kind {kind}")
+    return Path(build) / NETLISTS[kind] / f"{cell}.spice"
+
+
+def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, validate=False):
+    """Writes build/char/CORNER/CELL.json (or build/validate/char/...) for every cell."""
+    header = kit_header.read_header()
+    out = Path(build) / ("validate" if validate else "") / "char" / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    prepared = {}
+    logic_jobs = []
+    for cell in cells:
+        path = netlist_path(build, cell, kind)
+        subckt = netlist.read_subckt(path, cell)
+        grids = {pin: (grid.slews, grid.loads) for pin, grid in kit_header.output_grids(cell).outputs.items()}
+        outputs = [name for name in subckt.ports if name in grids]
+        inputs = [name for name in subckt.ports if name not in grids and name not in logic.SUPPLIES]
+        prepared[cell] = (path, subckt, grids, inputs, outputs)
+        logic_jobs.append(logic.logic_job(cell, subckt, path, corner, out / "run" / f"{cell}.logic", pdk,
+                                          inputs=inputs, outputs=outputs))
+    truths = jobs.run(logic_jobs, count)
+
+    decks = []
+    for cell, result in zip(cells, truths):
+        path, subckt, grids, inputs, outputs = prepared[cell]
+        truth = logic.table(result, inputs, outputs)
+        arcs = logic.arcs(inputs, outputs, truth)
+        first = {}
+        for index, arc in enumerate(arcs):
+            first.setdefault(arc.pin, index)
+        text, sweeps = deck.render(cell, subckt, path, kind, corner, arcs,
+                                   {name: grids[name] for name in outputs}, header, set(first.values()), pdk)
+        prepared[cell] += (truth, arcs, sweeps)
+
+        def parse(run_folder, stdout, sweeps=sweeps):
+            tables, charges, stats = measure(sweeps, stdout, header, corner.vdd)
+            return {"tables": {str(key): value for key, value in tables.items()},
+                    "charges": [[pin, edge, value] for (pin, edge), value in charges.items()], "stats": stats}
+
+        points = sum(len(sweep.points) for sweep in sweeps)
+        decks.append(jobs.Job(name=f"char {kit.short_name(cell)} {corner.name} {kind}", folder=out / "run" / cell,
+                              command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text},
+                              inputs=[path, kit.models(pdk).parent], parse=parse, points=points))
+    results = jobs.run(decks, count)
+
+    checks = []
+    capacitances = {}
+    for cell, result in zip(cells, results):
+        path, subckt, grids, inputs, outputs, truth, arcs, sweeps = prepared[cell]
+        capacitance = {}
+        for pin, edge, value in result["charges"]:
+            capacitance.setdefault(pin, {})[edge] = value
+        for pin in inputs:
+            if set(capacitance.get(pin, {})) != {"rise", "fall"}:
+                raise MeasureError(f"{cell}: no pin capacitance for {pin}")
+        capacitances[cell] = capacitance
+        arc = next(arc for arc in arcs if arc.pin == inputs[0])
+        loads = {name: f"{grids[name][1][0]}p" for name in outputs}
+        text = pincap_deck(cell, subckt, path, corner, arc, capacitance[arc.pin], loads, pdk)
+
+        def parse(run_folder, stdout, measured=capacitance[arc.pin]):
+            return pincap_check(stdout, measured)
+
+        checks.append(jobs.Job(name=f"pincap {kit.short_name(cell)} {corner.name} {kind}",
+                               folder=out / "run" / f"{cell}.pincap", command=["ngspice", "-b", "pincap.sp"],
+                               files={"pincap.sp": text}, inputs=[path, kit.models(pdk).parent], parse=parse,
+                               points=2))
+    equivalents = jobs.run(checks, count)
+
+    written = {}
+    for cell, result, equivalent in zip(cells, results, equivalents):
+        path, subckt, grids, inputs, outputs, truth, arcs, sweeps = prepared[cell]
+        capacitance = capacitances[cell]
+        data = {
+            "cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                                     "temp": corner.temp},
+            "netlist": kind, "inputs": inputs,
+            "capacitance": {pin: capacitance[pin] for pin in inputs},
+            "capacitance_by_delay": {inputs[0]: equivalent},
+            "outputs": {name: {"function": logic.function(inputs, truth[name]),
+                               "index_1": grids[name][0], "index_2": grids[name][1]} for name in outputs},
+            "arcs": [{"output": arc.output, "pin": arc.pin, "when": arc.when, "sense": arc.sense,
+                      "tables": result["tables"][str(index)]} for index, arc in enumerate(arcs)],
+            "stats": result["stats"],
+        }
+        target = out / f"{cell}.json"
+        partial = target.with_suffix(".json.part")
+        partial.write_text(json.dumps(data, indent=1) + "\n")
+        partial.rename(target)
+        written[cell] = data
+    return written

@@ -1,0 +1,72 @@
+* axcorner characterisation: {{ cell }} at {{ corner.name }}, {{ kind }} netlist
+.lib "{{ models }}" {{ corner.process }}
+.include "{{ netlist }}"
+.temp {{ corner.temp }}
+
+vsupply vdd 0 {{ corner.vdd }}
+{% for pin in inputs %}
+v_{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
+{% endfor %}
+{% for pin in outputs %}
+cload_{{ pin }} {{ pin }} 0 {{ outputs[pin] }}
+{% endfor %}
+x1 {{ ports | join(" ") }} {{ cell }}
+
+.control
+{% for sweep in sweeps %}
+
+* {{ sweep.title }}
+{% for pin, level in sweep.levels.items() %}
+alter @v_{{ pin }}[pwl] = [ 0 {{ level }} 1 {{ level }} ]
+{% endfor %}
+{% for pin, load in sweep.loads.items() %}
+alter cload_{{ pin }} = {{ load }}
+{% endfor %}
+{% for point in sweep.points %}
+alter @v_{{ sweep.pin }}[pwl] = [ 0 {{ sweep.v0 }} {{ point.t0 }} {{ sweep.v0 }} {{ point.t1 }} {{ sweep.v1 }} ]
+alter cload_{{ sweep.output }} = {{ point.load }}
+let stop = {{ point.t50 }} + {{ margin }} * ({{ point.need_est }})
+{% if point.charge %}
+let stop = (stop + {{ point.t1 }} + abs(stop - {{ point.t1 }})) / 2
+{% endif %}
+let tmax = {{ point.step }}
+let retried = 0
+tran $&tmax $&stop 0 $&tmax
+let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
+if abs(vlast - {{ sweep.final }}) > {{ settle }}
+let stop = 2 * stop
+let retried = 1
+tran $&tmax $&stop 0 $&tmax
+let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
+end
+let vfirst = v({{ sweep.output }})[0]
+meas tran tin when v({{ sweep.pin }})={{ in_half }} {{ sweep.in_dir }}=1
+meas tran tout when v({{ sweep.output }})={{ half }} {{ sweep.out_dir }}=last
+meas tran tlow when v({{ sweep.output }})={{ low }} {{ sweep.out_dir }}=last
+meas tran thigh when v({{ sweep.output }})={{ high }} {{ sweep.out_dir }}=last
+meas tran tsettle when v({{ sweep.output }})={{ sweep.band }} {{ sweep.out_dir }}=last
+{% if point.charge %}
+meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
+{% else %}
+let charge = 0
+{% endif %}
+echo "AXPOINT {{ point.id }} $&tin $&tout $&tlow $&thigh $&tsettle $&vfirst $&vlast $&stop $&charge $&retried"
+let need = tsettle - tin
+let slew = abs(thigh - tlow)
+set need_{{ point.id }} = "$&need"
+set slew_{{ point.id }} = "$&slew"
+{% if point.half %}
+let tmax = tmax / 2
+tran $&tmax $&stop 0 $&tmax
+meas tran tin when v({{ sweep.pin }})={{ in_half }} {{ sweep.in_dir }}=1
+meas tran tout when v({{ sweep.output }})={{ half }} {{ sweep.out_dir }}=last
+meas tran tlow when v({{ sweep.output }})={{ low }} {{ sweep.out_dir }}=last
+meas tran thigh when v({{ sweep.output }})={{ high }} {{ sweep.out_dir }}=last
+echo "AXHALF {{ point.id }} $&tin $&tout $&tlow $&thigh"
+{% endif %}
+destroy all
+{% endfor %}
+{% endfor %}
+quit
+.endc
+.end

@@ -1,0 +1,238 @@
+import io
+import json
+
+import pytest
+
+from axcorner import jobs
+from axcorner.jobs import JobError
+
+DIVIDER = """.subckt divider top mid
+r1 top mid 1k
+r2 mid 0 3k
+c1 mid 0 1f
+.ends
+"""
+
+DECK = """* divider
+.include "{netlist}"
+vsupply top 0 {supply}
+x1 top mid divider
+.control
+op
+echo "AXDIVIDER $&v(mid)"
+quit
+.endc
+.end
+"""
+
+
+class Divider:
+    """A resistor divider job whose parse counts the runs that reach it."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = folder / "divider.spice"
+        self.netlist.write_text(DIVIDER)
+        self.supply = 4
+        self.runs = 0
+        self.fail = False
+
+    def parse(self, run_folder, stdout):
+        self.runs += 1
+        if self.fail:
+            raise ValueError("parse refused the run")
+        words = [line.split() for line in stdout.splitlines() if line.startswith("AXDIVIDER")]
+        if len(words) != 1:
+            raise ValueError("no AXDIVIDER line")
+        return float(words[0][1])
+
+    def job(self, inputs=None):
+        deck = DECK.format(netlist=self.netlist, supply=self.supply)
+        return jobs.Job(name="divider test", folder=self.folder / "run", command=["ngspice", "-b", "deck.sp"],
+                        files={"deck.sp": deck}, inputs=[self.netlist] if inputs is None else inputs,
+                        parse=self.parse, points=1)
+
+    def run(self, **options):
+        stream = io.StringIO()
+        [result] = jobs.run([self.job(**options)], count=1, stream=stream)
+        return result, stream.getvalue()
+
+
+@pytest.fixture
+def divider(tmp_path):
+    return Divider(tmp_path)
+
+
+@pytest.fixture
+def fresh_version():
+    jobs.tool_version.cache_clear()
+    yield
+    jobs.tool_version.cache_clear()
+
+
+def stored(divider):
+    return json.loads((divider.folder / "run" / "result.json").read_text())
+
+
+# CACHE KEY
+
+def test_second_run_is_cached(divider):
+    result, log = divider.run()
+    assert result == pytest.approx(3.0)
+    assert divider.runs == 1
+    assert "cached" not in log
+    assert stored(divider)["key"] == jobs.key(divider.job())
+    assert (divider.folder / "run" / ".spiceinit").read_text() == jobs.SPICEINIT
+
+    result, log = divider.run()
+    assert result == pytest.approx(3.0)
+    assert divider.runs == 1
+    assert "divider test 1 points cached" in log
+
+
+def test_input_edit_runs_again(divider):
+    divider.run()
+    divider.netlist.write_text(DIVIDER.replace("c1 mid 0 1f", "c1 mid 0 2f"))
+    divider.run()
+    assert divider.runs == 2
+
+    divider.run()
+    assert divider.runs == 2
+
+
+def test_deck_edit_runs_again(divider):
+    divider.run()
+    divider.supply = 8
+    result, log = divider.run()
+    assert divider.runs == 2
+    assert result == pytest.approx(6.0)
+    assert "cached" not in log
+
+
+def test_folder_input_edit_runs_again(divider):
+    models = divider.folder / "models"
+    (models / "corners").mkdir(parents=True)
+    (models / "corners" / "tt.spice").write_text("* tt\n")
+    divider.run(inputs=[divider.netlist, models])
+    divider.run(inputs=[divider.netlist, models])
+    assert divider.runs == 1
+
+    (models / "corners" / "tt.spice").write_text("* tt edited\n")
+    divider.run(inputs=[divider.netlist, models])
+    assert divider.runs == 2
+
+    (models / "corners" / "ss.spice").write_text("* ss\n")
+    divider.run(inputs=[divider.netlist, models])
+    assert divider.runs == 3
+
+
+def test_tool_version_and_spiceinit_are_in_the_key(divider, monkeypatch):
+    divider.run()
+    monkeypatch.setattr(jobs, "tool_version", lambda tool: "ngspice-0")
+    divider.run()
+    assert divider.runs == 2
+
+    monkeypatch.setattr(jobs, "SPICEINIT", jobs.SPICEINIT + "set filetype=ascii\n")
+    divider.run()
+    assert divider.runs == 3
+
+
+# STORED RESULTS
+
+def test_stale_part_file_is_not_used(divider):
+    job = divider.job()
+    folder = divider.folder / "run"
+    folder.mkdir()
+    (folder / "result.json.part").write_text(json.dumps({"key": jobs.key(job), "seconds": 0, "result": -1.0}))
+    result, _ = divider.run()
+    assert result == pytest.approx(3.0)
+    assert divider.runs == 1
+    assert not (folder / "result.json.part").exists()
+    assert stored(divider)["result"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("text", [
+    json.dumps({"key": "0" * 64, "seconds": 0, "result": -1.0}),
+    json.dumps({"seconds": 0, "result": -1.0}),
+    json.dumps([-1.0]),
+    '{"key": ',
+])
+def test_foreign_result_is_not_used(divider, text):
+    folder = divider.folder / "run"
+    folder.mkdir()
+    (folder / "result.json").write_text(text)
+    result, _ = divider.run()
+    assert result == pytest.approx(3.0)
+    assert divider.runs == 1
+    assert stored(divider)["key"] == jobs.key(divider.job())
+
+
+# FAILURES
+
+def test_parse_failure_leaves_no_result(divider):
+    divider.run()
+    divider.supply = 8
+    divider.fail = True
+    with pytest.raises(JobError, match="divider test: parse refused the run"):
+        divider.run()
+    folder = divider.folder / "run"
+    assert not (folder / "result.json").exists()
+    assert not (folder / "result.json.part").exists()
+
+    divider.fail = False
+    result, _ = divider.run()
+    assert result == pytest.approx(6.0)
+    assert stored(divider)["result"] == pytest.approx(6.0)
+
+
+def test_failure_names_the_job_among_good_ones(divider, tmp_path):
+    good = divider.job()
+    bad = jobs.Job(name="broken deck", folder=tmp_path / "broken", command=["ngspice", "-b", "deck.sp"],
+                   files={"deck.sp": "* no control block\n.end\n"}, parse=divider.parse)
+    with pytest.raises(JobError) as raised:
+        jobs.run([good, bad], count=2, stream=io.StringIO())
+    assert "broken deck" in str(raised.value)
+    assert "divider test" not in str(raised.value)
+    assert (good.folder / "result.json").is_file()
+    assert not (bad.folder / "result.json").exists()
+
+
+def test_missing_input_fails(divider):
+    missing = divider.folder / "absent.spice"
+    with pytest.raises(JobError, match=r"divider test: .*absent\.spice: input file missing"):
+        divider.run(inputs=[divider.netlist, missing])
+    assert divider.runs == 0
+
+
+def test_nonzero_exit_fails(divider, tmp_path):
+    job = jobs.Job(name="no deck", folder=tmp_path / "empty", command=["ngspice", "-b", "absent.sp"], files={})
+    with pytest.raises(JobError, match=r"no deck: ngspice exited 1, see .*run\.log"):
+        jobs.run([job], count=1, stream=io.StringIO())
+    assert not (job.folder / "result.json").exists()
+
+
+def test_tool_off_the_path_fails(divider, tmp_path, monkeypatch, fresh_version):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(JobError, match="divider test: ngspice is not on the path"):
+        divider.run()
+    assert divider.runs == 0
+    assert not (divider.folder / "run" / "result.json").exists()
+
+
+def test_tool_gone_after_its_version_was_read(divider, tmp_path, monkeypatch, fresh_version):
+    jobs.tool_version("ngspice")
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(JobError, match="divider test"):
+        divider.run()
+    assert divider.runs == 0
+
+
+def test_unknown_tool_fails(divider):
+    job = divider.job()
+    job.tool = "nosuchtool"
+    with pytest.raises(JobError, match="unknown tool nosuchtool"):
+        jobs.run([job], count=1, stream=io.StringIO())

@@ -1,0 +1,247 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from axcorner import ticer
+from axcorner.netlist import NetlistError, parse, read_subckt
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    return read_subckt(CASES / f"ticer_{name}.spice")
+
+
+def reparse(result):
+    return next(iter(parse(result.text, "reduced").values()))
+
+
+def nodes_of(subckt):
+    return {node for element in subckt.elements for node in element.nodes}
+
+
+def values(subckt, kind):
+    return {element.name: element.value for element in subckt.of_kind(kind)}
+
+
+def between(subckt, kind, a, b):
+    """Sum of the elements of one kind between two nodes, in either order."""
+    found = [element.value for element in subckt.of_kind(kind) if sorted(element.nodes) == sorted([a, b])]
+    if kind == "R":
+        return 1 / sum(1 / value for value in found) if found else math.inf
+    return sum(found)
+
+
+def port_admittance(subckt, ports, frequency=0.0, ground=("VNB",)):
+    """Y = G + jwC of a subcircuit with every other node eliminated."""
+    names, G, C = ticer.matrices(subckt, ground)
+    Y = G + 2j * math.pi * frequency * C
+    keep = [names.index(port) for port in ports]
+    drop = [k for k in range(len(names)) if k not in keep]
+    reduced = Y[np.ix_(keep, keep)]
+    if drop:
+        reduced = reduced - Y[np.ix_(keep, drop)] @ np.linalg.solve(Y[np.ix_(drop, drop)], Y[np.ix_(drop, keep)])
+    return reduced
+
+
+def elmore(subckt, source, sink):
+    """Elmore delay at sink for a step at source, no DC path to ground."""
+    names, G, C = ticer.matrices(subckt)
+    rest = [k for k, name in enumerate(names) if name != source]
+    delays = np.linalg.solve(G[np.ix_(rest, rest)], C[rest].sum(axis=1))
+    return delays[rest.index(names.index(sink))]
+
+
+def decade(tau):
+    return f"1e{math.floor(math.log10(tau))}"
+
+
+# T TO PI
+
+@pytest.mark.parametrize("name", ["t_network", "t_mirror"])
+def test_t_network_becomes_pi(name):
+    original = case(name)
+    resistors = values(original, "R")
+    r1, r2, c = resistors["R1"], resistors["R2"], values(original, "C")["C1"]
+    result = ticer.reduce(original, (1e6, 1e9))
+    reduced = reparse(result)
+
+    assert "n" not in nodes_of(reduced)
+    leg1, leg2 = r2 * c / (r1 + r2), r1 * c / (r1 + r2)
+    assert not math.isclose(leg1, leg2, rel_tol=0.01)       # swapped legs would fail below
+    assert between(reduced, "C", "1", "0") == pytest.approx(leg1, rel=1e-12)
+    assert between(reduced, "C", "2", "0") == pytest.approx(leg2, rel=1e-12)
+    assert between(reduced, "R", "1", "2") == pytest.approx(r1 + r2, rel=1e-12)
+
+    # Elmore both ways
+    assert elmore(original, "1", "2") == pytest.approx(r1 * c, rel=1e-9)
+    assert elmore(original, "2", "1") == pytest.approx(r2 * c, rel=1e-9)
+    assert elmore(reduced, "1", "2") == pytest.approx(r1 * c, rel=1e-9)
+    assert elmore(reduced, "2", "1") == pytest.approx(r2 * c, rel=1e-9)
+
+
+def test_reduce_file_writes_netlist_and_stats(tmp_path):
+    target = tmp_path / "reduce" / "ticer_t_network.spice"
+    ticer.reduce_file(CASES / "ticer_t_network.spice", target, (1e7, 1e11))
+    lines = target.read_text().splitlines()
+    assert lines[0] == "* written by axcorner reduce, band 1e+07:1e+11 Hz, max degree 8"
+    assert lines[1] == ".subckt ticer_t_network 1 2"
+    assert lines[-1] == ".ends"
+
+    stats = json.loads(target.with_suffix(".json").read_text())
+    r1, r2, c = 100, 300, 2e-15
+    assert stats["nodes_before"] == {"all": 4, "free": 1}
+    assert stats["nodes_after"] == {"all": 3, "free": 0}
+    assert (stats["quick"], stats["slow"], stats["normal"], stats["capped"]) == (1, 0, 0, 0)
+    assert stats["tau_before"] == {"0": 2, decade(c / (1 / r1 + 1 / r2)): 1}
+    after = {}
+    for tau in (r2 * c, r1 * c):
+        after[decade(tau)] = after.get(decade(tau), 0) + 1
+    assert stats["tau_after"] == after
+
+
+# DC EXACTNESS
+
+@pytest.mark.parametrize("band, rule", [((1.0, 1e3), "quick"), ((1e15, 1e16), "slow")])
+def test_port_conductance_is_exact(band, rule):
+    original = case("mesh")
+    result = ticer.reduce(original, band)
+    reduced = reparse(result)
+    assert result.stats[rule] > 0
+
+    ports = original.ports
+    before = port_admittance(original, ports).real
+    after = port_admittance(reduced, ports).real
+    assert np.max(np.abs(after - before)) <= 1e-12 * np.max(np.abs(before))
+
+
+# WIDE BAND
+
+def test_wide_band_keeps_elements():
+    original = case("wide")
+    names, G, C = ticer.matrices(original)
+    taus = [C[k, k] / G[k, k] for k in range(len(names)) if 0 < C[k, k] and 0 < G[k, k]]
+    band = (0.01 / (2 * math.pi * max(taus)), 100 / (2 * math.pi * min(taus)))
+    result = ticer.reduce(original, band)
+    reduced = reparse(result)
+
+    assert [element.line for element in reduced.elements] == [element.line for element in original.elements]
+    assert reduced.ports == original.ports
+    assert result.stats["quick"] == result.stats["slow"] == 0
+
+
+# DEGREE CAP
+
+@pytest.mark.parametrize("max_degree, survives", [(8, True), (9, True), (10, False)])
+def test_degree_cap(max_degree, survives):
+    result = ticer.reduce(case("star"), (1.0, 1e6), max_degree=max_degree)
+    assert ("c" in nodes_of(reparse(result))) == survives
+    assert result.stats["capped"] == int(survives)
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("name, word", [("bad_element", "L1"), ("bad_missing", "R3"), ("bad_negative", "C2")])
+def test_garbled_netlist_names_its_line(tmp_path, name, word):
+    source = CASES / f"ticer_{name}.spice"
+    line = next(k for k, text in enumerate(source.read_text().splitlines(), 1) if text.startswith(word))
+    with pytest.raises(NetlistError, match=f"{source.name}:{line}: .*{word}"):
+        ticer.reduce_file(source, tmp_path / "out.spice", (1e7, 1e11))
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("text", ["1e11:1e7", "1e9:1e9", "0:1e9", "1e7", "1e7:fast", "1e7:inf"])
+def test_garbled_band_fails(text):
+    with pytest.raises(ValueError):
+        ticer.parse_band(text)
+
+
+def test_unknown_fixed_node_fails():
+    with pytest.raises(ValueError, match="no node nowhere"):
+        ticer.reduce(case("t_network"), (1e7, 1e11), fixed=["nowhere"])
+
+
+# QUICK AND SLOW LIMITS
+
+def t_equal_tau(subckt):
+    resistors = values(subckt, "R")
+    return values(subckt, "C")["C1"] / (1 / resistors["R1"] + 1 / resistors["R2"])
+
+
+def test_pole_inside_band_is_kept():
+    original = case("t_equal")
+    band = (1e8, 1e10)
+    assert band[0] < 1 / (2 * math.pi * t_equal_tau(original)) < band[1]
+    result = ticer.reduce(original, band)
+    assert "n" in nodes_of(reparse(result))
+    assert result.stats["normal"] == 1
+
+
+@pytest.mark.parametrize("omega_tau, eliminated", [(0.099, True), (0.101, False)])
+def test_quick_limit(omega_tau, eliminated):
+    original = case("t_equal")
+    high = omega_tau / (2 * math.pi * t_equal_tau(original))
+    result = ticer.reduce(original, (high / 1e3, high))
+    reduced = reparse(result)
+    assert ("n" not in nodes_of(reduced)) == eliminated
+
+    before = port_admittance(original, ["1", "2"], high)[0, 1]
+    after = port_admittance(reduced, ["1", "2"], high)[0, 1]
+    assert abs(abs(after) / abs(before) - 1) < 0.01
+
+
+@pytest.mark.parametrize("omega_tau, eliminated", [(10.1, True), (9.9, False)])
+def test_slow_limit(omega_tau, eliminated):
+    original = case("slow_star")
+    capacitors = values(original, "C")
+    tau = (capacitors["C1"] + capacitors["C2"]) * values(original, "R")["R1"]
+    low = omega_tau / (2 * math.pi * tau)
+    result = ticer.reduce(original, (low, low * 1e3))
+    reduced = reparse(result)
+    assert ("n" not in nodes_of(reduced)) == eliminated
+
+    before = port_admittance(original, ["1", "2"], low)[0, 1]
+    after = port_admittance(reduced, ["1", "2"], low)[0, 1]
+    assert abs(abs(after) / abs(before) - 1) < 0.01
+
+
+# GROUND AND FLOATING NODES
+
+def test_shunt_capacitance_goes_to_ground_neighbours():
+    original = case("t_ground")
+    resistors, capacitors = values(original, "R"), values(original, "C")
+    g1, g2 = 1 / resistors["R1"], 1 / resistors["R2"]
+    shunt, coupling = capacitors["C1"], capacitors["C2"]
+    gamma = g1 + g2
+    reduced = reparse(ticer.reduce(original, (1e6, 1e9)))
+
+    assert "n" not in nodes_of(reduced)
+    assert between(reduced, "C", "1", "VNB") == pytest.approx(shunt * g1 / gamma, rel=1e-12)
+    assert between(reduced, "C", "2", "VNB") == pytest.approx(shunt * g2 / gamma, rel=1e-12)
+    assert between(reduced, "C", "1", "2") == pytest.approx(coupling * g2 / gamma, rel=1e-12)
+    assert between(reduced, "R", "1", "2") == pytest.approx(1 / g1 + 1 / g2, rel=1e-12)
+
+
+def test_capacitor_only_node_is_series_pair():
+    original = case("series_caps")
+    capacitors = values(original, "C")
+    c1, c2 = capacitors["C1"], capacitors["C2"]
+    result = ticer.reduce(original, (1e7, 1e11))
+    reduced = reparse(result)
+
+    assert result.stats["slow"] == 1
+    assert result.stats["tau_before"] == {"inf": 3}
+    assert reduced.of_kind("R") == []
+    assert [element.nodes for element in reduced.of_kind("C")] == [["a", "b"]]
+    assert between(reduced, "C", "a", "b") == pytest.approx(c1 * c2 / (c1 + c2), rel=1e-12)
+
+
+@pytest.mark.parametrize("spef, kept", [(False, False), (True, True)])
+def test_spef_mode_fixes_other_nets(spef, kept):
+    result = ticer.reduce(case("coupled"), (1e7, 1e11), ground=(), spef=spef)
+    reduced = reparse(result)
+    assert "m" not in nodes_of(reduced)
+    assert ("other" in nodes_of(reduced)) == kept
