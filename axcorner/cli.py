@@ -59,9 +59,14 @@ def command_characterise(arguments):
     return 0
 
 
+def _withheld(arguments):
+    return [kit.full_name(name.strip()) for name in (arguments.withhold or "").split(",") if name.strip()]
+
+
 def _library(arguments, corner, note, validate):
     folder = Path(arguments.build) / ("validate" if validate else "") / "char" / corner.name
-    cells = liberty.read_char(folder, _cells(arguments))
+    withheld = _withheld(arguments)
+    cells = liberty.read_char(folder, [cell for cell in _cells(arguments) if cell not in withheld])
     base = Path(arguments.build) / ("validate" if validate else "lib") / corner.name
     command = "axcorner " + " ".join(sys.argv[1:]) if sys.argv[0].endswith("axcorner") else \
         f"axcorner {'validate' if validate else 'run'} --corner {corner.name}"
@@ -89,11 +94,13 @@ def _stages(arguments, corner, validate):
     return cells, reduced, time.monotonic() - started
 
 
-def _report(path, corner, note, cells, reduced, library, seconds, command):
+def _report(path, corner, note, cells, reduced, library, seconds, command, withheld=()):
     lines = [f"# axcorner run at {corner.name}", "",
              f"Command: `{command}`. Library: `{library}`. Wall time {seconds:.0f} s.", ""]
     if note:
         lines += [f"Note: {note}.", ""]
+    if withheld:
+        lines += [f"Left out of the library: {', '.join(kit.short_name(cell) for cell in withheld)}.", ""]
     lines += ["| cell | nodes before | nodes after |", "|---|---|---|"]
     for cell in cells:
         stats = reduced[cell]
@@ -107,7 +114,7 @@ def command_run(arguments):
     cells, reduced, seconds = _stages(arguments, corner, validate=False)
     library = _library(arguments, corner, note, validate=False)
     _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner run --corner {corner.name}")
+            f"axcorner run --corner {corner.name}", _withheld(arguments))
     print(library)
     return 0
 
@@ -120,7 +127,7 @@ def command_validate(arguments):
     cells, reduced, seconds = _stages(arguments, corner, validate=True)
     library = _library(arguments, corner, note, validate=True)
     _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner validate --corner {corner.name}")
+            f"axcorner validate --corner {corner.name}", _withheld(arguments))
     print(library)
     return 0
 
@@ -131,8 +138,10 @@ def command_ci(arguments):
     with open(arguments.sample, "rb") as stream:
         sample = tomllib.load(stream)
     arguments.cells = ",".join(sample["cells"])
+    withheld = sample.get("withheld", {})
     for name in sample["corners"]:
         arguments.corner = name
+        arguments.withhold = ",".join(withheld.get(name, []))
         shipped = corners.shipped(corners.parse(name)) is not None
         status = (command_validate if shipped else command_run)(arguments)
         if status:
@@ -160,12 +169,14 @@ def parser():
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
     characterise = add("characterise", command_characterise, "simulate every arc", corner=True)
     characterise.add_argument("--netlist", choices=sorted(measure.NETLISTS), default="reduced")
-    add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
+    library = add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
     run = add("run", command_run, "every stage at a corner the kit does not ship", corner=True)
     validate = add("validate", command_validate, "every stage at a shipped corner, for the kit comparison",
                    corner=True)
     ci = add("ci", command_ci, "build the CI sample: every cell and corner that ci/sample.toml names", cells=False)
     ci.add_argument("sample", nargs="?", default="ci/sample.toml")
+    for sub in (library, run, validate):
+        sub.add_argument("--withhold", default=None, help="comma-separated cells to leave out of the library")
     for sub in (reduce, run, validate, ci):
         sub.add_argument("--band", default=DEFAULT_BAND, help=f"F_LO:F_HI in Hz (default {DEFAULT_BAND})")
         sub.add_argument("--max-degree", type=int, default=DEFAULT_MAX_DEGREE)

@@ -15,6 +15,16 @@ CAP_TOLERANCE = 0.01            # per net pair, relative to the C-only value
 CAP_FLOOR = 1e-21               # farad; below this two values count as equal
 EXTRESIST_TOLERANCE = 1         # low enough that every net is split into pieces
 
+# The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS,
+# with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with
+# their contacts. The extraction therefore takes diffusion and diffusion contacts as ideal conductors,
+# or that resistance would be in the netlist twice.
+IDEAL_LAYERS = (
+    re.compile(r"^(\s*resist\s+\(\*(?:mv)?[np]diff,[^)]*\)/active\s+)(\d+)(\s*)$"),
+    re.compile(r"^(\s*contact\s+(?:mv)?[np]d(?:i)?c[a-z,]*\s+)(\d+)(\s*)$"),
+)
+IDEAL_COUNT = 30                # lines changed: ten in each of the nominal and the two corner variants
+
 
 class ExtractError(Exception):
     pass
@@ -29,13 +39,31 @@ def net_of(node):
 
 # MAGIC RUN
 
+def derived_tech(text):
+    """The kit's technology file with diffusion and diffusion contacts made ideal conductors."""
+    lines = []
+    changed = 0
+    for line in text.splitlines():
+        for pattern in IDEAL_LAYERS:
+            found = pattern.match(line)
+            if found:
+                line = f"{found[1]}0{found[3]}"
+                changed += 1
+                break
+        lines.append(line)
+    if changed != IDEAL_COUNT:
+        raise ExtractError(f"the technology file changed on {changed} diffusion resistance lines, not {IDEAL_COUNT}")
+    return "\n".join(lines) + "\n"
+
+
 def render(cell, pdk=None):
     environment = Environment(loader=FileSystemLoader(TEMPLATES / "magic"), undefined=StrictUndefined,
                               keep_trailing_newline=True)
     mag = kit.mag_dir(pdk) / f"{cell}.mag"
     if not mag.is_file():
         raise ExtractError(f"{cell}: no layout at {mag}")
-    return environment.get_template("extract.tcl").render(cell=cell, mag=str(mag), tolerance=EXTRESIST_TOLERANCE)
+    return environment.get_template("extract.tcl").render(cell=cell, mag=str(mag), tolerance=EXTRESIST_TOLERANCE,
+                                                          tech="axcorner.tech")
 
 
 def magic_job(cell, folder, pdk=None):
@@ -49,7 +77,8 @@ def magic_job(cell, folder, pdk=None):
     tech = rc.parent / "sky130A.tech"
     return jobs.Job(name=f"extract {kit.short_name(cell)}", folder=folder,
                     command=["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"],
-                    files={"extract.tcl": render(cell, pdk)}, inputs=[kit.mag_dir(pdk) / f"{cell}.mag", rc, tech],
+                    files={"extract.tcl": render(cell, pdk), "axcorner.tech": derived_tech(tech.read_text())},
+                    inputs=[kit.mag_dir(pdk) / f"{cell}.mag", rc, tech],
                     tool="magic", parse=parse, points=1)
 
 
@@ -215,10 +244,14 @@ def check_connectivity(extracted, schematic):
 
 
 def check_resistors(extracted):
-    """Full RC: every net with two or more device terminals has its pieces joined by resistors."""
-    terminals = collections.Counter(net_of(node) for device in extracted.devices() for node in device.nodes)
+    """Full RC: every port net and every net that drives a gate has resistors.
+
+    A net made of diffusion alone, such as the node between two stacked fingers, has none, because
+    diffusion is extracted as an ideal conductor.
+    """
+    wired = set(extracted.ports) | {net_of(device.nodes[1]) for device in extracted.devices()}
     resisted = {net_of(node) for element in extracted.of_kind("R") for node in element.nodes}
-    bare = sorted(net for net, count in terminals.items() if count > 1 and net not in resisted)
+    bare = sorted(net for net in wired if net not in resisted)
     if bare:
         raise ExtractError(f"{extracted.name}: nets with no resistor: {', '.join(bare)}")
 

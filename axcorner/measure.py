@@ -20,17 +20,20 @@ PINCAP_EDGE = 1e-12             # driver step, rail to rail
 
 
 class MeasureError(Exception):
-    pass
+    def __init__(self, message, point=None):
+        super().__init__(message)
+        self.point = point      # deck point id of a bad line, where it can be read
 
 
 def _numbers(line, names):
     words = line.split()
-    if len(words) != 2 + len(names):
-        raise MeasureError(f"garbled or incomplete line (a measurement failed): {line.strip()}")
+    point = int(words[1]) if len(words) > 1 and words[1].isdigit() else None
+    if point is None or len(words) != 2 + len(names):
+        raise MeasureError(f"garbled or incomplete line (a measurement failed): {line.strip()}", point)
     values = [netlist.number(word) for word in words[2:]]
-    if any(value is None or math.isnan(value) for value in values):
-        raise MeasureError(f"garbled line: {line.strip()}")
-    return int(words[1]), dict(zip(names, values))
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise MeasureError(f"garbled line: {line.strip()}", point)
+    return point, dict(zip(names, values))
 
 
 def lines(stdout):
@@ -78,7 +81,14 @@ def half_step_error(point, full, half, edge, derate):
 
 def measure(sweeps, stdout, header, vdd):
     """Tables, pin charges and run statistics of one deck's output; any failed point fails the deck."""
-    points, halves = lines(stdout)
+    try:
+        points, halves = lines(stdout)
+    except MeasureError as error:
+        named = [(sweep, point) for sweep in sweeps for point in sweep.points if point.id == error.point]
+        if not named:
+            raise
+        sweep, point = named[0]
+        raise MeasureError(f"{sweep.title}, slew {point.slew} ns, load {point.load} pF: {error}") from None
     derate = header.slew_derate_from_library
     arcs = {}
     charges = {}

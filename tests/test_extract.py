@@ -1,3 +1,4 @@
+import collections
 import re
 import shutil
 from pathlib import Path
@@ -167,50 +168,321 @@ def test_short_between_nets_fails(built, schematics):
         extract.check_connectivity(extracted, schematics[cell.lower()])
 
 
-def _sheet_resistance(layer):
-    tech = (kit.magicrc().parent / "sky130A.tech").read_text()
-    found = re.search(r"^\s*resist\s+\(\*" + layer + r",[^)]*\)/active\s+(\d+)", tech, re.MULTILINE)
-    return int(found[1]) / 1000
-
-
 def _between(subckt, first, second):
     """Resistance between two nodes of the resistor network, by nodal analysis."""
-    nodes = sorted({node for element in subckt.of_kind("R") for node in element.nodes})
+    neighbours = collections.defaultdict(set)
+    for element in subckt.of_kind("R"):
+        one, other = element.nodes
+        neighbours[one].add(other)
+        neighbours[other].add(one)
+    for node in (first, second):
+        if node not in neighbours:
+            raise AssertionError(f"{subckt.name}: node {node} has no resistor")
+    reached, queue = {first}, [first]
+    while queue:
+        for node in neighbours[queue.pop()] - reached:
+            reached.add(node)
+            queue.append(node)
+    if second not in reached:
+        raise AssertionError(f"{subckt.name}: no resistor path from {first} to {second}")
+
+    nodes = sorted(reached)
     index = {node: position for position, node in enumerate(nodes)}
     conductance = np.zeros((len(nodes), len(nodes)))
     for element in subckt.of_kind("R"):
-        i, j = (index[node] for node in element.nodes)
-        conductance[i, i] += 1 / element.value
-        conductance[j, j] += 1 / element.value
-        conductance[i, j] -= 1 / element.value
-        conductance[j, i] -= 1 / element.value
+        if element.nodes[0] in index:
+            i, j = (index[node] for node in element.nodes)
+            conductance[i, i] += 1 / element.value
+            conductance[j, j] += 1 / element.value
+            conductance[i, j] -= 1 / element.value
+            conductance[j, i] -= 1 / element.value
     keep = [position for position in range(len(nodes)) if position != index[second]]
     current = np.zeros(len(keep))
     current[keep.index(index[first])] = 1.0
-    voltage = np.linalg.lstsq(conductance[np.ix_(keep, keep)], current, rcond=None)[0]
+    voltage = np.linalg.solve(conductance[np.ix_(keep, keep)], current)
     return voltage[keep.index(index[first])]
 
 
-# Two fingers that share one diffusion strip with no contact of its own between them, named by reading
-# each cell's extracted devices: (device, terminal area key) twice and the diffusion layer.
-SHARED = {
-    "sky130_fd_sc_hd__clkinv_8": (("X19", 2, "as"), ("X2", 0, "ad"), "ndiff"),
-    "sky130_fd_sc_hd__nand4b_2": (("X9", 0, "ad"), ("X6", 2, "as"), "ndiff"),
-    "sky130_fd_sc_hd__o2bb2ai_1": (("X3", 2, "as"), ("X4", 0, "ad"), "ndiff"),
+# LAYOUT PATHS
+
+LI = "(allli)/locali"
+POLY = "(allpolynonres)/active"
+POLY_CONTACT = "pc,xpc"
+NOMINAL = "variants (),(orig),(si)"
+
+Layout = collections.namedtuple("Layout", "rectangles labels")
+
+# A leg is a straight run of one layer: the region the current crosses along the axis, and the .mag
+# rectangles (section, x0 y0 x1 y1) that must cover it. A contact is a list of parallel cuts.
+Leg = collections.namedtuple("Leg", "layer region axis cover")
+Contact = collections.namedtuple("Contact", "kind cuts")
+LayoutPath = collections.namedtuple("LayoutPath", "first second pin contacts legs tolerance")
+
+# Legs run from contact centres, and into a crossing piece as far as its centre line, as Magic counts
+# them. Diffusion and diffusion contacts are ideal in the extraction, so a terminal's contact adds no
+# resistance. Magic places a gate terminal in the middle of the gate.
+PATHS = {
+    # Y.t7 is the drain between fingers X2 and X19, Y.t8 the drain between X3 and X9. Counting from the
+    # edges of the two contacts and of the bar would drop 1.8 of the 7.5 squares, so the path is allowed
+    # 25 %. The rest of the Y ring lies in parallel and takes about 4 % off the netlist's value.
+    "sky130_fd_sc_hd__clkinv_8": LayoutPath(
+        "Y.t7", "Y.t8", None, [],
+        [
+            # drain strap of Y.t7 up to the centre line of the bar
+            Leg(LI, (823, 89, 861, 156), "y",
+                [("ndiffc", (825, 72, 859, 106)), ("locali", (823, 72, 825, 106)), ("locali", (859, 72, 861, 106)),
+                 ("locali", (823, 106, 861, 139)), ("locali", (23, 139, 1088, 173))]),
+            # bar between the two straps
+            Leg(LI, (689, 139, 823, 173), "x", [("locali", (23, 139, 1088, 173))]),
+            # drain strap of Y.t8
+            Leg(LI, (651, 89, 689, 156), "y",
+                [("ndiffc", (653, 72, 687, 106)), ("locali", (651, 72, 653, 106)), ("locali", (687, 72, 689, 106)),
+                 ("locali", (651, 106, 689, 139)), ("locali", (23, 139, 1088, 173))]),
+        ],
+        0.25),
+    # a_465_47.t0 is the diffusion between the B fingers X1 and X3, a_465_47.t1 the one between the C
+    # fingers X6 and X9, joined by one straight strap. Counting from the contact edges instead of their
+    # centres would drop 0.8 of the 6.5 squares, 12.5 %, so the path is allowed 15 %.
+    "sky130_fd_sc_hd__nand4b_2": LayoutPath(
+        "a_465_47.t0", "a_465_47.t1", None, [],
+        [
+            Leg(LI, (492, 51, 764, 93), "x",
+                [("ndiffc", (475, 59, 509, 93)), ("ndiffc", (747, 59, 781, 93)), ("locali", (509, 59, 747, 93)),
+                 ("locali", (459, 51, 797, 59))]),
+        ],
+        0.15),
+    # From the A1_N pin, which sits on its poly contact, to the gate of the PMOS X5. The spread from the
+    # cut and the turn into the neck can move the poly count by 0.75 square, 9 % of the path with its
+    # contact, so the path is allowed 10 %.
+    "sky130_fd_sc_hd__o2bb2ai_1": LayoutPath(
+        "A1_N", "A1_N.t1", ("A1_N", (29, 221, 63, 255)),
+        [Contact(POLY_CONTACT, [("polycont", (37, 215, 71, 249))])],
+        [
+            # pad from the cut's centre to the centre line of the neck
+            Leg(POLY, (54, 199, 97, 265), "x",
+                [("polycont", (37, 215, 71, 249)), ("poly", (71, 215, 112, 249)), ("poly", (21, 249, 112, 265)),
+                 ("poly", (21, 199, 112, 215))]),
+            # neck up to the PMOS
+            Leg(POLY, (82, 265, 112, 297), "y", [("poly", (82, 265, 112, 297))]),
+            # lower half of the gate
+            Leg(POLY, (82, 297, 112, 397), "y", [("scpmoshvt", (82, 297, 112, 497))]),
+        ],
+        0.10),
 }
 
 
-@pytest.mark.parametrize("cell", sorted(SHARED))
-def test_terminal_resistance_against_sheet(built, cell):
-    # A strip of diffusion W wide shared by two fingers has the length (area1 + area2) / W, where Magic
-    # gives each finger's terminal its half of the area; its resistance is the sheet resistance times
-    # length over width.
+def _parse_layout(text, source):
+    rectangles = collections.defaultdict(set)
+    labels = set()
+    section = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if line.startswith("<<"):
+            section = words[1]
+            continue
+        if not words or words[0] not in ("rect", "flabel", "rlabel"):
+            continue
+        start = 1 if words[0] == "rect" else 3 if words[2:3] == ["s"] else 2
+        corners = words[start:start + 4]
+        if section is None or len(corners) != 4 or not all(re.fullmatch(r"-?\d+", word) for word in corners):
+            raise ValueError(f"{source}:{number}: not a rectangle: {line}")
+        if words[0] == "rect":
+            rectangles[section].add(tuple(map(int, corners)))
+        else:
+            labels.add((words[-1], words[1], tuple(map(int, corners))))
+    return Layout(rectangles, labels)
+
+
+def _layout(cell):
+    path = kit.mag_dir() / f"{cell}.mag"
+    return _parse_layout(path.read_text(), path.name)
+
+
+def _kit_tech():
+    return (kit.magicrc().parent / "sky130A.tech").read_text()
+
+
+def _variant_blocks(text):
+    """Sheet resistance (ohm per square) and contact resistance (ohm per cut) by variant line of the extract section."""
+    blocks = {}
+    section = values = None
+    for line in text.splitlines():
+        words = line.split()
+        if line and not line[0].isspace() and len(words) == 1:
+            section, values = words[0], None
+        elif section == "extract" and words and words[0] == "variants":
+            values = blocks.setdefault(line.strip(), {})
+        elif values is not None and len(words) >= 3 and words[0] in ("resist", "contact"):
+            values[words[1]] = None if words[2] == "None" else int(words[2]) / 1000
+    return blocks
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return _variant_blocks(_kit_tech())[NOMINAL]
+
+
+def _present(layout, cell, section, rectangle):
+    if rectangle not in layout.rectangles.get(section, ()):
+        raise AssertionError(f"{cell}.mag: no rect {' '.join(map(str, rectangle))} in << {section} >>")
+
+
+def _squares(leg, layout, cell):
+    x0, y0, x1, y1 = leg.region
+    covered = np.zeros((x1 - x0, y1 - y0), dtype=bool)
+    for section, rectangle in leg.cover:
+        _present(layout, cell, section, rectangle)
+        left, bottom, right, top = rectangle
+        covered[np.clip(left - x0, 0, x1 - x0):np.clip(right - x0, 0, x1 - x0),
+                np.clip(bottom - y0, 0, y1 - y0):np.clip(top - y0, 0, y1 - y0)] = True
+    if not covered.all():
+        raise AssertionError(f"{cell}.mag: the rectangles leave part of {leg.layer} region {leg.region} uncovered")
+    along, across = (x1 - x0, y1 - y0) if leg.axis == "x" else (y1 - y0, x1 - x0)
+    return along / across
+
+
+def _overlap(one, other):
+    return one[0] < other[2] and other[0] < one[2] and one[1] < other[3] and other[1] < one[3]
+
+
+def _layout_resistance(path, layout, cell, sheets):
+    if path.pin is not None:
+        name, rectangle = path.pin
+        if (name, "locali", rectangle) not in layout.labels:
+            raise AssertionError(f"{cell}.mag: no locali pin {name} at {rectangle}")
+        if not _overlap(rectangle, path.contacts[0].cuts[0][1]):
+            raise AssertionError(f"{cell}.mag: pin {name} is off its contact")
+    total = 0.0
+    for contact in path.contacts:
+        for section, rectangle in contact.cuts:
+            _present(layout, cell, section, rectangle)
+        total += sheets[contact.kind] / len(contact.cuts)
+    for leg in path.legs:
+        total += _squares(leg, layout, cell) * sheets[leg.layer]
+    return total
+
+
+def _check_path(extracted, cell, layout, sheets):
+    """The path's resistance from the layout and from the netlist, which must agree within its tolerance."""
+    path = PATHS[cell]
+    calculated = _layout_resistance(path, layout, cell, sheets)
+    found = _between(extracted, path.first, path.second)
+    if abs(found - calculated) > path.tolerance * calculated:
+        raise AssertionError(f"{cell}: {path.first} to {path.second} is {found:.4g} ohm in the netlist and "
+                             f"{calculated:.4g} ohm from the layout, more than {path.tolerance:.0%} apart")
+    return calculated, found
+
+
+@pytest.mark.parametrize("cell", sorted(PATHS))
+def test_terminal_resistance_against_layout(built, nominal, cell):
+    _check_path(_read(built, cell), cell, _layout(cell), nominal)
+
+
+@pytest.mark.parametrize("net, factor", [(None, 1e-3), ("A1_N", 0.5)])
+def test_resistors_scaled_fail(built, nominal, net, factor):
+    cell = "sky130_fd_sc_hd__o2bb2ai_1"
+    extracted = _read(built, cell)
+    for element in extracted.of_kind("R"):
+        if net is None or extract.net_of(element.nodes[0]) == net:
+            element.value *= factor
+    with pytest.raises(AssertionError, match="apart"):
+        _check_path(extracted, cell, _layout(cell), nominal)
+
+
+@pytest.mark.parametrize("cell", sorted(PATHS))
+@pytest.mark.parametrize("side", [1, -1], ids=["high", "low"])
+def test_path_tolerance_edges(built, nominal, cell, side):
+    layout = _layout(cell)
+    calculated, found = _check_path(_read(built, cell), cell, layout, nominal)
+    edge = (1 + side * PATHS[cell].tolerance) * calculated / found
+    for margin, fails in ((1 - side * 1e-3, False), (1 + side * 1e-3, True)):
+        extracted = _read(built, cell)
+        for element in extracted.of_kind("R"):
+            element.value *= edge * margin
+        if fails:
+            with pytest.raises(AssertionError, match="apart"):
+                _check_path(extracted, cell, layout, nominal)
+        else:
+            _check_path(extracted, cell, layout, nominal)
+
+
+def test_layout_path_refuses_bad_input(built, nominal):
+    cell = "sky130_fd_sc_hd__o2bb2ai_1"
+    path = kit.mag_dir() / f"{cell}.mag"
+    text = path.read_text()
+    extracted = _read(built, cell)
+
+    # neck of the PMOS gone
+    layout = _parse_layout(text, path.name)
+    layout.rectangles["poly"].discard((82, 265, 112, 297))
+    with pytest.raises(AssertionError, match="no rect 82 265 112 297 in << poly >>"):
+        _check_path(extracted, cell, layout, nominal)
+
+    # region past its rectangles
+    leg = Leg(POLY, (82, 265, 112, 300), "y", [("poly", (82, 265, 112, 297))])
+    with pytest.raises(AssertionError, match="uncovered"):
+        _squares(leg, _parse_layout(text, path.name), cell)
+
+    # garbled rectangle
+    garbled = text.replace("rect 82 265 112 297\n", "rect 82 265 112\n", 1)
+    line = garbled.splitlines().index("rect 82 265 112") + 1
+    with pytest.raises(ValueError, match=rf"{cell}.mag:{line}: not a rectangle"):
+        _parse_layout(garbled, path.name)
+
+    # path node without resistors
+    extracted.elements = [element for element in extracted.elements
+                          if element.kind != "R" or "A1_N.t1" not in element.nodes]
+    with pytest.raises(AssertionError, match="node A1_N.t1 has no resistor"):
+        _check_path(extracted, cell, _parse_layout(text, path.name), nominal)
+
+    # nodes in two pieces
+    apart = netlist.parse(".subckt two a b\nR0 a a.n0 1\nR1 b b.n0 1\n.ends\n")["two"]
+    with pytest.raises(AssertionError, match="no resistor path from a to b"):
+        _between(apart, "a", "b")
+
+
+def test_stacked_fingers_share_a_node(built):
+    # X4 (gate A1_N, source on VGND) and X3 (gate A2_N, drain on a_112_297) are stacked; the diffusion
+    # between their gates, x 112 to 154, has no contact.
+    cell = "sky130_fd_sc_hd__o2bb2ai_1"
     extracted = _read(built, cell)
     devices = {device.name: device for device in extracted.devices()}
-    (first, first_pin, first_key), (second, second_pin, second_key), layer = SHARED[cell]
-    width = netlist.size(devices[first], "w")
-    assert netlist.size(devices[second], "w") == width
-    length = (float(devices[first].params[first_key]) + float(devices[second].params[second_key])) / width
-    expected = _sheet_resistance(layer) * length / width
-    found = _between(extracted, devices[first].nodes[first_pin], devices[second].nodes[second_pin])
-    assert found == pytest.approx(expected, rel=0.01)
+    upper, lower = devices["X3"], devices["X4"]
+    assert [extract.net_of(node) for node in upper.nodes[:3]] == ["a_112_297", "A2_N", "a_112_47"]
+    assert [extract.net_of(node) for node in lower.nodes[:3]] == ["a_112_47", "A1_N", "VGND"]
+    assert upper.nodes[2] == lower.nodes[0]
+    assert not [element for element in extracted.of_kind("R")
+                if "a_112_47" in {extract.net_of(node) for node in element.nodes}]
+
+
+# DERIVED TECHNOLOGY FILE
+
+DIFFUSION = ("(*ndiff,nsd)/active", "(*pdiff,*psd)/active", "(*mvndiff,mvnsd)/active", "(*mvpdiff,*mvpsd)/active",
+             "ndc,nsc", "ndic,ndilvtc,nndic", "pdc,psc", "pdic,pdilvtc,pdihvtc", "mvndc,mvnsc,mvndic",
+             "mvpdc,mvpsc,mvpdic")
+KEPT = (POLY, LI, "(allm1)/metal1", "(allm2)/metal2", "(allm3)/metal3", "(allm4)/metal4", "(allm5)/metal5",
+        POLY_CONTACT, "mcon", "m2c", "m3c", "via3", "via4", "ndiffres/active", "(nwell)/well")
+CORNERS = (NOMINAL, "variants (hrhc),(hrlc)", "variants (lrhc),(lrlc)")
+
+
+def test_derived_tech():
+    text = _kit_tech()
+    derived = extract.derived_tech(text)
+    theirs, ours = _variant_blocks(text), _variant_blocks(derived)
+    for corner in CORNERS:
+        for key in DIFFUSION:
+            assert theirs[corner][key] > 0 and ours[corner][key] == 0, (corner, key)
+        for key in KEPT:
+            assert theirs[corner][key] > 0 and ours[corner][key] == theirs[corner][key], (corner, key)
+    changed = [line for line, kept in zip(text.splitlines(), derived.splitlines()) if line != kept]
+    assert len(changed) == len(CORNERS) * len(DIFFUSION) == extract.IDEAL_COUNT
+
+
+@pytest.mark.parametrize("edit", ["remove", "repeat"])
+def test_derived_tech_count_off(edit):
+    text = _kit_tech()
+    line = next(line for line in text.splitlines() if line.split()[:2] == ["contact", "pdc,psc"])
+    edited = text.replace(line + "\n", "" if edit == "remove" else line + "\n" + line + "\n", 1)
+    count = extract.IDEAL_COUNT - 1 if edit == "remove" else extract.IDEAL_COUNT + 1
+    with pytest.raises(extract.ExtractError, match=f"changed on {count} "):
+        extract.derived_tech(edited)

@@ -1,3 +1,4 @@
+tech load {{ tech }} -noprompt
 drc off
 crashbackups stop
 load {{ mag }} -dereference

@@ -51,6 +51,11 @@ meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 let charge = 0
 {% endif %}
 echo "AXPOINT {{ point.id }} $&tin $&tout $&tlow $&thigh $&tsettle $&vfirst $&vlast $&stop $&charge $&retried"
+* An output still unsettled after the retry leaves no need for the next estimate, and the stale stop would
+* double at every later point, so the deck ends here; the point already fails the deck.
+if abs(vlast - {{ sweep.final }}) > {{ settle }}
+quit
+end
 let need = tsettle - tin
 let slew = abs(thigh - tlow)
 set need_{{ point.id }} = "$&need"

@@ -1,0 +1,73 @@
+import pytest
+
+from axcorner import cli, pending
+
+
+def test_run_refuses_a_shipped_corner(capsys):
+    assert cli.main(["run", "--corner", "tt_025C_1v80"]) == 2
+    assert "sky130_fd_sc_hd__tt_025C_1v80.lib" in capsys.readouterr().err
+
+
+def test_run_refuses_within_5_mv(capsys):
+    assert cli.main(["run", "--corner", "tt:1.795:25"]) == 2
+    assert "sky130_fd_sc_hd__tt_025C_1v80.lib" in capsys.readouterr().err
+
+
+def test_validate_refuses_a_new_corner(capsys):
+    assert cli.main(["validate", "--corner", "tt_105C_1v70"]) == 2
+    assert "not a shipped" in capsys.readouterr().err
+
+
+def test_extrapolated_corner_warns(capsys, tmp_path):
+    # the run stops at extraction of a cell the kit lacks, after the corner was read
+    status = cli.main(["run", "--corner", "tt:1.70:125.1", "--cells", "nocell_1", "--build", str(tmp_path)])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert "warning" in error and "extrapolated" in error
+    cli.main(["run", "--corner", "tt:1.70:125", "--cells", "nocell_1", "--build", str(tmp_path)])
+    assert "extrapolated" not in capsys.readouterr().err
+
+
+def test_bad_corner_text(capsys):
+    assert cli.main(["run", "--corner", "tt_105X_1v70"]) == 2
+
+
+def test_kit_named_nokit(capsys, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    assert cli.main(["corners"]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_corners_lists_the_kit(capsys):
+    assert cli.main(["corners"]) == 0
+    assert "tt_025C_1v80" in capsys.readouterr().out
+
+
+# PENDING LIST
+
+def _write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_pending_rows(tmp_path, capsys):
+    path = _write(tmp_path, "# header\n\nown:cells:sky130_fd_sc_hd__fa_2   not characterised yet\n")
+    assert pending.main([str(path)]) == 0
+    assert "fa_2" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("key", ["axcorner:reference:tt_025C_1v80/extracted", "own:unseen:fa_2/A/SUM",
+                                 "own:paths:tt_105C_1v70", "axcorner:goals:kit_median_error_tt_025C_1v80_extracted_pct"])
+def test_pending_refuses_an_accuracy_gate(tmp_path, key):
+    path = _write(tmp_path, f"own:cells:x   a row\n{key}   6 % over\n")
+    assert pending.main([str(path)]) == 1
+
+
+@pytest.mark.parametrize("text", ["own:cells:x\n", "nokey   a reason\n"])
+def test_pending_garbled_row_fails(tmp_path, text):
+    assert pending.main([str(_write(tmp_path, text))]) == 1
+
+
+def test_pending_missing_file_fails(tmp_path):
+    assert pending.main([str(tmp_path / "none")]) == 1

@@ -1,0 +1,113 @@
+import copy
+
+import pytest
+
+from axcorner import corners, header, kit, liberty
+
+CORNER = corners.parse("tt_105C_1v70")
+HOT = corners.parse("tt:1.70:130")
+
+
+def _tables(offset, rows, columns):
+    return {kind: [[offset + index + 0.001 * row + 0.0001 * column + 1e-9 for column in range(columns)]
+                   for row in range(rows)] for index, kind in enumerate(liberty.TABLES)}
+
+
+def _cell(corner=CORNER):
+    # two outputs with their own grids, as fa_2's SUM and COUT have
+    return {
+        "cell": "sky130_fd_sc_hd__fa_2",
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "inputs": ["A", "B", "CIN"],
+        "capacitance": {pin: {"rise": 0.002 + index * 1e-4, "fall": 0.0018 + index * 1e-4}
+                        for index, pin in enumerate(["A", "B", "CIN"])},
+        "outputs": {
+            "COUT": {"function": "(A&B) | (A&CIN) | (B&CIN)", "index_1": [0.01, 0.1], "index_2": [0.0005, 0.01, 0.293]},
+            "SUM": {"function": "A^B^CIN", "index_1": [0.01, 0.1], "index_2": [0.0005, 0.02, 0.2884]},
+        },
+        "arcs": [
+            {"output": "COUT", "pin": "A", "when": "B&!CIN", "sense": "positive_unate", "tables": _tables(0.1, 2, 3)},
+            {"output": "SUM", "pin": "A", "when": "!B&!CIN", "sense": "positive_unate", "tables": _tables(0.2, 2, 3)},
+        ],
+    }
+
+
+def _write(tmp_path, cells, corner=CORNER, notes=()):
+    return liberty.write(cells, corner, tmp_path / liberty.file_name(corner), "axcorner run --corner test", notes)
+
+
+def _library(path):
+    return header.read_liberty(path)
+
+
+def test_round_trip(tmp_path):
+    data = _cell()
+    library = _library(_write(tmp_path, [data]))
+    assert library.name == "axcorner_sky130_fd_sc_hd__tt_105C_1v70"
+    assert float(library.simple("nom_voltage")) == pytest.approx(1.7)
+    assert float(library.simple("nom_temperature")) == pytest.approx(105)
+    conditions = library.subgroup("operating_conditions")
+    assert conditions.name == "tt_105C_1v70"
+    assert float(conditions.simple("voltage")) == pytest.approx(1.7)
+    cell = library.subgroup("cell")
+    assert float(cell.simple("area")) == pytest.approx(header.area("sky130_fd_sc_hd__fa_2"))
+    pins = {pin.name: pin for pin in cell.subgroups("pin")}
+    assert float(pins["A"].simple("capacitance")) == pytest.approx(0.0019)
+    assert float(pins["B"].simple("rise_capacitance")) == pytest.approx(0.0021)
+    for output in ("COUT", "SUM"):
+        loads = data["outputs"][output]["index_2"]
+        assert float(pins[output].simple("max_capacitance")) == pytest.approx(max(loads))
+        timing = pins[output].subgroup("timing")
+        arc = next(arc for arc in data["arcs"] if arc["output"] == output)
+        assert timing.simple("when") == arc["when"]
+        for kind in liberty.TABLES:
+            table = timing.subgroup(kind)
+            index_2 = [float(value) for value in table.complex("index_2")[0][0].split(",")]
+            assert index_2 == pytest.approx(loads)
+            rows = [[float(value) for value in row.split(",")] for row in table.complex("values")[0]]
+            for row, wanted in zip(rows, arc["tables"][kind], strict=True):
+                assert row == pytest.approx(wanted, rel=1e-6)
+
+
+def test_two_writes_are_identical(tmp_path):
+    first = _write(tmp_path / "one", [_cell()]).read_text()
+    second = _write(tmp_path / "two", [_cell()]).read_text()
+    assert first == second
+
+
+def test_comment_names_command_and_extrapolation(tmp_path):
+    note = corners.extrapolation_note(HOT)
+    text = _write(tmp_path, [_cell(HOT)], HOT, [note]).read_text()
+    comment = _library(tmp_path / liberty.file_name(HOT)).simple("comment")
+    assert "axcorner run --corner test" in comment
+    assert "extrapolated" in comment and "130" in comment
+    assert "extrapolated" not in _write(tmp_path / "plain", [_cell()]).read_text()
+    assert text
+
+
+def test_no_when_on_a_single_arc(tmp_path):
+    data = _cell()
+    data["arcs"] = data["arcs"][:1]
+    data["arcs"][0]["when"] = ""
+    text = _write(tmp_path, [data]).read_text()
+    assert "when" not in text
+
+
+@pytest.mark.parametrize("damage", ["missing table", "empty entry", "short row", "other corner"])
+def test_bad_input_fails(tmp_path, damage):
+    data = copy.deepcopy(_cell())
+    if damage == "missing table":
+        del data["arcs"][0]["tables"]["cell_rise"]
+    elif damage == "empty entry":
+        data["arcs"][0]["tables"]["cell_rise"][1][2] = None
+    elif damage == "short row":
+        data["arcs"][0]["tables"]["fall_transition"][0].pop()
+    else:
+        data["corner"]["name"] = "tt_025C_1v80"
+    with pytest.raises(liberty.LibertyError):
+        _write(tmp_path, [data])
+
+
+def test_missing_characterisation_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no characterisation"):
+        liberty.read_char(tmp_path, [kit.CELLS[0]])

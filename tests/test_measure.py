@@ -1,0 +1,421 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from axcorner import corners, deck, header, jobs, logic, measure, netlist
+from axcorner.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_025C_1v80"
+INVERTING = logic.Arc("Y", "A", (), "negative_unate")
+# Five rows and columns keep the half-step point (3, 3) apart from the corners, and row 2 holds the charge point.
+SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4]                 # ns
+LOADS = [0.0005, 0.001, 0.002, 0.004, 0.008]        # pF
+RUN_SECONDS = 60
+
+
+def subckt_of(path):
+    """Name and ports from the .subckt line; the behavioural source is beyond netlist.read_subckt."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return netlist.Subckt(words[1], words[2:])
+    raise AssertionError(f"{path}: no .subckt line")
+
+
+def element_values(path):
+    """Value of every R and C line of a case, by element name."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0].upper() in "RC":
+            found[words[0]] = netlist.number(words[3])
+    return found
+
+
+# CLOSED-FORM RC RESPONSE
+
+def ramp_crossings(ramp, tau, fractions):
+    """Times after the ramp start at which a first-order RC driven by a 0 to 1 ramp reaches each fraction."""
+    def rising(x):
+        x = np.maximum(x, 0.0)
+        return (x - tau * (1 - np.exp(-x / tau))) / ramp
+
+    def response(t):
+        return rising(t) - rising(t - ramp)
+
+    fractions = np.asarray(fractions, dtype=float)
+    low = np.zeros_like(fractions)
+    high = np.full_like(fractions, ramp + 50 * tau)
+    for _ in range(80):
+        middle = (low + high) / 2
+        below = response(middle) < fractions
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
+    return (low + high) / 2
+
+
+def expected_timing(kit_header, edge, slew, load, resistance, capacitance):
+    """Delay and transition in ns of the RC inverter, computed from its closed-form response."""
+    lower = kit_header.slew_lower_threshold_pct_rise / 100
+    upper = kit_header.slew_upper_threshold_pct_rise / 100
+    derate = kit_header.slew_derate_from_library
+    ramp = slew * 1e-9 * derate / (upper - lower)
+    tau = resistance * (capacitance + load * 1e-12)
+    levels = np.array([lower, kit_header.output_threshold_pct_rise / 100, upper])
+
+    # the input moves against the output, so a rising output answers a falling ramp
+    input_fraction = kit_header.input_threshold_pct_rise / 100
+    if edge == "rise":
+        t_in = deck.START + ramp * (1 - input_fraction)
+        t_low, t_half, t_high = deck.START + ramp_crossings(ramp, tau, levels)
+        transition = (t_high - t_low) / derate
+    else:
+        t_in = deck.START + ramp * input_fraction
+        t_low, t_half, t_high = deck.START + ramp_crossings(ramp, tau, 1 - levels)
+        transition = (t_low - t_high) / derate
+    return (t_half - t_in) * 1e9, transition * 1e9
+
+
+# DECKS
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Both fake cells through ngspice, two processes at once, with their sweeps and stdout."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    corner = corners.parse(CORNER)
+    kit_header = header.read_header()
+    started = {}
+    for name in ("rc_inverter", "rc_stuck"):
+        folder = tmp_path_factory.mktemp(name)
+        path = folder / f"{name}.spice"
+        shutil.copy(CASES / path.name, path)
+        subckt = subckt_of(path)
+        text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corner, [INVERTING],
+                                   {"Y": (SLEWS, LOADS)}, kit_header, {0})
+        (folder / "cell.sp").write_text(text)
+        (folder / ".spiceinit").write_text(jobs.SPICEINIT)
+        process = subprocess.Popen(["ngspice", "-b", "cell.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL, text=True,
+                                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+        started[name] = (process, sweeps)
+
+    # a deck that runs on past its time is stopped and fails the test instead of filling memory
+    found = {}
+    for name, (process, sweeps) in started.items():
+        try:
+            stdout, _ = process.communicate(timeout=RUN_SECONDS)
+        except subprocess.TimeoutExpired:
+            for other, _ in started.values():
+                other.kill()
+                other.communicate()
+            pytest.fail(f"{name} deck ran past {RUN_SECONDS} s")
+        assert process.returncode == 0, f"{name} deck: ngspice exited {process.returncode}"
+        found[name] = (sweeps, stdout)
+    return corner, kit_header, found
+
+
+def test_rc_inverter_timing_matches_closed_form(runs):
+    corner, kit_header, found = runs
+    sweeps, stdout = found["rc_inverter"]
+    values = element_values(CASES / "rc_inverter.spice")
+    tables, _, stats = measure.measure(sweeps, stdout, kit_header, corner.vdd)
+
+    assert sorted(tables) == [0]
+    halves = sum(point.half for sweep in sweeps for point in sweep.points)
+    assert halves == 2 * len(deck.HALF_STEP_POINTS)
+    assert stats["transients"] == 2 * len(SLEWS) * len(LOADS) + stats["retries"] + halves
+    for edge in ("rise", "fall"):
+        for row, slew in enumerate(SLEWS):
+            for column, load in enumerate(LOADS):
+                delay, transition = expected_timing(kit_header, edge, slew, load, values["R1"], values["C1"])
+                where = f"{edge}, slew {slew} ns, load {load} pF"
+                assert tables[0][f"cell_{edge}"][row][column] == pytest.approx(delay, rel=0.005, abs=2e-4), where
+                assert tables[0][f"{edge}_transition"][row][column] == pytest.approx(
+                    transition, rel=0.005, abs=2e-4), where
+
+
+def test_rc_inverter_input_ramp(runs):
+    corner, kit_header, found = runs
+    sweeps, stdout = found["rc_inverter"]
+    points, _ = measure.lines(stdout)
+    for sweep in sweeps:
+        for point in sweep.points:
+            assert points[point.id]["tin"] == pytest.approx(deck.START + point.ramp / 2, abs=1e-14)
+
+
+def test_rc_inverter_pin_capacitance(runs):
+    corner, kit_header, found = runs
+    sweeps, stdout = found["rc_inverter"]
+    values = element_values(CASES / "rc_inverter.spice")
+    _, charges, _ = measure.measure(sweeps, stdout, kit_header, corner.vdd)
+
+    assert sorted(charges) == [("A", "fall"), ("A", "rise")]
+    for edge in ("rise", "fall"):
+        assert charges[("A", edge)] == pytest.approx(values["Cin"] * 1e12, rel=0.01)
+
+
+def test_output_that_never_switches_fails(runs):
+    corner, kit_header, found = runs
+    sweeps, stdout = found["rc_stuck"]
+
+    # the deck stops at the first point that does not settle
+    assert len([line for line in stdout.splitlines() if line.startswith("AXPOINT")]) == 1
+
+    with pytest.raises(MeasureError, match=re.escape(sweeps[0].title)):
+        measure.measure(sweeps, stdout, kit_header, corner.vdd)
+
+
+# PRINTED LINES
+
+POINT = "AXPOINT 7 2.66667E-11 4.42904E-11 2.98531E-11 6.49109E-11 1.32276E-10 2.22045E-16 1.7852 1.36667E-10 0 0"
+HALF = "AXHALF 7 2.66667E-11 4.42873E-11 2.98572E-11 6.49027E-11"
+
+
+def test_lines_reads_points_and_halves():
+    points, halves = measure.lines(f"tin = 2.666666e-11\n{POINT}\n{HALF}\nngspice-45 done\n")
+    assert sorted(points) == [7]
+    assert sorted(halves) == [7]
+    assert points[7]["tout"] == pytest.approx(4.42904e-11)
+    assert points[7]["vlast"] == pytest.approx(1.7852)
+    assert points[7]["retried"] == 0
+    assert halves[7]["thigh"] == pytest.approx(6.49027e-11)
+
+
+@pytest.mark.parametrize("line", [
+    POINT.replace("4.42904E-11", "4.42904E-11.5"),
+    POINT.replace("4.42904E-11", "nan"),
+    POINT.replace("4.42904E-11", "1e999"),
+    POINT.replace("AXPOINT 7", "AXPOINT x7"),
+    HALF.replace("6.49027E-11", "6.49O27E-11"),
+])
+def test_lines_garbled_fails(line):
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.lines(line)
+
+
+@pytest.mark.parametrize("line", [
+    POINT.replace(" 4.42904E-11", ""),
+    POINT + " 0",
+    HALF.replace(" 6.49027E-11", ""),
+])
+def test_lines_wrong_field_count_fails(line):
+    with pytest.raises(MeasureError, match="incomplete"):
+        measure.lines(line)
+
+
+def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15):
+    """AXPOINT and AXHALF lines whose delay and transition in ps encode edge, row and column."""
+    found = []
+    for sweep in sweeps:
+        rising = sweep.edge == "rise"
+        for point in sweep.points:
+            delay = 10 + point.row + 10 * point.column + (100 if rising else 200)
+            transition = 5 + 2 * point.row + 20 * point.column + (300 if rising else 400)
+            tin, tout = 20.0, 20.0 + delay
+            start, end = tout - transition / 2, tout + transition / 2
+            tlow, thigh = (start, end) if rising else (end, start)
+            vfirst, vlast = (0.0, vdd) if rising else (vdd, 0.0)
+            drawn = (charge if sweep.in_edge == "fall" else -charge) if point.charge else 0.0
+            times = " ".join(f"{value * 1e-12:.6e}" for value in (tin, tout, tlow, thigh))
+            if point.id != skip:
+                found.append(f"AXPOINT {point.id} {times} {(end + 50) * 1e-12:.6e} {vfirst} {vlast} "
+                             f"{(end + 80) * 1e-12:.6e} {drawn} 0")
+            if point.half and point.id != skip_half:
+                found.append(f"AXHALF {point.id} {times}")
+    return "\n".join(found) + "\n"
+
+
+def test_measure_tables_from_printed_lines():
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    tables, charges, stats = measure.measure(sweeps, printed_deck(sweeps, 1.8), kit_header, 1.8)
+
+    for edge, delay_offset, transition_offset in (("rise", 100, 300), ("fall", 200, 400)):
+        for row in range(len(SLEWS)):
+            for column in range(len(LOADS)):
+                delay = (10 + row + 10 * column + delay_offset) * 1e-3
+                transition = (5 + 2 * row + 20 * column + transition_offset) * 1e-3
+                assert tables[0][f"cell_{edge}"][row][column] == pytest.approx(delay, rel=1e-6)
+                assert tables[0][f"{edge}_transition"][row][column] == pytest.approx(transition, rel=1e-6)
+    assert charges == pytest.approx({("A", "rise"): 3e-15 / 1.8 * 1e12, ("A", "fall"): 3e-15 / 1.8 * 1e12})
+    assert stats["retries"] == 0
+    assert len(stats["half_step"]) == 2 * len(deck.HALF_STEP_POINTS)
+
+
+def test_measure_missing_point_or_rerun_fails():
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    point = sweeps[1].points[7]
+    with pytest.raises(MeasureError, match=re.escape(f"{sweeps[1].title}: point {point.id} missing")):
+        measure.measure(sweeps, printed_deck(sweeps, 1.8, skip=point.id), kit_header, 1.8)
+
+    half = next(point for point in sweeps[1].points if point.half)
+    with pytest.raises(MeasureError, match=re.escape(f"{sweeps[1].title}: half-step rerun of point {half.id}")):
+        measure.measure(sweeps, printed_deck(sweeps, 1.8, skip_half=half.id), kit_header, 1.8)
+
+
+def test_measure_charge_of_wrong_sign_fails():
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    with pytest.raises(MeasureError, match=re.escape(f"{sweeps[0].title}: pin A drew charge of the wrong sign")):
+        measure.measure(sweeps, printed_deck(sweeps, 1.8, charge=-3e-15), kit_header, 1.8)
+
+
+def test_measure_names_the_arc_of_a_bad_line():
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, set(), 1.8)
+    point = sweeps[1].points[5]
+    line = POINT.replace("AXPOINT 7", f"AXPOINT {point.id}").replace(" 4.42904E-11", "")
+    with pytest.raises(MeasureError, match=re.escape(f"{sweeps[1].title}, slew {point.slew} ns, load {point.load} pF")):
+        measure.measure(sweeps, line, kit_header, 1.8)
+
+
+# TIMING
+
+def crossings(tin, tout, tlow, thigh):
+    return {"tin": tin * 1e-12, "tout": tout * 1e-12, "tlow": tlow * 1e-12, "thigh": thigh * 1e-12}
+
+
+def test_timing_rise_and_fall():
+    delay, transition = measure.timing(crossings(10, 30, 20, 50), "rise", 1.0)
+    assert delay == pytest.approx(20e-12)
+    assert transition == pytest.approx(30e-12)
+    delay, transition = measure.timing(crossings(10, 30, 50, 20), "fall", 1.0)
+    assert delay == pytest.approx(20e-12)
+    assert transition == pytest.approx(30e-12)
+
+
+def test_timing_divides_by_derate():
+    _, transition = measure.timing(crossings(10, 30, 20, 50), "rise", 0.5)
+    assert transition == pytest.approx(60e-12)
+
+
+@pytest.mark.parametrize("edge, values", [
+    ("rise", crossings(10, 30, 50, 20)),
+    ("fall", crossings(10, 30, 20, 50)),
+    ("rise", crossings(10, 30, 20, 20)),
+    ("fall", crossings(10, 30, 20, 20)),
+])
+def test_timing_crossings_out_of_order_fail(edge, values):
+    with pytest.raises(MeasureError, match=f"{edge} crossings are out of order"):
+        measure.timing(values, edge, 1.0)
+
+
+# SETTLING
+
+VDD = 1.8
+BAND = deck.SETTLE * VDD
+
+
+@pytest.mark.parametrize("edge, vfirst, vlast", [
+    ("rise", 0.99 * BAND, VDD - 0.99 * BAND),
+    ("rise", -0.99 * BAND, VDD + 0.99 * BAND),
+    ("fall", VDD - 0.99 * BAND, 0.99 * BAND),
+    ("fall", VDD + 0.99 * BAND, -0.99 * BAND),
+])
+def test_settled_just_inside(edge, vfirst, vlast):
+    measure.check_settled({"vfirst": vfirst, "vlast": vlast}, edge, VDD)
+
+
+@pytest.mark.parametrize("edge, vfirst, vlast, message", [
+    ("rise", 0.0, VDD - 1.01 * BAND, "ends at"),
+    ("rise", 0.0, VDD + 1.01 * BAND, "ends at"),
+    ("fall", VDD, 1.01 * BAND, "ends at"),
+    ("fall", VDD, -1.01 * BAND, "ends at"),
+    ("rise", 1.01 * BAND, VDD, "starts at"),
+    ("rise", -1.01 * BAND, VDD, "starts at"),
+    ("fall", VDD - 1.01 * BAND, 0.0, "starts at"),
+    ("fall", VDD + 1.01 * BAND, 0.0, "starts at"),
+    ("rise", VDD, VDD, "starts at"),
+    ("fall", 0.0, 0.0, "starts at"),
+])
+def test_settled_just_past_fails(edge, vfirst, vlast, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.check_settled({"vfirst": vfirst, "vlast": vlast}, edge, VDD)
+
+
+# HALF-STEP RERUN
+
+def run_with(delay, transition):
+    """Printed crossings of a rising output with the given delay and transition in ps."""
+    return crossings(10, 10 + delay, 20, 20 + transition)
+
+
+# 100 ps gives a 0.5 ps bound (the percentage decides), 10 ps the 0.2 ps floor
+@pytest.mark.parametrize("full, half, excess", [
+    (run_with(100.49, 30), run_with(100, 30), -0.01),
+    (run_with(100.51, 30), run_with(100, 30), 0.01),
+    (run_with(30, 100.49), run_with(30, 100), -0.01),
+    (run_with(30, 100.51), run_with(30, 100), 0.01),
+    (run_with(10.19, 30), run_with(10, 30), -0.01),
+    (run_with(10.21, 30), run_with(10, 30), 0.01),
+    (run_with(30, 10.19), run_with(30, 10), -0.01),
+    (run_with(30, 10.21), run_with(30, 10), 0.01),
+    (run_with(10.21, 100.49), run_with(10, 100), 0.01),
+    (run_with(10.19, 100.51), run_with(10, 100), 0.01),
+])
+def test_half_step_bound(full, half, excess):
+    assert measure.half_step_error(None, full, half, "rise", 1.0) == pytest.approx(excess, abs=1e-6)
+    swapped = measure.half_step_error(None, half, full, "rise", 1.0)
+    assert (swapped > 0) == (excess > 0)
+
+
+def test_half_step_falling_output():
+    full = crossings(10, 110.51, 50, 20)
+    half = crossings(10, 110, 50, 20)
+    assert measure.half_step_error(None, full, half, "fall", 1.0) == pytest.approx(0.01, abs=1e-6)
+
+
+# SWEEPS
+
+def sweeps_of(arcs, kit_header=None, charge_arcs=frozenset()):
+    kit_header = kit_header or header.read_header()
+    return deck.sweeps(arcs, {"Y": (SLEWS, LOADS)}, kit_header, set(charge_arcs), 1.8)
+
+
+def test_input_edge_follows_sense():
+    following = logic.Arc("Y", "B", (("A", 1),), "positive_unate")
+    found = sweeps_of([INVERTING, following])
+    assert [(sweep.arc, sweep.edge, sweep.in_edge) for sweep in found] == [
+        (0, "rise", "fall"), (0, "fall", "rise"), (1, "rise", "rise"), (1, "fall", "fall")]
+    assert found[2].levels == {"A": 1.8}
+
+
+def test_ramp_is_rail_to_rail():
+    kit_header = replace(header.read_header(), slew_lower_threshold_pct_rise=20.0,
+                         slew_upper_threshold_pct_rise=80.0, slew_derate_from_library=1.0)
+    for sweep in sweeps_of([INVERTING], kit_header):
+        for point in sweep.points:
+            assert point.ramp == pytest.approx(point.slew * 1e-9 / 0.6, rel=1e-12)
+            assert point.t0 == deck.START
+
+    derated = replace(kit_header, slew_derate_from_library=0.5)
+    for sweep in sweeps_of([INVERTING], derated):
+        for point in sweep.points:
+            assert point.ramp == pytest.approx(point.slew * 1e-9 * 0.5 / 0.6, rel=1e-12)
+
+
+def test_point_ids_unique():
+    arcs = [INVERTING, logic.Arc("Y", "B", (("A", 1),), "positive_unate")]
+    ids = [point.id for sweep in sweeps_of(arcs) for point in sweep.points]
+    assert len(ids) == 2 * 2 * len(SLEWS) * len(LOADS)
+    assert sorted(ids) == list(range(len(ids)))
+
+
+def test_half_step_and_charge_points():
+    arcs = [INVERTING, logic.Arc("Y", "B", (("A", 1),), "positive_unate")]
+    found = sweeps_of(arcs, charge_arcs={1})
+    expected = {(row % len(SLEWS), column % len(LOADS)) for row, column in deck.HALF_STEP_POINTS}
+    for sweep in found:
+        halves = {(point.row, point.column) for point in sweep.points if point.half}
+        charged = {(point.row, point.column) for point in sweep.points if point.charge}
+        assert halves == (expected if sweep.arc == 0 else set())
+        assert charged == ({(2, 0)} if sweep.arc == 1 else set())
