@@ -13,7 +13,6 @@ STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or 
 MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
 SETTLE = 0.01                   # share of the supply within which an output has settled
 FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
-HALF_STEP_POINTS = ((0, 0), (0, -1), (-1, 0), (-1, -1), (3, 3))
 
 
 @dataclass
@@ -106,10 +105,20 @@ def _estimate(point, grid, previous, slews, loads):
     point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
 
 
+def half_step_points(rows, columns):
+    """The grid's four corners and its middle point, as (row, column)."""
+    return sorted({(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1), (rows // 2, columns // 2)})
+
+
+def thresholds(header, edge):
+    """Delay threshold and slew thresholds of one edge, as shares of the supply."""
+    return (getattr(header, f"output_threshold_pct_{edge}") / 100,
+            getattr(header, f"slew_lower_threshold_pct_{edge}") / 100,
+            getattr(header, f"slew_upper_threshold_pct_{edge}") / 100)
+
+
 def sweeps(arcs, grids, header, charge_arcs, vdd):
     """Every arc, edge and grid point in deck order, with the neighbour each estimate comes from."""
-    low = header.slew_lower_threshold_pct_rise / 100
-    high = header.slew_upper_threshold_pct_rise / 100
     derate = header.slew_derate_from_library
     found = []
     count = 0
@@ -119,6 +128,7 @@ def sweeps(arcs, grids, header, charge_arcs, vdd):
         others = {output: grids[output][1][0] for output in grids if output != arc.output}
         for edge in ("rise", "fall"):
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
+            _, low, high = thresholds(header, "rise" if rising_input else "fall")
             sweep = Sweep(arc=index, title=f"{arc.title}, output {edge}", pin=arc.pin, output=arc.output,
                           edge=edge, in_edge="rise" if rising_input else "fall",
                           levels={name: level * vdd for name, level in arc.side},
@@ -135,7 +145,7 @@ def sweeps(arcs, grids, header, charge_arcs, vdd):
                     grid[-1].append(point)
                     sweep.points.append(point)
             if index == 0:
-                for row, column in HALF_STEP_POINTS:
+                for row, column in half_step_points(len(slews), len(loads)):
                     grid[row][column].half = True
             previous[(arc.output, edge)] = grid
             found.append(sweep)
@@ -152,19 +162,19 @@ def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, p
         "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
         "netlist": str(Path(path).resolve()), "inputs": inputs,
         "outputs": {output: f"{grids[output][1][0]}p" for output in grids},
-        "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd) for sweep in found],
-        "margin": MARGIN, "settle": SETTLE * vdd, "half": header.output_threshold_pct_rise / 100 * vdd,
-        "in_half": header.input_threshold_pct_rise / 100 * vdd,
-        "low": header.slew_lower_threshold_pct_rise / 100 * vdd,
-        "high": header.slew_upper_threshold_pct_rise / 100 * vdd,
+        "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],
+        "margin": MARGIN, "settle": SETTLE * vdd,
     }
     return environment.get_template("cell.sp.j2").render(**context), found
 
 
-def _view(sweep, vdd):
+def _view(sweep, vdd, header):
     rising_output = sweep.edge == "rise"
     rising_input = sweep.in_edge == "rise"
+    half, low, high = thresholds(header, sweep.edge)
     return {
+        "half": half * vdd, "low": low * vdd, "high": high * vdd,
+        "in_half": getattr(header, f"input_threshold_pct_{sweep.in_edge}") / 100 * vdd,
         "title": sweep.title, "pin": sweep.pin, "output": sweep.output,
         "levels": {name: _number(level) for name, level in sweep.levels.items()},
         "loads": {name: _number(load) for name, load in sweep.loads.items()},
@@ -174,7 +184,9 @@ def _view(sweep, vdd):
         "band": _number((1 - SETTLE) * vdd if rising_output else SETTLE * vdd),
         "points": [{
             "id": point.id, "t0": _number(point.t0), "t1": _number(point.t1),
-            "t50": _number(point.t0 + point.ramp / 2), "load": _number(point.load * 1e-12),
+            "t50": _number(point.t0 + point.ramp * (header.input_threshold_pct_rise / 100 if rising_input
+                                                     else 1 - header.input_threshold_pct_fall / 100)),
+            "load": _number(point.load * 1e-12),
             "ramp": _number(point.ramp), "need_est": point.need_est,
             "step": point.step, "charge": point.charge, "half": point.half,
         } for point in sweep.points],

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from axcorner import extract, kit, netlist
+from axcorner import cli, extract, kit, netlist, ticer
 
 CASES = Path(__file__).parent / "cases"
 
@@ -486,3 +486,30 @@ def test_derived_tech_count_off(edit):
     count = extract.IDEAL_COUNT - 1 if edit == "remove" else extract.IDEAL_COUNT + 1
     with pytest.raises(extract.ExtractError, match=f"changed on {count} "):
         extract.derived_tech(edited)
+
+
+# REDUCTION OF THE EXTRACTED CELLS
+
+@pytest.mark.parametrize("cell", kit.CELLS)
+def test_wide_band_leaves_every_cell_unchanged(built, cell):
+    extracted = _read(built, cell)
+    reduced = ticer.reduce(extracted, (1e-3, 1e30))
+    lines = [line.strip() for line in reduced.text.splitlines() if line.strip() and line[0] in "RCXM"]
+    assert lines == [element.line.strip() for element in extracted.elements]
+
+
+@pytest.mark.parametrize("cell", kit.CELLS)
+def test_default_band_keeps_ports_devices_and_dc(built, cell):
+    extracted = _read(built, cell)
+    reduced = netlist.parse(ticer.reduce(extracted, ticer.parse_band(cli.DEFAULT_BAND)).text, "reduced")[cell.lower()]
+    assert reduced.ports == extracted.ports
+    assert [device.line for device in reduced.devices()] == [device.line for device in extracted.devices()]
+    names, conductance, _ = ticer.matrices(extracted)
+    kept, reduced_conductance, _ = ticer.matrices(reduced)
+    fixed = [name for name in kept if name in names]
+    assert len(fixed) == len(kept)
+    index = [names.index(name) for name in fixed]
+    rest = [position for position in range(len(names)) if position not in index]
+    block = conductance[np.ix_(index, index)] - conductance[np.ix_(index, rest)] @ np.linalg.solve(
+        conductance[np.ix_(rest, rest)], conductance[np.ix_(rest, index)])
+    assert np.allclose(reduced_conductance, block, rtol=1e-9, atol=1e-12 * np.abs(block).max())

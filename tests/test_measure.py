@@ -130,7 +130,7 @@ def test_rc_inverter_timing_matches_closed_form(runs):
 
     assert sorted(tables) == [0]
     halves = sum(point.half for sweep in sweeps for point in sweep.points)
-    assert halves == 2 * len(deck.HALF_STEP_POINTS)
+    assert halves == 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
     assert stats["transients"] == 2 * len(SLEWS) * len(LOADS) + stats["retries"] + halves
     for edge in ("rise", "fall"):
         for row, slew in enumerate(SLEWS):
@@ -247,7 +247,7 @@ def test_measure_tables_from_printed_lines():
                 assert tables[0][f"{edge}_transition"][row][column] == pytest.approx(transition, rel=1e-6)
     assert charges == pytest.approx({("A", "rise"): 3e-15 / 1.8 * 1e12, ("A", "fall"): 3e-15 / 1.8 * 1e12})
     assert stats["retries"] == 0
-    assert len(stats["half_step"]) == 2 * len(deck.HALF_STEP_POINTS)
+    assert len(stats["half_step"]) == 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
 
 
 def test_measure_missing_point_or_rerun_fails():
@@ -413,7 +413,9 @@ def test_point_ids_unique():
 def test_half_step_and_charge_points():
     arcs = [INVERTING, logic.Arc("Y", "B", (("A", 1),), "positive_unate")]
     found = sweeps_of(arcs, charge_arcs={1})
-    expected = {(row % len(SLEWS), column % len(LOADS)) for row, column in deck.HALF_STEP_POINTS}
+    expected = set(deck.half_step_points(len(SLEWS), len(LOADS)))
+    assert expected == {(0, 0), (0, len(LOADS) - 1), (len(SLEWS) - 1, 0), (len(SLEWS) - 1, len(LOADS) - 1),
+                        (len(SLEWS) // 2, len(LOADS) // 2)}
     for sweep in found:
         halves = {(point.row, point.column) for point in sweep.points if point.half}
         charged = {(point.row, point.column) for point in sweep.points if point.charge}

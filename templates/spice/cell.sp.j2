@@ -40,10 +40,10 @@ tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
 end
 let vfirst = v({{ sweep.output }})[0]
-meas tran tin when v({{ sweep.pin }})={{ in_half }} {{ sweep.in_dir }}=1
-meas tran tout when v({{ sweep.output }})={{ half }} {{ sweep.out_dir }}=last
-meas tran tlow when v({{ sweep.output }})={{ low }} {{ sweep.out_dir }}=last
-meas tran thigh when v({{ sweep.output }})={{ high }} {{ sweep.out_dir }}=last
+meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.in_dir }}=1
+meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.out_dir }}=last
+meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.out_dir }}=last
+meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.out_dir }}=last
 meas tran tsettle when v({{ sweep.output }})={{ sweep.band }} {{ sweep.out_dir }}=last
 {% if point.charge %}
 meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
@@ -51,8 +51,8 @@ meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 let charge = 0
 {% endif %}
 echo "AXPOINT {{ point.id }} $&tin $&tout $&tlow $&thigh $&tsettle $&vfirst $&vlast $&stop $&charge $&retried"
-* An output still unsettled after the retry leaves no need for the next estimate, and the stale stop would
-* double at every later point, so the deck ends here; the point already fails the deck.
+* An output still unsettled after the retry ends the deck, which this point fails anyway. Left running, the
+* later points find no need to estimate from and double a stale stop at every point.
 if abs(vlast - {{ sweep.final }}) > {{ settle }}
 quit
 end
@@ -63,10 +63,10 @@ set slew_{{ point.id }} = "$&slew"
 {% if point.half %}
 let tmax = tmax / 2
 tran $&tmax $&stop 0 $&tmax
-meas tran tin when v({{ sweep.pin }})={{ in_half }} {{ sweep.in_dir }}=1
-meas tran tout when v({{ sweep.output }})={{ half }} {{ sweep.out_dir }}=last
-meas tran tlow when v({{ sweep.output }})={{ low }} {{ sweep.out_dir }}=last
-meas tran thigh when v({{ sweep.output }})={{ high }} {{ sweep.out_dir }}=last
+meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.in_dir }}=1
+meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.out_dir }}=last
+meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.out_dir }}=last
+meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.out_dir }}=last
 echo "AXHALF {{ point.id }} $&tin $&tout $&tlow $&thigh"
 {% endif %}
 destroy all

@@ -1,4 +1,3 @@
-* ideal inverter driving a single RC pole, tau 20 ps at no load
 .subckt rc_inverter A VGND VNB VPB VPWR Y
 B1 n1 VGND V = V(VPWR) - V(A)
 R1 n1 Y 5k

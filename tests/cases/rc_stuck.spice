@@ -1,4 +1,3 @@
-* output tied low through a resistor, no path from A
 .subckt rc_stuck A VGND VNB VPB VPWR Y
 R1 Y VGND 5k
 Cin A VGND 2f

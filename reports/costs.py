@@ -1,0 +1,71 @@
+"""Simulation costs: model loading per deck and one transient on reduced and full netlists."""
+
+import argparse
+import json
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from axcorner import cli, corners, jobs, kit
+
+LOAD_RUNS = 3
+
+
+def load_seconds(netlist, corner):
+    """Wall time of a deck that loads the models and the netlist, runs one operating point and quits."""
+    deck = (f"* model loading\n.lib \"{kit.models()}\" {corner.process}\n.include \"{Path(netlist).resolve()}\"\n"
+            f".temp {corner.temp}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
+    times = []
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "load.sp").write_text(deck)
+        (Path(folder) / ".spiceinit").write_text(jobs.SPICEINIT)
+        for _ in range(LOAD_RUNS):
+            start = time.monotonic()
+            subprocess.run(["ngspice", "-b", "load.sp"], cwd=folder, check=True, capture_output=True)
+            times.append(time.monotonic() - start)
+    return sum(times) / len(times)
+
+
+def deck_seconds(build, corner, cell, validate):
+    folder = Path(build) / ("validate" if validate else "") / "char" / corner.name / "run" / cell
+    stored = json.loads((folder / "result.json").read_text())
+    return stored["seconds"], stored["result"]["stats"]["transients"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build/costs")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    arguments = parser.parse_args()
+    corner = corners.parse(arguments.corner)
+    build = Path(arguments.build)
+    count = str(len(kit.CELLS))
+    if cli.main(["extract", "--build", str(build), "--jobs", count]) or \
+            cli.main(["reduce", "--build", str(build)]):
+        return 1
+    rows = []
+    for netlist in ("reduced", "full"):
+        if cli.main(["characterise", "--corner", corner.name, "--netlist", netlist, "--build", str(build),
+                     "--jobs", count]):
+            return 1
+        for cell in kit.CELLS:
+            seconds, transients = deck_seconds(build, corner, cell, validate=False)
+            path = build / ("reduce" if netlist == "reduced" else "extract") / f"{cell}.spice"
+            loading = load_seconds(path, corner)
+            rows.append((kit.short_name(cell), netlist, seconds, transients, loading,
+                         (seconds - loading) / transients))
+        # the full run would otherwise take the reduced run's results
+        for cell in kit.CELLS:
+            for folder in (build / "char" / corner.name / "run").glob(f"{cell}*"):
+                (folder / "result.json").unlink(missing_ok=True)
+    print(f"| cell | netlist | deck s | transients | loading s | s per transient |")
+    print("|---|---|---|---|---|---|")
+    for cell, netlist, seconds, transients, loading, each in rows:
+        print(f"| {cell} | {netlist} | {seconds:.1f} | {transients} | {loading:.2f} | {each:.3f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
