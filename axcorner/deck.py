@@ -13,6 +13,10 @@ STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or 
 MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
 SETTLE = 0.01                   # share of the supply within which an output has settled
 FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
+RETRIES = 1                     # doublings of the stop before a point fails the cell
+# A sweep's first point has no neighbour of its own arc, and another arc's first need can be four times
+# shorter (fa_2 at 1.40 V and -40 C), so it may double up to 6.4 ns.
+FIRST_RETRIES = 5
 
 
 @dataclass
@@ -29,6 +33,7 @@ class Point:
     half: bool = False
     t0: float = START
     need_est: str = ""
+    retries: int = RETRIES
     step: str = ""
 
     @property
@@ -92,7 +97,7 @@ def _estimate(point, grid, previous, slews, loads):
         ratio = slews[row] / slews[row - 1]
 
     if row == 0 and column == 0:
-        # another arc's first point can settle much sooner, so it only raises the deck's first guess
+        point.retries = FIRST_RETRIES
         point.need_est = _larger(_number(FIRST_GUESS), f"$need_{near}") if near is not None else _number(FIRST_GUESS)
         point.step = f"{_number(point.ramp)} / {STEPS_PER_EDGE}"
         return
@@ -188,6 +193,6 @@ def _view(sweep, vdd, header):
                                                      else 1 - header.input_threshold_pct_fall / 100)),
             "load": _number(point.load * 1e-12),
             "ramp": _number(point.ramp), "need_est": point.need_est,
-            "step": point.step, "charge": point.charge, "half": point.half,
+            "step": point.step, "charge": point.charge, "half": point.half, "retries": point.retries,
         } for point in sweep.points],
     }

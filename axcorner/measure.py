@@ -11,12 +11,14 @@ HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
 HALF_STEP_PCT = 0.5             # half-step rerun against the point, or
 HALF_STEP_PS = 0.2              # this many picoseconds, whichever is larger
 NETLISTS = {"reduced": "reduce", "full": "extract"}
-PINCAP_RATIO = 1.25             # delay-equivalent against charge-based pin capacitance, either way
-# The pin's delay is taken where it has covered 90 % of the swing. At 50 % the Miller charge of a cell
-# whose output switches later is not yet drawn, and clkinv_8's pin came out 30 % under its charge.
+PINCAP_TOLERANCE = 0.01         # charge through a driver resistor against the Liberty value
+# The delay-equivalent capacitance is reported with no limit: charging through a resistor weights the end
+# of the swing more than charge over swing does, so the two part with the shape of C(v), which moves with
+# Vt over the supply (1.34 times apart on clkinv_8 at 1.40 V and -40 C).
 PINCAP_LEVEL = 0.9
 PINCAP_TAU = 50e-12             # driver resistance times pin capacitance
 PINCAP_EDGE = 1e-12             # driver step, rail to rail
+PINCAP_SPAN = 20                # time constants simulated after the step
 
 
 class MeasureError(Exception):
@@ -109,10 +111,11 @@ def measure(sweeps, stdout, header, vdd):
                 raise MeasureError(f"{sweep.title}, slew {point.slew} ns, load {point.load} pF: {error}") from None
             delays[point.row][point.column] = delay * 1e9
             transitions[point.row][point.column] = transition * 1e9
-            stats["transients"] += 1 + int(values["retried"])
-            stats["retries"] += int(values["retried"])
-            # a retried point ran once to half its final stop before
-            stats["stop_s"] += values["stop"] * (1.5 if values["retried"] else 1.0)
+            retried = int(values["retried"])
+            stats["transients"] += 1 + retried
+            stats["retries"] += retried
+            # each retry ran to half the next one's stop before
+            stats["stop_s"] += values["stop"] * (2 - 0.5 ** retried)
             stats["settle_s"] += values["tsettle"]
             if point.charge:
                 sign = -1 if sweep.in_edge == "rise" else 1
@@ -137,50 +140,66 @@ def measure(sweeps, stdout, header, vdd):
     return arcs, charges, stats
 
 
-# PIN CAPACITANCE BY DRIVER DELAY
+# PIN CAPACITANCE, SECOND SIMULATION
 
-def pincap_deck(cell, subckt, path, corner, arc, capacitance, loads, pdk=None):
-    """A resistor drives the pin and, beside it, an ideal capacitor of the measured value."""
+def pincap_deck(cell, subckt, path, corner, arcs, capacitance, loads, pdk=None):
+    """Each input, in its first side state, charged through a resistor beside an ideal capacitor of its value."""
     from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-    mean = (capacitance["rise"] + capacitance["fall"]) / 2 * 1e-12
-    resistance = PINCAP_TAU / mean
-    stop = deck.START + PINCAP_EDGE + 12 * PINCAP_TAU
-    edges = [{"name": edge, "dir": edge, "capacitance": f"{capacitance[edge] * 1e-12:.6e}",
-              "v0": 0.0 if edge == "rise" else corner.vdd, "v1": corner.vdd if edge == "rise" else 0.0,
-              "t1": f"{deck.START + PINCAP_EDGE:.6e}",
-              "level": corner.vdd * (PINCAP_LEVEL if edge == "rise" else 1 - PINCAP_LEVEL)}
-             for edge in ("rise", "fall")]
+    cases = []
+    for pin in capacitance:
+        arc = next(arc for arc in arcs if arc.pin == pin)
+        resistance = PINCAP_TAU / ((capacitance[pin]["rise"] + capacitance[pin]["fall"]) / 2 * 1e-12)
+        for edge in ("rise", "fall"):
+            cases.append({
+                "pin": pin, "edge": edge, "resistance": f"{resistance:.6e}",
+                "capacitance": f"{capacitance[pin][edge] * 1e-12:.6e}",
+                "levels": {name: f"{level * corner.vdd:.6e}" for name, level in arc.side},
+                "v0": 0.0 if edge == "rise" else corner.vdd, "v1": corner.vdd if edge == "rise" else 0.0,
+                "t1": f"{deck.START + PINCAP_EDGE:.6e}",
+                "level": corner.vdd * (PINCAP_LEVEL if edge == "rise" else 1 - PINCAP_LEVEL),
+                "step": f"{PINCAP_TAU / 50:.6e}", "stop": f"{deck.START + PINCAP_EDGE + PINCAP_SPAN * PINCAP_TAU:.6e}",
+            })
     environment = Environment(loader=FileSystemLoader(deck.TEMPLATES), undefined=StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template("pincap.sp.j2").render(
-        cell=cell, pin=arc.pin, corner=corner, models=str(kit.models(pdk)), netlist=str(Path(path).resolve()),
-        resistance=f"{resistance:.6e}", capacitance=capacitance, edges=edges, start=f"{deck.START:.6e}",
-        step=f"{PINCAP_TAU / 100:.6e}", stop=f"{stop:.6e}",
-        levels={name: level * corner.vdd for name, level in arc.side}, loads=loads, ports=logic.wiring(subckt))
+        cell=cell, corner=corner, models=str(kit.models(pdk)), netlist=str(Path(path).resolve()),
+        inputs=list(capacitance), cases=cases, start=f"{deck.START:.6e}", short="1e-3", loads=loads,
+        ports=logic.wiring(subckt))
 
 
-def pincap_check(stdout, capacitance, ratio=PINCAP_RATIO):
-    """Equivalent capacitance per edge from the delay ratio; fails beyond the ratio either way."""
+def pincap_check(stdout, capacitance, vdd, tolerance=PINCAP_TOLERANCE):
+    """{pin: {edge: {"charge", "delay"}}} in pF; the charge through the resistor must match within the tolerance."""
     found = {}
     for line in stdout.splitlines():
         if not line.startswith("AXPINCAP"):
             continue
         words = line.split()
-        values = [netlist.number(word) for word in words[2:]]
-        if len(words) != 5 or any(value is None for value in values):
+        values = [netlist.number(word) for word in words[3:]]
+        if len(words) != 8 or any(value is None or not math.isfinite(value) for value in values):
             raise MeasureError(f"garbled pin capacitance line: {line.strip()}")
-        drive, pin, ideal = values
-        if pin <= drive or ideal <= drive:
-            raise MeasureError(f"pin capacitance deck: a node crossed before its driver: {line.strip()}")
-        found[words[1]] = capacitance[words[1]] * (pin - drive) / (ideal - drive)
-    if set(found) != {"rise", "fall"}:
-        raise MeasureError(f"pin capacitance deck printed {sorted(found)} of rise and fall")
-    for edge, equivalent in found.items():
-        measured = capacitance[edge]
-        if not measured / ratio <= equivalent <= measured * ratio:
-            raise MeasureError(f"{edge} capacitance {measured * 1e3:.4g} fF by charge, {equivalent * 1e3:.4g} fF "
-                               f"by driver delay, more than a factor {ratio} apart")
+        pin, edge = words[1], words[2]
+        if pin not in capacitance or edge not in ("rise", "fall"):
+            raise MeasureError(f"pin capacitance line for an unknown pin or edge: {line.strip()}")
+        charge, drive, at_pin, ideal, last = values
+        final = vdd if edge == "rise" else 0.0
+        if abs(last - final) > deck.SETTLE * vdd:
+            raise MeasureError(f"{pin} {edge}: the pin ends at {last:.4f} V, not at {final} V")
+        if at_pin <= drive or ideal <= drive:
+            raise MeasureError(f"{pin} {edge}: a node crossed before its driver: {line.strip()}")
+        sign = -1 if edge == "rise" else 1
+        found.setdefault(pin, {})[edge] = {
+            "charge": sign * charge / vdd * 1e12,
+            "delay": capacitance[pin][edge] * (at_pin - drive) / (ideal - drive),
+        }
+    for pin in capacitance:
+        for edge in ("rise", "fall"):
+            if edge not in found.get(pin, {}):
+                raise MeasureError(f"the pin capacitance deck printed nothing for {pin} {edge}")
+            measured, second = capacitance[pin][edge], found[pin][edge]["charge"]
+            if abs(second - measured) > tolerance * abs(measured):
+                raise MeasureError(f"{pin} {edge} capacitance {measured * 1e3:.4g} fF, but {second * 1e3:.4g} fF "
+                                   f"through a driver resistor, more than {tolerance:.0%} apart")
     return found
 
 
@@ -244,17 +263,17 @@ def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, val
             if set(capacitance.get(pin, {})) != {"rise", "fall"}:
                 raise MeasureError(f"{cell}: no pin capacitance for {pin}")
         capacitances[cell] = capacitance
-        arc = next(arc for arc in arcs if arc.pin == inputs[0])
         loads = {name: f"{grids[name][1][0]}p" for name in outputs}
-        text = pincap_deck(cell, subckt, path, corner, arc, capacitance[arc.pin], loads, pdk)
+        ordered = {pin: capacitance[pin] for pin in inputs}
+        text = pincap_deck(cell, subckt, path, corner, arcs, ordered, loads, pdk)
 
-        def parse(run_folder, stdout, measured=capacitance[arc.pin]):
-            return pincap_check(stdout, measured)
+        def parse(run_folder, stdout, measured=ordered):
+            return pincap_check(stdout, measured, corner.vdd)
 
         checks.append(jobs.Job(name=f"pincap {kit.short_name(cell)} {corner.name} {kind}",
                                folder=out / "run" / f"{cell}.pincap", command=["ngspice", "-b", "pincap.sp"],
                                files={"pincap.sp": text}, inputs=[path, kit.models(pdk).parent], parse=parse,
-                               points=2))
+                               points=2 * len(inputs)))
     equivalents = jobs.run(checks, count)
 
     written = {}
@@ -266,7 +285,7 @@ def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, val
                                      "temp": corner.temp},
             "netlist": kind, "inputs": inputs,
             "capacitance": {pin: capacitance[pin] for pin in inputs},
-            "capacitance_by_delay": {inputs[0]: equivalent},
+            "capacitance_second": equivalent,
             "outputs": {name: {"function": logic.function(inputs, truth[name]),
                                "index_1": grids[name][0], "index_2": grids[name][1]} for name in outputs},
             "arcs": [{"output": arc.output, "pin": arc.pin, "when": arc.when, "sense": arc.sense,

@@ -1,17 +1,16 @@
-"""Prints signoff/pending and fails when an accuracy gate stands on it."""
+"""Prints signoff/pending and fails on any row that may not stand there."""
 
 import fnmatch
 import re
 import sys
 from pathlib import Path
 
-# Accuracy gates fail CI when missed and can never be left open as a pending row.
-GATES = (
-    "axcorner:reference*",
-    "axcorner:goals:kit_median*",
-    "own:unseen*",
-    "own:paths*",
-)
+# The only rows that may stand: parts not built yet, and a cell or corner left out of a library because
+# its model misses, with the measured error. An accuracy gate (kit median, unseen points, timed paths) or
+# any other missed item of the sign-off run fails CI.
+UNBUILT = ("own:cells:*", "own:reducer:*", "own:faults:*", "own:build:*", "own:corners:*")
+LEFT_OUT = "axcorner:liberty:*/present"
+MEASURED = re.compile(r"\d\s*%")
 
 
 class PendingError(Exception):
@@ -34,9 +33,18 @@ def rows(path):
     return found
 
 
-def gates(found):
-    return [(key, reason, number) for key, reason, number in found
-            if any(fnmatch.fnmatch(key, pattern) for pattern in GATES)]
+def refused(found):
+    """Rows that may not stand on the list, with the reason."""
+    bad = []
+    for key, reason, number in found:
+        if any(fnmatch.fnmatch(key, pattern) for pattern in UNBUILT):
+            continue
+        if fnmatch.fnmatch(key, LEFT_OUT):
+            if not MEASURED.search(reason):
+                bad.append((key, number, "a part left out must give its measured error"))
+            continue
+        bad.append((key, number, "only parts not built yet and parts left out of a library may stand here"))
+    return bad
 
 
 def main(argv=None):
@@ -50,10 +58,10 @@ def main(argv=None):
     print(f"{path}: {len(found)} rows")
     for key, reason, _ in found:
         print(f"  {key:44s} {reason}")
-    standing = gates(found)
-    for key, _, number in standing:
-        print(f"error: {path}:{number}: {key} is an accuracy gate and cannot stand on the pending list")
-    return 1 if standing else 0
+    bad = refused(found)
+    for key, number, why in bad:
+        print(f"error: {path}:{number}: {key}: {why}")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

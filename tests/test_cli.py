@@ -58,10 +58,18 @@ def test_pending_rows(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("key", ["axcorner:reference:tt_025C_1v80/extracted", "own:unseen:fa_2/A/SUM",
-                                 "own:paths:tt_105C_1v70", "axcorner:goals:kit_median_error_tt_025C_1v80_extracted_pct"])
-def test_pending_refuses_an_accuracy_gate(tmp_path, key):
+                                 "own:paths:tt_105C_1v70", "axcorner:goals:kit_median_error_tt_025C_1v80_extracted_pct",
+                                 "axcorner:arcs:sky130_fd_sc_hd__nand4b_2/tt_105C_1v70/delay/A_N-Y/fall/between",
+                                 "axcorner:liberty:sky130_fd_sc_hd__nand4b_2/tt_105C_1v70/voltage"])
+def test_pending_refuses_a_gate_or_any_other_miss(tmp_path, key):
     path = _write(tmp_path, f"own:cells:x   a row\n{key}   6 % over\n")
     assert pending.main([str(path)]) == 1
+
+
+def test_pending_left_out_needs_its_error(tmp_path):
+    key = "axcorner:liberty:sky130_fd_sc_hd__clkinv_8/tt_105C_1v70/present"
+    assert pending.main([str(_write(tmp_path, f"{key}   delay 6.8 % under ngspice\n"))]) == 0
+    assert pending.main([str(_write(tmp_path, f"{key}   left out\n"))]) == 1
 
 
 @pytest.mark.parametrize("text", ["own:cells:x\n", "nokey   a reason\n"])

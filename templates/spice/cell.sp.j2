@@ -33,9 +33,9 @@ let tmax = {{ point.step }}
 let retried = 0
 tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
-if abs(vlast - {{ sweep.final }}) > {{ settle }}
+while abs(vlast - {{ sweep.final }}) > {{ settle }} and retried < {{ point.retries }}
 let stop = 2 * stop
-let retried = 1
+let retried = retried + 1
 tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
 end
@@ -51,7 +51,7 @@ meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 let charge = 0
 {% endif %}
 echo "AXPOINT {{ point.id }} $&tin $&tout $&tlow $&thigh $&tsettle $&vfirst $&vlast $&stop $&charge $&retried"
-* An output still unsettled after the retry ends the deck, which this point fails anyway. Left running, the
+* An output still unsettled after its retries ends the deck, which this point fails anyway. Left running, the
 * later points find no need to estimate from and double a stale stop at every point.
 if abs(vlast - {{ sweep.final }}) > {{ settle }}
 quit

@@ -1,0 +1,198 @@
+Design review
+=============
+
+The plan was reviewed before any code was written, and each finding came with a failing case. This
+table keeps every finding with the test or run that covers it now, or the part of the work that will.
+A later review of the changes made while building the first cells follows it, and the cases of a
+second review of the plan close the page.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Magic's ``ext2spice extresist on`` netlist wrote each net's whole C-only total to VNB on its
+       pieces and kept the couplings as well. o2bb2ai_1 came to 7.66 fF against 4.30 fF, its Y net
+       61 % high, so every table was biased slow.
+     - high
+     - Couplings keep their C-only values between the nets' anchor nodes, and only a net's capacitance
+       to VNB is spread over its pieces. Each net pair is checked against the C-only extraction to 1 %.
+     - ``tests/test_extract.py``: every cell passes the per-pair check, Magic's own netlist fails it
+       (Y 1.61 times), a net scaled by 1.0101, 2 or 0.5 fails and by 1.0099 passes.
+   * - R2
+     - Results were cached on the deck's text alone, so after a planted fault, a new band or a new
+       extraction the old results came back.
+     - high
+     - The cache key covers the run's own files, the bytes of every file it reads and the tool's version,
+       and a result is stored by rename after a clean parse.
+     - ``tests/test_jobs.py``: a changed capacitor in the included netlist, a changed deck and a changed
+       tool version each rerun the job. Faults with a prebuilt ``build/`` are not built yet (issue 3,
+       on the pending list).
+   * - R3
+     - One transient costs 0.44 s on the full fa_2 and model loading 4.6 s a deck, so the CI sample came
+       to about 86 core-minutes.
+     - high
+     - CI builds the sample that ``ci/sample.toml`` names. The whole sweep runs in ``make library``.
+     - Costs and CI wall times of the first cells, on this machine and under ``taskset -c 0,1``, are in
+       the report on the first cells. The fa_2 budget is measured when fa_2 is built (issue 4).
+   * - R4
+     - Reduction, interpolation and time step could each use the whole 5 % or 2 ps, and the unseen points
+       ran on the reduced netlist.
+     - high
+     - Design targets of 2 %, 2.5 % and 0.5 % (with their ps parts), unseen points on the full netlist.
+     - The time-step part is covered: every deck reruns its five half-step points and fails beyond 0.5 %
+       or 0.2 ps. Reduction against the full netlist is issue 3 and the unseen points issue 4, both on the
+       pending list.
+   * - R5
+     - A missed unseen point was absorbed into the grid by refinement at its own midpoint.
+     - high
+     - Refinement probes interval centres and inserts points at thirds; the unseen set is fixed.
+     - Not covered yet: grid refinement and unseen points are issue 4 (pending list).
+   * - R6
+     - Refinement in CI made the fa_2 deck a serial chain of about 49 minutes.
+     - high
+     - Refinement runs only in ``make library`` and its grids are committed.
+     - Not covered yet: issue 4 (pending list). CI never refines.
+   * - R7
+     - Listing corners failed on the installed kit's io and SRAM files, so no run could start.
+     - medium
+     - sky130_fd_sc_hd files are read strictly, others from their own conditions or listed as not read.
+     - ``tests/test_corners.py``: 16 hd corners on this kit, a garbled hd name and an hd copy with a
+       changed voltage fail. ``axcorner corners`` lists the 40 unreadable io files as not read.
+   * - R8
+     - The previous point's stop, four times on retry, simulated 1.85 to 4 times what the outputs needed,
+       and a 10 ps step moved a slew by 2.3 ps.
+     - medium
+     - The step follows the point's own time scale, the stop is estimated from neighbouring points, and a
+       half-step rerun on a sample bounds the step error.
+     - Every deck reports its summed stop over summed settle time; the first cells' decks come to 1.09
+       to 1.26 (report on the first cells). The fa_2 figure waits for fa_2 (issue 4).
+   * - R9
+     - The slow rule is never reached on cells, so a slow rule written with gamma_N would pass, and in SPEF
+       mode a node with gamma = 0 would divide 0 by 0.
+     - medium
+     - A slow-node star case, a fault using gamma_N, other nets' nodes fixed in SPEF mode, no conductance
+       fill-in at gamma = 0.
+     - ``tests/test_ticer.py`` covers a gamma = 0 node (C1 C2 / (C1 + C2), no resistor) and SPEF mode.
+       The star in ngspice and the fault are issue 3 (pending list).
+   * - R10
+     - fa_2's SUM and COUT have different load indices, and the cell's first table gave SUM the wrong
+       grid.
+     - low
+     - The grid is read per output pin.
+     - ``tests/test_header.py`` reads fa_2's SUM and COUT grids apart, ``tests/test_liberty.py`` writes
+       each pin's own ``index_2`` and ``max_capacitance``. fa_2 itself is issue 4.
+   * - R11
+     - A band wider than every time constant still changed the netlist, because zero-valued and parallel
+       elements were dropped or merged.
+     - low
+     - Untouched original elements are copied as written.
+     - ``tests/test_ticer.py`` on a case with a zero capacitor and parallel resistors, and
+       ``tests/test_extract.py`` on every extracted cell.
+
+Review of the changes made on the first cells
+---------------------------------------------
+
+Building the first cells changed the plan in five places: diffusion is extracted as an ideal
+conductor, the reducer's band uses 2 pi f tau, the stop time follows an estimate of the settling time,
+pin capacitance has a second simulation, and CI checks the pending list. A reviewer who had only the
+requirements, the plan and the changed design worked cases through them on the kit's netlists at
+tt, 1.40 V and -40 C and at tt_105C_1v70. No fault was found in the extraction or band changes: an
+nfet_01v8 of W = 0.65 um measures 1,273 ohm with NRD = NRS = 0 and 1,513 ohm with the defaults, the
+same as 125 ohm outside each terminal, and every free node of the cells has tau under 13 fs against the
+159 fs quick limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A sweep's first point had one retry from max(200 ps, the previous sweep's first need). fa_2's
+       output-fall sweeps from A need 563 to 904 ps at 1.40 V and -40 C, so the first of them fails after
+       its retry whatever the deck order.
+     - high
+     - A sweep's first point may double its stop up to five times (6.4 ns); every other point keeps one
+       retry. Every retry counts in the summed stop.
+     - ``tests/test_measure.py`` on the stop statistics; fa_2 itself is issue 4.
+   * - C2
+     - Delay to 90 % through a resistor weights the end of the swing, so its ratio to charge over swing
+       follows the shape of C(v): clkinv_8 A fall 1.34 and mux2i_4 A0 fall 0.80 at 1.40 V and -40 C, out
+       of a 1.25 bound on correct pins.
+     - high
+     - The second simulation integrates the current through the driver resistor and must equal the
+       Liberty value within 1 %. The delay-equivalent value is reported with no limit.
+     - ``tests/test_pincap.py``: 1 % passes at 0.99 and 1.0099 and fails at 1.0101, 0.9899, 2 and 0.5;
+       a linear pin in ngspice gives Cin. The first cells agree within 0.61 % at both corners.
+   * - C3
+     - The pending check banned a list of keys, and the sign-off tool's own arcs rows were not among them,
+       so a listed reduction error at tt_105C_1v70 would have left CI green.
+     - high
+     - An allow-list: only parts not built yet (``own:`` keys) and cells or corners left out of a library,
+       with their measured error, may stand. Every other row fails CI.
+     - ``tests/test_cli.py``: arcs, reference, goal, unseen and path rows fail, a left-out row without
+       its error fails.
+   * - C4
+     - Only the first input had the second simulation, so mux2i_4's S and fa_2's CIN were never checked.
+     - medium
+     - Every input at every corner, each in its first side state.
+     - Every ``axcorner run`` and ``validate``; the characterisation fails on a miss.
+   * - C5
+     - The README disagreed with the changes on the pin-capacitance bound, the resistor check and the
+       anchor node.
+     - low
+     - Each rule is stated once, as built.
+     - The README as committed.
+
+Cases of the second review of the plan
+--------------------------------------
+
+These cases were found by reading the plan and the specification. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - what held
+     - fix
+     - test or run
+   * - 1
+     - No check saw an open, missing or mis-scaled resistor. One NMOS finger of clkinv_8 cut from Y kept
+       the port order, device sizes, net capacitance and truth table.
+     - With resistors shorted every net must be one piece and every device terminal on the schematic's
+       net; port and gate nets must have resistors; one net per cell is compared with its layout.
+     - ``tests/test_extract.py``: an open drain piece, no resistors and a short fail; resistors scaled by
+       1e-3 or one net's by 0.5 fail the layout comparison (clkinv_8 0.96, nand4b_2 1.00, o2bb2ai_1 0.98
+       of the calculation).
+   * - 2
+     - ``axcorner run`` at a user's corner writes a library with no unseen-point comparison at that
+       corner.
+     - The unseen-point stage will run in ``axcorner run`` at the requested corner, leave out what misses
+       and exit non-zero (README, Not built yet).
+     - Not built yet: the unseen-point row of the pending list (issue 4).
+   * - 3
+     - A pin capacitance off by a factor of 2 passed every check, because the sign-off runs drive explicit
+       loads.
+     - A second simulation charges every input through a resistor and compares the charge with the
+       Liberty value.
+     - ``tests/test_pincap.py`` and every characterisation run.
+   * - 4
+     - The f = 4/tau conversion called a node quick up to 2 pi F_HI tau = 25. A T network of 1 kohm,
+       1 kohm and 0.2 pF under 0.1 to 10 GHz lost its 1.6 GHz pole, and at 10 GHz the reduced transfer
+       admittance was 6.4 times the true one.
+     - Quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10.
+     - ``tests/test_ticer.py``: that T network keeps its node; at 2 pi F_HI tau = 0.099 the node goes and
+       |y21| at F_HI is within 1 %, at 0.101 it stays; the same pair on the slow side.

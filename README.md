@@ -30,7 +30,9 @@ Every stage takes `--cells`, `--build` and `--jobs` (default: the number of core
 
 ### Extraction
 
-Magic extracts each cell twice from the kit's `mag` view: with resistance (`extresist`) and with capacitance only. The RC netlist keeps Magic's resistors and devices, and takes its capacitors from the C-only extraction. A coupling between two nets keeps its C-only value and joins the two nets' anchor nodes (the port node, or for an internal net the piece with the most capacitance). A net's capacitance to `VNB` is the C-only value, spread over the net's pieces in proportion to the capacitance that Magic's RC run gave each piece.
+Magic extracts each cell twice from the kit's `mag` view: with resistance (`extresist`) and with capacitance only. The resistance run uses a copy of the kit's technology file in which diffusion and diffusion contacts are ideal conductors. The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS, with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with their contacts, so extracting that resistance again would count it twice. Poly, poly contacts, li1, metals and wells keep the kit's values.
+
+The RC netlist keeps Magic's resistors and devices, and takes its capacitors from the C-only extraction. A coupling between two nets keeps its C-only value and joins the two nets' anchor nodes: the port node, or for an internal net the piece with the largest capacitance to `VNB`. A net's capacitance to `VNB` is the C-only value, spread over the net's pieces in proportion to the capacitance that Magic's RC run gave each piece.
 
 Magic's own RC netlist is not used as it stands. It writes each net's whole C-only total to `VNB` on the net's pieces and keeps the net-to-net couplings as well, and couplings to internal nets become grounded capacitors. On o2bb2ai_1 its Y net comes to 0.78 fF against 0.48 fF. An RC extraction only splits a net's wire into pieces and adds no capacitance, so the C-only totals are the reference.
 
@@ -39,8 +41,10 @@ Each extraction must pass these checks, or the stage fails:
 - the port order equals the kit schematic's, because every deck instantiates by position;
 - the device count and the multiset of (model, W, L) equal the schematic's;
 - with resistors shorted, every net is in one piece and every device terminal lies on the schematic's net, so an open or missing resistor fails;
-- every net with two or more device terminals has resistors;
+- every port net and every net that drives a gate has resistors (a net of diffusion alone, such as the node between two stacked fingers, has none);
 - each net's capacitance to `VNB` and to every other net equals the C-only extraction's within 1 %.
+
+A test compares one net per cell with a calculation from the layout's rectangles and the technology file's sheet and contact resistances, so a resistor of the wrong scale fails. Two simplifications of Magic's are kept: pins of one net with the same label are joined as one node, so the li1 between them carries no resistance, and a gate's terminal sits in the middle of its poly, so half the gate's poly is in series with it.
 
 ### Reduction
 
@@ -52,9 +56,17 @@ The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (1
 
 The truth table comes from ngspice operating points on the extracted netlist, one for every input vector; an output within 10 % of a rail is a logic level and anything else fails the cell. For every output and input, each assignment of the other inputs under which the output follows the input is a side state and becomes one timing group with its own `when`.
 
-Each cell has one deck per corner and netlist, rendered from `templates/spice/cell.sp.j2`. The input is a straight ramp, rail to rail in slew x derate / (0.8 - 0.2), with the kit header's thresholds (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own. The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from points simulated before it in the deck; a point that has not settled runs once more to twice the stop, and then fails the cell. A fixed sample of points per cell runs again with half the step and must agree within 0.5 % or 0.2 ps.
+Each cell has one deck per corner and netlist, rendered from `templates/spice/cell.sp.j2`. The input is a straight ramp, rail to rail in slew x derate / (upper - lower slew threshold), with the kit header's thresholds of each edge (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own.
 
-Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. For the first input of every cell a second deck drives the pin through a resistor beside an ideal capacitor of the measured value, and the two delays must agree within a factor of 1.35.
+The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
+
+Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. The main run stops once the output has settled within 1 % of its rail, which bounds the Miller charge it can miss. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
+
+A cell whose model misses a sign-off item at a corner is left out of that corner's library (`--withhold`, set for CI in `ci/sample.toml`) and stands in `signoff/pending` with its measured error.
+
+### Not built yet
+
+Grid refinement, the unseen-point gate, reduced against unreduced comparison, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`. When the unseen-point gate is built, `axcorner run` will simulate it at the requested corner on the full netlist, leave out every arc that misses, name each with its error and exit non-zero, so that a user's own corner is never written without it.
 
 ## Set-up
 
