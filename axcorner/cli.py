@@ -36,7 +36,7 @@ def command_corners(arguments):
 
 
 def command_extract(arguments):
-    summary = extract.extract(_cells(arguments), arguments.build, arguments.jobs)
+    summary = extract.extract(_cells(arguments), arguments.build, arguments.jobs, diffusion=arguments.diffusion)
     for cell, data in summary.items():
         print(f"{kit.short_name(cell)}: {data['devices']} devices, {data['resistors']} resistors, "
               f"{data['capacitors']} capacitors, {data['nodes']} nodes")
@@ -55,7 +55,8 @@ def command_reduce(arguments):
 
 def command_characterise(arguments):
     corner, _ = _corner(arguments.corner)
-    measure.characterise(_cells(arguments), corner, arguments.build, arguments.netlist, arguments.jobs)
+    measure.characterise(_cells(arguments), corner, arguments.build, arguments.netlist, arguments.jobs,
+                         validate=corners.shipped(corner) is not None)
     return 0
 
 
@@ -165,7 +166,10 @@ def parser():
         return sub
 
     add("corners", command_corners, "list the kit's Liberty corners", cells=False)
-    add("extract", command_extract, "extract each cell with Magic, full RC")
+    extraction = add("extract", command_extract, "extract each cell with Magic, full RC")
+    extraction.add_argument("--diffusion", choices=extract.DIFFUSION, default="ideal",
+                            help="diffusion and its contacts as ideal conductors (default) or with the kit's "
+                                 "resistance, which the device models already carry")
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
     characterise = add("characterise", command_characterise, "simulate every arc", corner=True)
     characterise.add_argument("--netlist", choices=sorted(measure.NETLISTS), default="reduced")

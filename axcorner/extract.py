@@ -66,7 +66,7 @@ def render(cell, pdk=None):
                                                           tech="axcorner.tech")
 
 
-def magic_job(cell, folder, pdk=None):
+def magic_job(cell, folder, pdk=None, diffusion="ideal"):
     def parse(run_folder, stdout):
         for suffix in ("rc", "conly"):
             if not (run_folder / f"{cell}.{suffix}.spice").is_file():
@@ -77,7 +77,8 @@ def magic_job(cell, folder, pdk=None):
     tech = rc.parent / "sky130A.tech"
     return jobs.Job(name=f"extract {kit.short_name(cell)}", folder=folder,
                     command=["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"],
-                    files={"extract.tcl": render(cell, pdk), "axcorner.tech": derived_tech(tech.read_text())},
+                    files={"extract.tcl": render(cell, pdk),
+                           "axcorner.tech": derived_tech(tech.read_text()) if diffusion == "ideal" else tech.read_text()},
                     inputs=[kit.mag_dir(pdk) / f"{cell}.mag", rc, tech],
                     tool="magic", parse=parse, points=1)
 
@@ -284,12 +285,17 @@ def check(extracted, conly, schematic):
 
 # STAGE
 
-def extract(cells, build, count=None, pdk=None):
+DIFFUSION = ("ideal", "resistive")
+
+
+def extract(cells, build, count=None, pdk=None, diffusion="ideal"):
     """Extracts each cell into build/extract/CELL.spice (RC) and CELL.conly.spice, with the checks passed."""
     out = Path(build) / "extract"
     out.mkdir(parents=True, exist_ok=True)
     schematics = netlist.read(kit.schematic(pdk))
-    todo = [magic_job(cell, out / "run" / cell, pdk) for cell in cells]
+    if diffusion not in DIFFUSION:
+        raise ExtractError(f"diffusion is {' or '.join(DIFFUSION)}, not {diffusion}")
+    todo = [magic_job(cell, out / "run" / cell, pdk, diffusion) for cell in cells]
     jobs.run(todo, count)
     summary = {}
     for cell, job in zip(cells, todo):
