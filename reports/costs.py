@@ -40,6 +40,7 @@ def main():
     parser.add_argument("--corner", default="tt_025C_1v80")
     arguments = parser.parse_args()
     corner = corners.parse(arguments.corner)
+    shipped = corners.shipped(corner) is not None
     build = Path(arguments.build)
     count = str(len(kit.CELLS))
     if cli.main(["extract", "--build", str(build), "--jobs", count]) or \
@@ -51,14 +52,14 @@ def main():
                      "--jobs", count]):
             return 1
         for cell in kit.CELLS:
-            seconds, transients = deck_seconds(build, corner, cell, validate=False)
+            seconds, transients = deck_seconds(build, corner, cell, validate=shipped)
             path = build / ("reduce" if netlist == "reduced" else "extract") / f"{cell}.spice"
             loading = load_seconds(path, corner)
             rows.append((kit.short_name(cell), netlist, seconds, transients, loading,
                          (seconds - loading) / transients))
         # the full run would otherwise take the reduced run's results
         for cell in kit.CELLS:
-            for folder in (build / "char" / corner.name / "run").glob(f"{cell}*"):
+            for folder in (build / ("validate" if shipped else "") / "char" / corner.name / "run").glob(f"{cell}*"):
                 (folder / "result.json").unlink(missing_ok=True)
     print(f"| cell | netlist | deck s | transients | loading s | s per transient |")
     print("|---|---|---|---|---|---|")
