@@ -425,47 +425,39 @@ def test_half_step_and_charge_points():
 
 # RETRIES
 
-def test_first_point_doubles_until_settled_and_others_fail_after_one(tmp_path):
-    # With 0.3 pF on the fake inverter tau is 1.5 ns, so the output needs about 7 ns to settle within 1 %:
-    # the first point reaches it only by doubling from its 200 ps guess five times. The second point's
-    # estimate follows the first and settles with at most one retry.
+def _run_inverter(folder, loads):
+    """The fake inverter's deck over three small slews and the given loads, with its sweeps and stdout."""
     corner = corners.parse(CORNER)
     kit_header = header.read_header()
-    path = tmp_path / "rc_inverter.spice"
+    path = folder / "rc_inverter.spice"
     shutil.copy(CASES / path.name, path)
     subckt = subckt_of(path)
-    slews, loads = [0.02, 0.05, 0.1], [0.3, 0.35, 0.4]
     text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corner, [INVERTING],
-                               {"Y": (slews, loads)}, kit_header, set())
-    stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=_prepared(tmp_path, text), capture_output=True,
-                            text=True, timeout=RUN_SECONDS, stdin=subprocess.DEVNULL).stdout
+                               {"Y": ([0.02, 0.05, 0.1], loads)}, kit_header, set())
+    (folder / "cell.sp").write_text(text)
+    (folder / ".spiceinit").write_text(jobs.SPICEINIT)
+    stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_SECONDS, stdin=subprocess.DEVNULL).stdout
+    return corner, kit_header, sweeps, stdout
+
+
+def test_first_point_doubles_until_settled_and_others_fail_after_one(tmp_path):
+    # With 0.3 pF on the fake inverter tau is 1.5 ns, so the output needs about 7 ns to settle within 1 %:
+    # the first point reaches it only by doubling from its 200 ps guess five times. The later points'
+    # estimates follow the first and settle with at most one retry.
+    corner, kit_header, sweeps, stdout = _run_inverter(tmp_path, [0.3, 0.35, 0.4])
     points, _ = measure.lines(stdout)
     first = points[sweeps[0].points[0].id]
     assert first["retried"] == deck.FIRST_RETRIES
     assert all(points[point.id]["retried"] <= deck.RETRIES for sweep in sweeps for point in sweep.points[1:])
     _, _, stats = measure.measure(sweeps, stdout, kit_header, corner.vdd)
     assert stats["retries"] == sum(int(points[point.id]["retried"]) for sweep in sweeps for point in sweep.points)
-    final = first["stop"]
-    assert final == pytest.approx((deck.START + 0.02e-9 / 0.6 / 2 + deck.MARGIN * deck.FIRST_GUESS)
-                                  * 2 ** deck.FIRST_RETRIES, rel=1e-3)
+    assert first["stop"] == pytest.approx((deck.START + 0.02e-9 / 0.6 / 2 + deck.MARGIN * deck.FIRST_GUESS)
+                                          * 2 ** deck.FIRST_RETRIES, rel=1e-3)
 
 
 def test_unsettled_after_its_retries_fails(tmp_path):
-    corner = corners.parse(CORNER)
-    kit_header = header.read_header()
-    path = tmp_path / "rc_inverter.spice"
-    shutil.copy(CASES / path.name, path)
-    subckt = subckt_of(path)
     # 2 pF makes tau 10 ns, more than five doublings of the first guess can settle
-    text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corner, [INVERTING],
-                               {"Y": ([0.02, 0.05, 0.1], [2.0, 2.5, 3.0])}, kit_header, set())
-    stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=_prepared(tmp_path, text), capture_output=True,
-                            text=True, timeout=RUN_SECONDS, stdin=subprocess.DEVNULL).stdout
+    corner, kit_header, sweeps, stdout = _run_inverter(tmp_path, [2.0, 2.5, 3.0])
     with pytest.raises(MeasureError, match="output rise, slew 0.02 ns, load 2.0 pF"):
         measure.measure(sweeps, stdout, kit_header, corner.vdd)
-
-
-def _prepared(folder, text):
-    (folder / "cell.sp").write_text(text)
-    (folder / ".spiceinit").write_text(jobs.SPICEINIT)
-    return folder

@@ -4,7 +4,7 @@ clkinv_8, nand4b_2 and o2bb2ai_1 go through the whole chain at tt_025C_1v80 (shi
 
 ## Sign-off
 
-`.ci/run` on a clean clone of commit 4371e6d, with an empty HOME, ended with SIGNOFF OPEN: lock not applicable (no `../shared/lock` beside the clone), logic, reference and arcs passed, and liberty open on its one listed row. That row is clkinv_8 at tt_105C_1v70, left out of that library because its A to Y fall delay between grid points (slew 1075 ps, load 233.6 fF) is 6.8 % under ngspice on the kit grid. At tt_025C_1v80 the same cell passes every arcs item, and the grid refinement of issue 4 is the fix.
+`.ci/run` on a clean clone of commit 4371e6d, with an empty HOME, ended with SIGNOFF OPEN: lock not applicable (the clone has no shared lock folder beside it), logic, reference and arcs passed, and liberty open on its one listed row. That row is clkinv_8 at tt_105C_1v70, left out of that library because its A to Y fall delay between grid points (slew 1075 ps, load 233.6 fF) is 6.8 % under ngspice on the kit grid. At tt_025C_1v80 the same cell passes every arcs item, and the grid refinement of issue 4 is the fix.
 
 ## Kit median
 
@@ -77,11 +77,22 @@ From the characterisation results of the `.ci/run` on commit 4371e6d (`stats` an
 | nand4b_2 | tt_105C_1v70 | 407 | 5 | 1.12 | 0.61 % | 0.87 to 1.21 |
 | o2bb2ai_1 | tt_105C_1v70 | 1201 | 15 | 1.10 | 0.58 % | 0.89 to 1.24 |
 
-Every half-step rerun agreed with its point within 0.08 ps. The summed stop stays within the 1.3 budget on every deck.
+Every half-step rerun lay at least 0.12 ps inside its bound of 0.5 % or 0.2 ps. The summed stop stays within the 1.3 budget on every deck.
 
 ## Costs
 
-COSTS
+Measured by `python reports/costs.py` (commit 9abcfb4; its reduced decks were the stored results of the same decks run a few minutes before at commit 9a27a5c, whose deck code is the same). Each deck ran at tt_025C_1v80 with one thread, three decks at a time. Loading is the wall time of a deck that loads the combined models and the netlist and solves one operating point, the mean of three runs; a transient's cost is the deck's time less its loading, over its transients.
+
+| cell | netlist | deck (s) | transients | loading (s) | per transient (s) |
+|---|---|---|---|---|---|
+| clkinv_8 | reduced | 17.9 | 116 | 4.96 | 0.112 |
+| nand4b_2 | reduced | 42.0 | 407 | 4.61 | 0.092 |
+| o2bb2ai_1 | reduced | 53.3 | 1199 | 4.58 | 0.041 |
+| clkinv_8 | full | 22.3 | 116 | 5.44 | 0.145 |
+| nand4b_2 | full | 44.7 | 407 | 5.68 | 0.096 |
+| o2bb2ai_1 | full | 58.8 | 1199 | 5.31 | 0.045 |
+
+Over all 1,722 transients of a corner a transient costs 0.058 s on the reduced netlists and 0.064 s on the full ones, and loading the models costs 5.1 s a deck. The plan's 0.44 s was measured on the full fa_2 with a fixed 5 ps step; the step here follows each point's own time scale.
 
 ## CI wall time
 
