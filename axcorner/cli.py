@@ -109,28 +109,27 @@ def _report(path, corner, note, cells, reduced, library, seconds, command, withh
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def command_run(arguments):
+def _every_stage(arguments, validate):
     corner, note = _corner(arguments.corner)
-    corners.refuse_shipped(corner)
-    cells, reduced, seconds = _stages(arguments, corner, validate=False)
-    library = _library(arguments, corner, note, validate=False)
+    if validate and corners.shipped(corner) is None:
+        print(f"error: {corner.name} is not a shipped sky130_fd_sc_hd corner; use axcorner run", file=sys.stderr)
+        return 2
+    if not validate:
+        corners.refuse_shipped(corner)
+    cells, reduced, seconds = _stages(arguments, corner, validate)
+    library = _library(arguments, corner, note, validate)
     _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner run --corner {corner.name}", _withheld(arguments))
+            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", _withheld(arguments))
     print(library)
     return 0
+
+
+def command_run(arguments):
+    return _every_stage(arguments, validate=False)
 
 
 def command_validate(arguments):
-    corner, note = _corner(arguments.corner)
-    if corners.shipped(corner) is None:
-        print(f"error: {corner.name} is not a shipped sky130_fd_sc_hd corner; use axcorner run", file=sys.stderr)
-        return 2
-    cells, reduced, seconds = _stages(arguments, corner, validate=True)
-    library = _library(arguments, corner, note, validate=True)
-    _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner validate --corner {corner.name}", _withheld(arguments))
-    print(library)
-    return 0
+    return _every_stage(arguments, validate=True)
 
 
 def command_ci(arguments):
@@ -194,7 +193,7 @@ def main(argv=None):
     except corners.ShippedCorner as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except (corners.CornerError, kit.KitError) as error:
+    except (corners.CornerError, kit.KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (extract.ExtractError, measure.MeasureError, liberty.LibertyError, jobs.JobError) as error:

@@ -6,7 +6,7 @@ from pathlib import Path
 LIBRARY = "sky130_fd_sc_hd"
 PREFIX = LIBRARY + "__"
 
-# the first cells; later issues add the rest
+# the cells the library holds so far
 CELLS = [
     "sky130_fd_sc_hd__clkinv_8",
     "sky130_fd_sc_hd__nand4b_2",

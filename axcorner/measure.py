@@ -4,6 +4,8 @@ import json
 import math
 from pathlib import Path
 
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
 from . import deck, header as kit_header, jobs, kit, logic, netlist
 
 FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried")
@@ -144,8 +146,6 @@ def measure(sweeps, stdout, header, vdd):
 
 def pincap_deck(cell, subckt, path, corner, arcs, capacitance, loads, pdk=None):
     """Each input, in its first side state, charged through a resistor beside an ideal capacitor of its value."""
-    from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
     cases = []
     for pin in capacitance:
         arc = next(arc for arc in arcs if arc.pin == pin)

@@ -79,3 +79,8 @@ def test_pending_garbled_row_fails(tmp_path, text):
 
 def test_pending_missing_file_fails(tmp_path):
     assert pending.main([str(tmp_path / "none")]) == 1
+
+
+def test_bad_band_fails(capsys, tmp_path):
+    assert cli.main(["reduce", "--band", "1e11:1e7", "--build", str(tmp_path)]) == 2
+    assert "band" in capsys.readouterr().err

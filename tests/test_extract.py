@@ -513,3 +513,20 @@ def test_default_band_keeps_ports_devices_and_dc(built, cell):
     block = conductance[np.ix_(index, index)] - conductance[np.ix_(index, rest)] @ np.linalg.solve(
         conductance[np.ix_(rest, rest)], conductance[np.ix_(rest, index)])
     assert np.allclose(reduced_conductance, block, rtol=1e-9, atol=1e-12 * np.abs(block).max())
+
+
+@pytest.mark.parametrize("weights", [(0.3e-15, 0.1e-15), (0.1e-15, 0.3e-15)])
+def test_anchor_is_the_piece_with_most_capacitance(weights):
+    # an internal net with two pieces of unequal capacitance to VNB, given in both orders
+    text = f"""
+.subckt cell A VNB
+X0 net.t0 A net.t1 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 net.t0 net.t1 10
+C0 net.t0 VNB {weights[0]}
+C1 net.t1 VNB {weights[1]}
+.ends
+"""
+    rc = netlist.parse(text, "case")["cell"]
+    heavier = "net.t0" if weights[0] > weights[1] else "net.t1"
+    assert extract._anchors(rc, extract._weights(rc))["net"] == heavier
+    assert extract._anchors(rc, extract._weights(rc))["A"] == "A"

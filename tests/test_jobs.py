@@ -211,10 +211,14 @@ def test_nonzero_exit_fails(divider, tmp_path):
     assert not (job.folder / "result.json").exists()
 
 
-def test_tool_off_the_path_fails(divider, tmp_path, monkeypatch, fresh_version):
+def _empty_path(tmp_path, monkeypatch):
     empty = tmp_path / "bin"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
+
+
+def test_tool_off_the_path_fails(divider, tmp_path, monkeypatch, fresh_version):
+    _empty_path(tmp_path, monkeypatch)
     with pytest.raises(JobError, match="divider test: ngspice is not on the path"):
         divider.run()
     assert divider.runs == 0
@@ -223,9 +227,7 @@ def test_tool_off_the_path_fails(divider, tmp_path, monkeypatch, fresh_version):
 
 def test_tool_gone_after_its_version_was_read(divider, tmp_path, monkeypatch, fresh_version):
     jobs.tool_version("ngspice")
-    empty = tmp_path / "bin"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
+    _empty_path(tmp_path, monkeypatch)
     with pytest.raises(JobError, match="divider test"):
         divider.run()
     assert divider.runs == 0

@@ -111,3 +111,16 @@ def test_bad_input_fails(tmp_path, damage):
 def test_missing_characterisation_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no characterisation"):
         liberty.read_char(tmp_path, [kit.CELLS[0]])
+
+
+@pytest.mark.parametrize("order", [("COUT", "SUM"), ("SUM", "COUT")])
+def test_max_transition_is_the_largest_slew_of_any_output(tmp_path, order):
+    data = _cell()
+    data["outputs"]["COUT"]["index_1"] = [0.01, 0.2]
+    data["outputs"]["SUM"]["index_1"] = [0.01, 0.1]
+    data["outputs"] = {name: data["outputs"][name] for name in order}
+    for arc in data["arcs"]:
+        arc["tables"] = _tables(0.1, 2, 3)
+    cell = _library(_write(tmp_path, [data])).subgroup("cell")
+    pins = {pin.name: pin for pin in cell.subgroups("pin")}
+    assert float(pins["A"].simple("max_transition")) == pytest.approx(0.2)

@@ -34,7 +34,7 @@ Magic extracts each cell twice from the kit's `mag` view: with resistance (`extr
 
 The RC netlist keeps Magic's resistors and devices, and takes its capacitors from the C-only extraction. A coupling between two nets keeps its C-only value and joins the two nets' anchor nodes: the port node, or for an internal net the piece with the largest capacitance to `VNB`. A net's capacitance to `VNB` is the C-only value, spread over the net's pieces in proportion to the capacitance that Magic's RC run gave each piece.
 
-Magic's own RC netlist is not used as it stands. It writes each net's whole C-only total to `VNB` on the net's pieces and keeps the net-to-net couplings as well, and couplings to internal nets become grounded capacitors. On o2bb2ai_1 its Y net comes to 0.78 fF against 0.48 fF. An RC extraction only splits a net's wire into pieces and adds no capacitance, so the C-only totals are the reference.
+Magic's own RC netlist is not used as it stands. It writes each net's whole C-only total to `VNB` on the net's pieces and keeps the net-to-net couplings as well, and couplings to internal nets become grounded capacitors. In o2bb2ai_1's Magic netlist kept in `tests/cases`, the Y net comes to 0.78 fF against 0.48 fF, 1.61 times, which `tests/test_extract.py` checks. An RC extraction only splits a net's wire into pieces and adds no capacitance, so the C-only totals are the reference.
 
 Each extraction must pass these checks, or the stage fails:
 
@@ -50,7 +50,7 @@ A test compares one net per cell with a calculation from the layout's rectangles
 
 The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Ground is node 0 and `VNB`. Ports, device terminals and ground are fixed. A node is quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10, with tau the node's capacitance over its conductance. The quick rule is a first-order expansion in s tau, so at the band's top a node that is eliminated changes the transfer admittance through it by at most 0.5 % in magnitude. Nodes are eliminated lowest degree first, and a node above the degree cap (default 8) stays. Every original element between two surviving nodes is copied as written, so a band wider than every time constant gives back the input's element list unchanged.
 
-The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. Every free node of the extracted cells has a time constant under 0.1 ps, so all are quick under this band and no node is slow.
+The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. In the `.ci/run` of commit 4371e6d every free node of the three cells was quick under this band, and none was slow (report on the first cells).
 
 ### Characterisation
 
