@@ -66,7 +66,8 @@ Findings of the plan's review
      - medium
      - sky130_fd_sc_hd files are read strictly, others from their own conditions or listed as not read.
      - ``tests/test_corners.py``: 16 hd corners on this kit, a garbled hd name and an hd copy with a
-       changed voltage fail. ``axcorner corners`` lists the 40 unreadable io files as not read.
+       changed voltage fail, and every file of another library is read or listed as not read with its
+       reason.
    * - R8
      - The previous point's stop, four times on retry, simulated 1.85 to 4 times what the outputs needed,
        and a 10 ps step moved a slew by 2.3 ps.
@@ -105,7 +106,9 @@ Building the first cells changed the plan in five places: diffusion is extracted
 conductor, the reducer's band uses 2 pi f tau, the stop time follows an estimate of the settling time,
 pin capacitance has a second simulation, and CI checks the pending list. A reviewer who had only the
 requirements, the plan and the changed design worked cases through them on the kit's netlists at
-tt, 1.40 V and -40 C and at tt_105C_1v70. No fault was found in the extraction or band changes: an
+tt, 1.40 V and -40 C and at tt_105C_1v70. The figures in this section come from the reviewer's own
+ngspice and Magic runs on the kit's schematic netlists, which the project does not keep. No fault was
+found in the extraction or band changes: an
 nfet_01v8 of W = 0.65 um measures 1,273 ohm with NRD = NRS = 0 and 1,513 ohm with the defaults, the
 same as 125 ohm outside each terminal, and every free node of the cells has tau under 13 fs against the
 159 fs quick limit.
@@ -134,8 +137,9 @@ same as 125 ohm outside each terminal, and every free node of the cells has tau 
      - high
      - The second simulation integrates the current through the driver resistor and must equal the
        Liberty value within 1 %. The delay-equivalent value is reported with no limit.
-     - ``tests/test_pincap.py``: 1 % passes at 0.99 and 1.0099 and fails at 1.0101, 0.9899, 2 and 0.5;
-       a linear pin in ngspice gives Cin. The first cells agree within 0.61 % at both corners.
+     - ``tests/test_pincap.py``: 1 % passes at 0.9901 and 1.0099 and fails at 1.0101, 0.9899, 2 and
+       0.5; a linear pin in ngspice gives Cin. The first cells agree within 0.61 % at both corners in the
+       ``.ci/run`` of commit 4371e6d.
    * - C3
      - The pending check banned a list of keys, and the sign-off tool's own arcs rows were not among them,
        so a listed reduction error at tt_105C_1v70 would have left CI green.
@@ -175,8 +179,8 @@ These cases were found by reading the plan and the specification. Each held for 
      - With resistors shorted every net must be one piece and every device terminal on the schematic's
        net; port and gate nets must have resistors; one net per cell is compared with its layout.
      - ``tests/test_extract.py``: an open drain piece, no resistors and a short fail; resistors scaled by
-       1e-3 or one net's by 0.5 fail the layout comparison (clkinv_8 0.96, nand4b_2 1.00, o2bb2ai_1 0.98
-       of the calculation).
+       1e-3 or one net's by 0.5 fail the layout comparison. The extraction of commit 8554323 gives
+       clkinv_8 0.96, nand4b_2 1.00 and o2bb2ai_1 0.98 of the calculation.
    * - 2
      - ``axcorner run`` at a user's corner writes a library with no unseen-point comparison at that
        corner.

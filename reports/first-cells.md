@@ -12,8 +12,8 @@ The sign-off tool's figure `kit_median_error_tt_025C_1v80_extracted_pct` is **5.
 
 The first run of the chain, with Magic's resistance on diffusion and diffusion contacts, missed the gate. Before any variant was measured, these candidates were written down with their physical reasons:
 
-1. Diffusion resistance counted twice. The sky130 MOSFET models carry their own source and drain series resistance, RSH times NRD and NRS. Magic writes AD, AS, PD and PS but no NRD or NRS, so each device takes the model default NRD = NRS = 0.14/W, with RSH fitted to measured devices that have their own contacts (about 125 ohm a side on a 0.65 um nfet). The extraction then adds the diffusion from the gate edge to the contact (120 ohm/sq n, 197 ohm/sq p) and the diffusion contacts (185 ohm n and 585 ohm p per contact), so the same resistance is in the netlist twice.
-2. Supply-net resistance. The extraction carries the resistance of VPWR and VGND inside the cell (up to about 240 ohm on clkinv_8's VGND) from a single port node. In a placed row the rails abut and are fed from both ends.
+1. Diffusion resistance counted twice. The sky130 MOSFET models carry their own source and drain series resistance, RSH times NRD and NRS. Magic writes AD, AS, PD and PS but no NRD or NRS, so each device takes the model default NRD = NRS = 0.14/W, with RSH fitted to measured devices that have their own contacts (about 125 ohm a side on a 0.65 um nfet, computed from the model card's RSH = 89.1/W + 443.5 and NRD = 0.14/W). The extraction then adds the diffusion from the gate edge to the contact (120 ohm/sq n, 197 ohm/sq p) and the diffusion contacts (185 ohm n and 585 ohm p per contact), so the same resistance is in the netlist twice.
+2. Supply-net resistance. The extraction carries the resistance of VPWR and VGND inside the cell (up to about 240 ohm on clkinv_8's VGND in the extraction of commit bf1cc3d) from a single port node. In a placed row the rails abut and are fed from both ends.
 3. Capacitance totals. The C-only totals are Magic's. A total that is too high slows every arc by the same share at small loads.
 4. Thresholds and driver waveform. The kit header gives 50 % delay thresholds, 20 % and 80 % slew thresholds, derate 1 and a straight ramp, and the decks use exactly these, so no difference was expected from them and none was measured.
 
