@@ -1,12 +1,11 @@
-"""The axcorner command."""
-
 import argparse
-import json
+import glob
 import sys
 import time
+import tomllib
 from pathlib import Path
 
-from . import corners, extract, jobs, kit, liberty, measure, ticer
+from . import build, corners, extract, header as kit_header, jobs, kit, liberty, logic, measure, netlist, ticer
 
 DEFAULT_CORNER = "tt_105C_1v70"
 # The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz,
@@ -17,8 +16,21 @@ DEFAULT_MAX_DEGREE = 8
 
 
 def _cells(arguments):
-    names = arguments.cells.split(",") if arguments.cells else kit.CELLS
-    return [kit.full_name(name.strip()) for name in names if name.strip()]
+    names = [name.strip() for name in arguments.cells.split(",")] if arguments.cells else kit.CELLS
+    if not any(names):
+        raise ValueError("--cells names no cell")
+    return [kit.cell(name) for name in names if name]
+
+
+def _withheld(arguments, cells):
+    names = [kit.full_name(name.strip()) for name in (arguments.withhold or "").split(",") if name.strip()]
+    stray = [name for name in names if name not in cells]
+    if stray:
+        raise ValueError(f"--withhold names {', '.join(stray)}, which is not among the cells")
+    kept = [cell for cell in cells if cell not in names]
+    if not kept:
+        raise ValueError("every cell is withheld, so the library would be empty")
+    return names, kept
 
 
 def _corner(text):
@@ -30,8 +42,7 @@ def _corner(text):
 
 
 def command_corners(arguments):
-    rows = corners.list_corners()
-    print(corners.table(rows))
+    print("\n".join(corners.table(corners.list_corners())))
     return 0
 
 
@@ -43,13 +54,15 @@ def command_extract(arguments):
     return 0
 
 
-def command_reduce(arguments):
-    band = ticer.parse_band(arguments.band)
-    out = Path(arguments.build) / "reduce"
-    for cell in _cells(arguments):
-        source = Path(arguments.build) / "extract" / f"{cell}.spice"
-        stats = ticer.reduce_file(source, out / f"{cell}.spice", band, max_degree=arguments.max_degree).stats
+def _reduce(arguments, cells):
+    reduced = ticer.reduce_cells(cells, arguments.build, ticer.parse_band(arguments.band), arguments.max_degree)
+    for cell, stats in reduced.items():
         print(f"{kit.short_name(cell)}: {stats['nodes_before']['all']} nodes to {stats['nodes_after']['all']}")
+    return reduced
+
+
+def command_reduce(arguments):
+    _reduce(arguments, _cells(arguments))
     return 0
 
 
@@ -60,39 +73,18 @@ def command_characterise(arguments):
     return 0
 
 
-def _withheld(arguments):
-    return [kit.full_name(name.strip()) for name in (arguments.withhold or "").split(",") if name.strip()]
-
-
-def _library(arguments, corner, note, validate):
-    folder = Path(arguments.build) / ("validate" if validate else "") / "char" / corner.name
-    withheld = _withheld(arguments)
-    cells = liberty.read_char(folder, [cell for cell in _cells(arguments) if cell not in withheld])
-    base = Path(arguments.build) / ("validate" if validate else "lib") / corner.name
-    command = "axcorner " + " ".join(sys.argv[1:]) if sys.argv[0].endswith("axcorner") else \
-        f"axcorner {'validate' if validate else 'run'} --corner {corner.name}"
-    return liberty.write(cells, corner, base / liberty.file_name(corner), command, [note] if note else [])
+def _library(arguments, corner, note, validate, kept):
+    command = f"axcorner {'validate' if validate else 'run'} --corner {corner.name}"
+    if sys.argv[0].endswith("axcorner"):
+        command = "axcorner " + " ".join(sys.argv[1:])
+    return liberty.library(kept, corner, arguments.build, validate, command, [note] if note else [])
 
 
 def command_liberty(arguments):
     corner, note = _corner(arguments.corner)
-    validate = corners.shipped(corner) is not None
-    print(_library(arguments, corner, note, validate))
+    _, kept = _withheld(arguments, _cells(arguments))
+    print(_library(arguments, corner, note, corners.shipped(corner) is not None, kept))
     return 0
-
-
-def _stages(arguments, corner, validate):
-    started = time.monotonic()
-    cells = _cells(arguments)
-    extract.extract(cells, arguments.build, arguments.jobs)
-    band = ticer.parse_band(arguments.band)
-    reduced = {}
-    for cell in cells:
-        source = Path(arguments.build) / "extract" / f"{cell}.spice"
-        target = Path(arguments.build) / "reduce" / f"{cell}.spice"
-        reduced[cell] = ticer.reduce_file(source, target, band, max_degree=arguments.max_degree).stats
-    measure.characterise(cells, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
-    return cells, reduced, time.monotonic() - started
 
 
 def _report(path, corner, note, cells, reduced, library, seconds, command, withheld=()):
@@ -106,7 +98,7 @@ def _report(path, corner, note, cells, reduced, library, seconds, command, withh
     for cell in cells:
         stats = reduced[cell]
         lines.append(f"| {kit.short_name(cell)} | {stats['nodes_before']['all']} | {stats['nodes_after']['all']} |")
-    Path(path).write_text("\n".join(lines) + "\n")
+    build.write_file(path, "\n".join(lines) + "\n")
 
 
 def _every_stage(arguments, validate):
@@ -116,10 +108,19 @@ def _every_stage(arguments, validate):
         return 2
     if not validate:
         corners.refuse_shipped(corner)
-    cells, reduced, seconds = _stages(arguments, corner, validate)
-    library = _library(arguments, corner, note, validate)
+    cells = _cells(arguments)
+    withheld, kept = _withheld(arguments, cells)
+    ticer.parse_band(arguments.band)
+
+    started = time.monotonic()
+    extract.extract(cells, arguments.build, arguments.jobs)
+    reduced = _reduce(arguments, cells)
+    measure.characterise(cells, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
+    library = _library(arguments, corner, note, validate, kept)
+    seconds = time.monotonic() - started
+
     _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", _withheld(arguments))
+            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", withheld)
     print(library)
     return 0
 
@@ -133,8 +134,6 @@ def command_validate(arguments):
 
 
 def command_ci(arguments):
-    import tomllib
-
     with open(arguments.sample, "rb") as stream:
         sample = tomllib.load(stream)
     arguments.cells = ",".join(sample["cells"])
@@ -150,32 +149,36 @@ def command_ci(arguments):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="axcorner", description=__doc__)
+    top = argparse.ArgumentParser(prog="axcorner", description="Characterises sky130_fd_sc_hd cells at a new corner.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    def add(name, function, help_text, corner=False, cells=True):
+    def add(name, function, help_text, corner=False, cells=True, writes=True):
         sub = commands.add_parser(name, help=help_text)
         sub.set_defaults(function=function)
-        sub.add_argument("--build", default="build", help="build folder (default build)")
-        sub.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the number of cores)")
+        if writes:
+            sub.add_argument("--build", default="build", help="build folder (default build)")
+            sub.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the number of cores)")
         if cells:
             sub.add_argument("--cells", default=None, help="comma-separated cells (default: the library's)")
         if corner:
             sub.add_argument("--corner", default=DEFAULT_CORNER, help="tt_105C_1v70 or tt:1.70:105")
         return sub
 
-    add("corners", command_corners, "list the kit's Liberty corners", cells=False)
+    add("corners", command_corners, "list the kit's Liberty corners", cells=False, writes=False)
     extraction = add("extract", command_extract, "extract each cell with Magic, full RC")
     extraction.add_argument("--diffusion", choices=extract.DIFFUSION, default="ideal",
                             help="diffusion and its contacts as ideal conductors (default) or with the kit's "
                                  "resistance, which the device models already carry")
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
     characterise = add("characterise", command_characterise, "simulate every arc", corner=True)
-    characterise.add_argument("--netlist", choices=sorted(measure.NETLISTS), default="reduced")
+    characterise.add_argument("--netlist", choices=measure.NETLISTS, default="reduced")
     library = add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
     run = add("run", command_run, "every stage at a corner the kit does not ship", corner=True)
     validate = add("validate", command_validate, "every stage at a shipped corner, for the kit comparison",
                    corner=True)
+    verify = add("verify", command_verify, "check that the libraries of a sign-off configuration come from the "
+                 "present extraction", cells=False, writes=False)
+    verify.add_argument("config", nargs="?", default="signoff/axcorner.toml")
     ci = add("ci", command_ci, "build the CI sample: every cell and corner that ci/sample.toml names", cells=False)
     ci.add_argument("sample", nargs="?", default="ci/sample.toml")
     for sub in (library, run, validate):
@@ -186,17 +189,49 @@ def parser():
     return top
 
 
+def command_verify(arguments):
+    """Each library of a sign-off configuration must come from the netlists that the sign-off run reads."""
+    with open(arguments.config, "rb") as stream:
+        config = tomllib.load(stream)
+    parts = [config]
+    if "include" in config:
+        with open(config["include"], "rb") as stream:
+            parts.append(tomllib.load(stream))
+    cells = config.get("library", {}).get("cells", [])
+    pattern = config.get("library", {}).get("netlist")
+    if not cells or not pattern:
+        raise build.StageError(f"{arguments.config} names no cells or no netlist")
+    present = {cell: build.read(pattern.format(cell=cell)).extraction for cell in cells}
+    libraries = 0
+    for part in parts:
+        for corner in part.get("corner", []):
+            for wanted in corner.get("lib", []):
+                found = sorted(glob.glob(wanted))
+                if not found:
+                    raise build.StageError(f"no library matches {wanted}; run axcorner at {corner['name']}")
+                for path in found:
+                    for cell, digest in sorted(build.read(path).extraction.items()):
+                        if present.get(cell) != digest:
+                            raise build.StageError(f"{path}: {cell} was characterised from another extraction "
+                                                   f"than {pattern.format(cell=cell)}; {build.rerun(path)}")
+                    libraries += 1
+    print(f"{libraries} libraries come from the netlists that {arguments.config} names")
+    return 0
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
+        if hasattr(arguments, "build"):
+            with build.Lock(arguments.build, "axcorner " + " ".join(argv if argv is not None else sys.argv[1:])):
+                return arguments.function(arguments)
         return arguments.function(arguments)
-    except corners.ShippedCorner as error:
+    except (corners.ShippedCorner, corners.CornerError, kit.KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except (corners.CornerError, kit.KitError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    except (extract.ExtractError, measure.MeasureError, liberty.LibertyError, jobs.JobError) as error:
+    except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
+            jobs.JobError, netlist.NetlistError, kit_header.HeaderError, logic.LogicError, ticer.ReduceError,
+            OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -157,9 +157,12 @@ def _value(group, name, source):
     if attribute is None:
         raise CornerError(f"{source}:{group.line}: {group.kind} {group.name} has no {name}")
     try:
-        return float(attribute.value)
+        value = float(attribute.value)
     except ValueError:
-        raise CornerError(f"{source}:{attribute.line}: {name} is {attribute.value!r}") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise CornerError(f"{source}:{attribute.line}: {name} is {attribute.value!r}, not a finite number")
+    return value
 
 
 def _read_hd(path, relative):

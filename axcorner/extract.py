@@ -7,7 +7,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import jobs, kit, netlist
+from . import build as build_paths, jobs, kit, netlist
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 GROUND = "VNB"
@@ -80,7 +80,7 @@ def magic_job(cell, folder, pdk=None, diffusion="ideal"):
                     files={"extract.tcl": render(cell, pdk),
                            "axcorner.tech": derived_tech(tech.read_text()) if diffusion == "ideal" else tech.read_text()},
                     inputs=[kit.mag_dir(pdk) / f"{cell}.mag", rc, tech],
-                    tool="magic", parse=parse, points=1)
+                    tool="magic", parse=parse, points=1, outputs=[f"{cell}.rc.spice", f"{cell}.conly.spice"])
 
 
 # CAPACITANCE MERGE
@@ -275,6 +275,9 @@ def check_capacitance(extracted, conly, tolerance=CAP_TOLERANCE):
     return dict(sorted(by_net.items()))
 
 
+CHECKS = ("port order", "devices", "connectivity", "resistors", "capacitance against C-only")
+
+
 def check(extracted, conly, schematic):
     check_ports(extracted, schematic)
     check_devices(extracted, schematic)
@@ -289,28 +292,25 @@ DIFFUSION = ("ideal", "resistive")
 
 
 def extract(cells, build, count=None, pdk=None, diffusion="ideal"):
-    """Extracts each cell into build/extract/CELL.spice (RC) and CELL.conly.spice, with the checks passed."""
-    out = Path(build) / "extract"
-    out.mkdir(parents=True, exist_ok=True)
+    """Extracts each cell into build/extract/CELL.spice (RC) and CELL.conly.spice once its checks pass."""
+    out = build_paths.extract_dir(build)
     schematics = netlist.read(kit.schematic(pdk))
     if diffusion not in DIFFUSION:
         raise ExtractError(f"diffusion is {' or '.join(DIFFUSION)}, not {diffusion}")
-    todo = [magic_job(cell, out / "run" / cell, pdk, diffusion) for cell in cells]
-    jobs.run(todo, count)
+    runs = [magic_job(cell, out / "run" / cell, pdk, diffusion) for cell in cells]
+    jobs.run(runs, count)
     summary = {}
-    for cell, job in zip(cells, todo):
-        rc = netlist.read_subckt(job.folder / f"{cell}.rc.spice", cell)
-        conly = netlist.read_subckt(job.folder / f"{cell}.conly.spice", cell)
+    for cell, job in zip(cells, runs):
         schematic = schematics.get(cell.lower())
         if schematic is None:
             raise ExtractError(f"{cell}: not in the kit schematic {kit.schematic(pdk)}")
+        rc = netlist.read_subckt(job.folder / f"{cell}.rc.spice", cell)
+        conly_text = (job.folder / f"{cell}.conly.spice").read_text()
+        conly = netlist.subckt(conly_text, cell, str(job.folder / f"{cell}.conly.spice"))
         text = merge(rc, conly, f"{cell}.mag, Magic RC and C-only")
-        target = out / f"{cell}.spice"
-        target.write_text(text)
         check_ports(conly, schematic)
         check_devices(conly, schematic)
-        (out / f"{cell}.conly.spice").write_text((job.folder / f"{cell}.conly.spice").read_text())
-        extracted = netlist.read_subckt(target, cell)
+        extracted = netlist.subckt(text, cell, f"{cell} RC netlist")
         by_net = check(extracted, conly, schematic)
         summary[cell] = {
             "devices": len(extracted.devices()),
@@ -319,5 +319,11 @@ def extract(cells, build, count=None, pdk=None, diffusion="ideal"):
             "nodes": len({node for element in extracted.elements for node in element.nodes}),
             "net_capacitance_fF": {net: round(value * 1e15, 6) for net, value in by_net.items()},
         }
-        (out / f"{cell}.json").write_text(json.dumps(summary[cell], indent=1) + "\n")
+        build_paths.publish(
+            "extraction",
+            {out / f"{cell}.spice": text, out / f"{cell}.conly.spice": conly_text,
+             out / f"{cell}.json": json.dumps(summary[cell], indent=1) + "\n"},
+            inputs=[build_paths.kit_input(path) for path in job.inputs + [kit.schematic(pdk)]],
+            checks=list(CHECKS), extraction=build_paths.digest_bytes(text.encode()),
+            parameters={"diffusion": diffusion})
     return summary

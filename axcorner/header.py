@@ -1,5 +1,6 @@
 """Liberty groups, the kit header, per-pin grids and LEF areas."""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -383,9 +384,12 @@ NUMBERS = (
 
 def _number(text, what, where):
     try:
-        return float(text)
+        value = float(text)
     except (TypeError, ValueError):
-        raise HeaderError(f"{where}: {what} is {text!r}, not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise HeaderError(f"{where}: {what} is {text!r}, not a finite number")
+    return value
 
 
 def _numbers(text, what, where):

@@ -1,15 +1,16 @@
-"""Process pool for ngspice and Magic runs, one run folder a job."""
-
 import hashlib
 import json
 import os
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+
+from . import build
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -29,8 +30,9 @@ class Job:
     files: dict                 # file name -> text, written into the folder
     inputs: list = field(default_factory=list)   # files read by the run, hashed into the key
     tool: str = "ngspice"
-    parse: object = None        # parse(folder, stdout) -> JSON-able result; raises on a bad run
+    parse: object = None        # parse(folder, stdout) -> result; raises on a bad run
     points: int = 0
+    outputs: list = field(default_factory=list)  # files the tool writes into the folder
 
 
 @lru_cache(maxsize=None)
@@ -52,30 +54,24 @@ def tool_version(tool):
 
 
 @lru_cache(maxsize=None)
-def _file_digest(path, stamp):
-    digest = hashlib.sha256()
-    with open(path, "rb") as stream:
-        for block in iter(lambda: stream.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
+def _stamped_digest(path, stamp):
+    return build.digest(path)
 
 
-def file_digest(path):
-    path = Path(path)
-    if path.is_dir():
-        digest = hashlib.sha256()
-        for item in sorted(path.rglob("*")):
-            if item.is_file():
-                digest.update(str(item.relative_to(path)).encode())
-                digest.update(file_digest(item).encode())
-        return digest.hexdigest()
-    if not path.is_file():
-        raise JobError(f"{path}: input file missing")
+def _digest_by_stamp(path):
     stat = path.stat()
-    return _file_digest(str(path), (stat.st_mtime_ns, stat.st_size))
+    return _stamped_digest(str(path), (stat.st_mtime_ns, stat.st_size))
 
 
-def key(job):
+def file_digest(path, fresh=False):
+    """The digest of a file or folder; files whose size and time are unchanged are not read again."""
+    try:
+        return build.digest(path) if fresh else build.digest(path, _digest_by_stamp)
+    except build.StageError as error:
+        raise JobError(str(error)) from None
+
+
+def key(job, fresh=False):
     """Hash of what the run reads: its own files, every input's bytes and the tool's version."""
     digest = hashlib.sha256()
     digest.update(tool_version(job.tool).encode())
@@ -86,11 +82,16 @@ def key(job):
     if job.tool == "ngspice":
         digest.update(SPICEINIT.encode())
     for path in job.inputs:
-        digest.update(file_digest(path).encode())
+        digest.update(file_digest(path, fresh).encode())
     return digest.hexdigest()
 
 
-def _cached(job, wanted):
+def _output_digests(job):
+    return {name: file_digest(job.folder / name, fresh=True) for name in job.outputs}
+
+
+def _stored(job, wanted):
+    """The stored run's stdout when its key and output files still match, else None."""
     path = job.folder / "result.json"
     if not path.is_file():
         return None
@@ -98,16 +99,26 @@ def _cached(job, wanted):
         stored = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError):
         return None
-    if not isinstance(stored, dict) or stored.get("key") != wanted:
+    if not isinstance(stored, dict) or stored.get("key") != wanted or not isinstance(stored.get("stdout"), str):
         return None
-    return stored.get("result")
+    try:
+        if stored.get("files") != _output_digests(job):
+            return None
+    except JobError:
+        return None
+    return stored["stdout"]
+
+
+def _parse(job, stdout):
+    return job.parse(job.folder, stdout) if job.parse else stdout
 
 
 def _run_one(job):
+    """Runs the tool unless its raw output is stored under the same key; the parse runs every time."""
     wanted = key(job)
-    found = _cached(job, wanted)
-    if found is not None:
-        return found, 0.0, True
+    stdout = _stored(job, wanted)
+    if stdout is not None:
+        return _parse(job, stdout), 0.0, True
     job.folder.mkdir(parents=True, exist_ok=True)
     (job.folder / "result.json").unlink(missing_ok=True)
     for name, text in job.files.items():
@@ -123,10 +134,14 @@ def _run_one(job):
     (job.folder / "stdout.txt").write_text(done.stdout)
     if done.returncode != 0:
         raise JobError(f"{job.name}: {job.command[0]} exited {done.returncode}, see {job.folder}/run.log")
-    result = job.parse(job.folder, done.stdout) if job.parse else done.stdout
-    partial = job.folder / "result.json.part"
-    partial.write_text(json.dumps({"key": wanted, "seconds": seconds, "result": result}))
-    partial.rename(job.folder / "result.json")
+    if key(job, fresh=True) != wanted:
+        raise JobError(f"{job.name}: an input changed while the run went on, so nothing was stored")
+    result = _parse(job, done.stdout)
+    record = {"key": wanted, "seconds": seconds, "stdout": done.stdout, "files": _output_digests(job)}
+    handle, name = tempfile.mkstemp(dir=job.folder, prefix=".result.", suffix=".part")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(json.dumps(record))
+    os.replace(name, job.folder / "result.json")
     return result, seconds, False
 
 

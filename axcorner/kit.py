@@ -1,5 +1,3 @@
-"""Paths into the installed sky130A kit."""
-
 import os
 from pathlib import Path
 
@@ -72,6 +70,16 @@ def models(pdk=None):
 
 def full_name(cell):
     return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def cell(name, pdk=None):
+    """The full name of a cell of the library that has a layout in the kit."""
+    if "__" in name and not name.startswith(PREFIX):
+        raise KitError(f"{name} is a cell of {name.split('__')[0]}, not of {LIBRARY}")
+    full = full_name(name)
+    if not (mag_dir(pdk) / f"{full}.mag").is_file():
+        raise KitError(f"{LIBRARY} has no cell {short_name(full)} (no layout {full}.mag in the kit)")
+    return full
 
 
 def short_name(cell):

@@ -1,9 +1,6 @@
-"""NLDM Liberty writer."""
+import math
 
-import json
-from pathlib import Path
-
-from . import header as kit_header, kit
+from . import build as build_paths, header as kit_header, kit
 
 TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 PG_PINS = (
@@ -19,6 +16,8 @@ class LibertyError(Exception):
 
 
 def number(value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{value!r} is not a finite number")
     return f"{value:.7g}"
 
 
@@ -128,8 +127,10 @@ def _cell(writer, data, area):
     writer.close()
 
 
-def write(cells, corner, target, command, notes=(), header=None):
-    """Writes the library of the characterised cells (dicts as build/char writes them) to target."""
+def render(cells, corner, command, notes=(), header=None):
+    """The library text of the characterised cells (dicts as build/char writes them)."""
+    if not cells:
+        raise LibertyError("no cells to write: a library needs at least one")
     header = header or kit_header.read_header()
     writer = Writer()
     writer.open(f'library ("{library_name(corner)}")')
@@ -176,17 +177,21 @@ def write(cells, corner, target, command, notes=(), header=None):
             raise LibertyError(f"{data['cell']} was characterised at {data['corner']['name']}, not {corner.name}")
         _cell(writer, data, kit_header.area(data["cell"]))
     writer.close()
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(writer.text())
-    return target
+    return writer.text()
 
 
-def read_char(folder, cells):
-    found = []
+def library(cells, corner, build, validate, command, notes=()):
+    """Writes the Liberty of the cells from their checked characterisations; returns its path."""
+    folder = build_paths.char_dir(build, corner, validate)
+    found, sources, extraction = [], [], {}
     for cell in cells:
-        path = Path(folder) / f"{cell}.json"
-        if not path.is_file():
-            raise LibertyError(f"{cell}: no characterisation at {path}")
-        found.append(json.loads(path.read_text()))
-    return found
+        checked = build_paths.read(folder / f"{cell}.json")
+        found.append(checked.json())
+        sources.append(checked.record)
+        extraction[cell] = checked.extraction
+    text = render(found, corner, command, notes)
+    target = build_paths.lib_dir(build, corner, validate) / file_name(corner)
+    sources += [build_paths.kit_input(kit.header_liberty()), build_paths.kit_input(kit.lef())]
+    build_paths.publish("liberty", {target: text}, inputs=sources, checks=["tables complete and finite"],
+                        extraction=extraction, parameters={"corner": corner.name, "cells": list(cells)})
+    return target

@@ -6,13 +6,15 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import deck, header as kit_header, jobs, kit, logic, netlist
+from . import build as build_paths, deck, header as kit_header, jobs, kit, logic, netlist
 
 FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried")
 HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
 HALF_STEP_PCT = 0.5             # half-step rerun against the point, or
 HALF_STEP_PS = 0.2              # this many picoseconds, whichever is larger
-NETLISTS = {"reduced": "reduce", "full": "extract"}
+NETLISTS = ("reduced", "full")
+CHECKS = ("logic levels", "every point measured and settled", "half-step rerun",
+          "pin capacitance through a driver resistor")
 PINCAP_TOLERANCE = 0.01         # charge through a driver resistor against the Liberty value
 # The delay-equivalent capacitance is reported with no limit: charging through a resistor weights the end
 # of the swing more than charge over swing does, so the two part with the shape of C(v), which moves with
@@ -44,12 +46,12 @@ def lines(stdout):
     """{id: fields} of the AXPOINT lines and of the AXHALF lines."""
     points, halves = {}, {}
     for line in stdout.splitlines():
-        if line.startswith("AXPOINT"):
-            index, values = _numbers(line, FIELDS)
-            points[index] = values
-        elif line.startswith("AXHALF"):
-            index, values = _numbers(line, HALF_FIELDS)
-            halves[index] = values
+        for head, names, found in (("AXPOINT", FIELDS, points), ("AXHALF", HALF_FIELDS, halves)):
+            if line.startswith(head):
+                index, values = _numbers(line, names)
+                if index in found:
+                    raise MeasureError(f"{head} {index} is printed twice", index)
+                found[index] = values
     return points, halves
 
 
@@ -181,6 +183,8 @@ def pincap_check(stdout, capacitance, vdd, tolerance=PINCAP_TOLERANCE):
         pin, edge = words[1], words[2]
         if pin not in capacitance or edge not in ("rise", "fall"):
             raise MeasureError(f"pin capacitance line for an unknown pin or edge: {line.strip()}")
+        if edge in found.get(pin, {}):
+            raise MeasureError(f"pin capacitance of {pin} {edge} is printed twice")
         charge, drive, at_pin, ideal, last = values
         final = vdd if edge == "rise" else 0.0
         if abs(last - final) > deck.SETTLE * vdd:
@@ -205,33 +209,30 @@ def pincap_check(stdout, capacitance, vdd, tolerance=PINCAP_TOLERANCE):
 
 # STAGE
 
-def netlist_path(build, cell, kind):
-    if kind not in NETLISTS:
-        raise MeasureError(f"unknown netlist kind {kind}")
-    return Path(build) / NETLISTS[kind] / f"{cell}.spice"
-
-
 def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, validate=False):
     """Writes build/char/CORNER/CELL.json (or build/validate/char/...) for every cell."""
     header = kit_header.read_header()
-    out = Path(build) / ("validate" if validate else "") / "char" / corner.name
+    out = build_paths.char_dir(build, corner, validate)
     out.mkdir(parents=True, exist_ok=True)
     prepared = {}
     logic_jobs = []
     for cell in cells:
-        path = netlist_path(build, cell, kind)
-        subckt = netlist.read_subckt(path, cell)
+        path = build_paths.netlist(build, cell, kind)
+        checked = build_paths.read(path)
+        subckt = netlist.subckt(checked.text, cell, str(path))
         grids = {pin: (grid.slews, grid.loads) for pin, grid in kit_header.output_grids(cell).outputs.items()}
         outputs = [name for name in subckt.ports if name in grids]
         inputs = [name for name in subckt.ports if name not in grids and name not in logic.SUPPLIES]
-        prepared[cell] = (path, subckt, grids, inputs, outputs)
+        sources = [checked.record, build_paths.kit_input(kit.header_liberty(pdk)),
+                   build_paths.kit_input(kit.models(pdk).parent)]
+        prepared[cell] = (path, subckt, grids, inputs, outputs, sources, checked.extraction)
         logic_jobs.append(logic.logic_job(cell, subckt, path, corner, out / "run" / f"{cell}.logic", pdk,
                                           inputs=inputs, outputs=outputs))
     truths = jobs.run(logic_jobs, count)
 
     decks = []
     for cell, result in zip(cells, truths):
-        path, subckt, grids, inputs, outputs = prepared[cell]
+        path, subckt, grids, inputs, outputs, sources, extraction = prepared[cell]
         truth = logic.table(result, inputs, outputs)
         arcs = logic.arcs(inputs, outputs, truth)
         first = {}
@@ -255,7 +256,7 @@ def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, val
     checks = []
     capacitances = {}
     for cell, result in zip(cells, results):
-        path, subckt, grids, inputs, outputs, truth, arcs, sweeps = prepared[cell]
+        path, subckt, grids, inputs, outputs, sources, extraction, truth, arcs, sweeps = prepared[cell]
         capacitance = {}
         for pin, edge, value in result["charges"]:
             capacitance.setdefault(pin, {})[edge] = value
@@ -278,7 +279,7 @@ def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, val
 
     written = {}
     for cell, result, equivalent in zip(cells, results, equivalents):
-        path, subckt, grids, inputs, outputs, truth, arcs, sweeps = prepared[cell]
+        path, subckt, grids, inputs, outputs, sources, extraction, truth, arcs, sweeps = prepared[cell]
         capacitance = capacitances[cell]
         data = {
             "cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -292,9 +293,8 @@ def characterise(cells, corner, build, kind="reduced", count=None, pdk=None, val
                       "tables": result["tables"][str(index)]} for index, arc in enumerate(arcs)],
             "stats": result["stats"],
         }
-        target = out / f"{cell}.json"
-        partial = target.with_suffix(".json.part")
-        partial.write_text(json.dumps(data, indent=1) + "\n")
-        partial.rename(target)
+        build_paths.publish("characterisation", {out / f"{cell}.json": json.dumps(data, indent=1) + "\n"},
+                            inputs=sources, checks=list(CHECKS), extraction=extraction,
+                            parameters={"corner": corner.name, "netlist": kind})
         written[cell] = data
     return written

@@ -144,17 +144,24 @@ def read(path):
     return parse(path.read_text(), str(path))
 
 
-def read_subckt(path, name=None):
-    """The named subcircuit, or the only one in the file."""
-    found = read(path)
+def subckt(text, name=None, source="<text>"):
+    """The named subcircuit of a netlist text, or its only one."""
+    found = parse(text, source)
     if name is None:
         if len(found) != 1:
-            raise NetlistError(f"{path}: {len(found)} subcircuits where one was expected")
+            raise NetlistError(f"{source}: {len(found)} subcircuits where one was expected")
         return next(iter(found.values()))
     try:
         return found[name.lower()]
     except KeyError:
-        raise NetlistError(f"{path}: no subcircuit {name}") from None
+        raise NetlistError(f"{source}: no subcircuit {name}") from None
+
+
+def read_subckt(path, name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    return subckt(path.read_text(), name, str(path))
 
 
 def size(element, key):

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .netlist import read_subckt
+from . import build as build_paths
+from . import netlist
 
 # Quick elimination keeps only the first order in s*tau. At 2*pi*f*tau = 0.1 the transfer
 # admittance through the eliminated node is then 0.5 % off in magnitude at f, whereas the
@@ -225,13 +226,34 @@ def reduce(subckt, band, ground=("VNB",), max_degree=8, fixed=(), spef=False):
     return Reduction("\n".join(lines) + "\n", stats)
 
 
-def reduce_file(source, target, band, ground=("VNB",), max_degree=8):
-    result = reduce(read_subckt(source), band, ground, max_degree)
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(result.text)
-    target.with_suffix(".json").write_text(json.dumps(result.stats, indent=2) + "\n")
-    return result
+class ReduceError(Exception):
+    pass
+
+
+def check_kept(original, text):
+    """The reduced netlist keeps the ports and every device line of the original."""
+    reduced = netlist.subckt(text, original.name, f"reduced {original.name}")
+    if reduced.ports != original.ports:
+        raise ReduceError(f"{original.name}: the reduced netlist's ports differ from the original's")
+    if [device.line for device in reduced.devices()] != [device.line for device in original.devices()]:
+        raise ReduceError(f"{original.name}: the reduced netlist's devices differ from the original's")
+
+
+def reduce_cells(cells, build, band, max_degree=8):
+    """Reduces build/extract/CELL.spice into build/reduce/CELL.spice and CELL.json for every cell."""
+    found = {}
+    for cell in cells:
+        source = build_paths.netlist(build, cell, "full")
+        checked = build_paths.read(source)
+        original = netlist.subckt(checked.text, cell, str(source))
+        result = reduce(original, band, max_degree=max_degree)
+        check_kept(original, result.text)
+        target = build_paths.netlist(build, cell, "reduced")
+        build_paths.publish(
+            "reduction", {target: result.text, target.with_suffix(".json"): json.dumps(result.stats, indent=2) + "\n"},
+            inputs=[checked.record], checks=["ports and devices kept"], extraction=checked.extraction, parameters={"band_hz": list(band), "max_degree": max_degree})
+        found[cell] = result.stats
+    return found
 
 
 # MATRICES

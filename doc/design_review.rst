@@ -32,7 +32,8 @@ Findings of the plan's review
        extraction the old results came back.
      - high
      - The cache key covers the run's own files, the bytes of every file it reads and the tool's version,
-       and a result is stored by rename after a clean parse.
+       and is computed again after the run. The run folder keeps the raw output, which is parsed and
+       checked on every use.
      - ``tests/test_jobs.py``: a changed capacitor in the included netlist, a changed deck and a changed
        tool version each rerun the job. Faults with a prebuilt ``build/`` are not built yet (issue 3,
        on the pending list).
@@ -200,3 +201,92 @@ These cases were found by reading the plan and the specification. Each held for 
      - Quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10.
      - ``tests/test_ticer.py``: that T network keeps its node; at 2 pi F_HI tau = 0.099 the node goes and
        |y21| at F_HI is within 1 %, at 0.101 it stays; the same pair on the slow side.
+
+Stage integrity
+---------------
+
+A probe of the landed chain with 38 bad inputs found a path by which an edited netlist reached a
+Liberty file with exit 0, and nine more faults. The plan's section on stage integrity answers them, and
+its review added the cases S1 to S5. Every case below is a test that failed before the change and
+passes after it. The README's table of bad inputs lists them with their messages and exit codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - 9.1
+     - A failed extraction (a kit copy whose schematic has one nfet's W doubled) still overwrote the
+       good netlist, and ``reduce`` then ran on it.
+     - Outputs are written under unique temporary names and renamed into place after the checks, with
+       the manifest last.
+     - ``test_failed_extraction_keeps_the_good_netlist``
+   * - 9.2
+     - clkinv_8's ``C67 A Y`` doubled after extraction went through ``reduce``, ``characterise`` and
+       ``liberty`` with exit 0, and pin A moved by 11 %.
+     - Every stage reads its inputs under ``build/`` through their manifests, back to the extraction.
+     - ``test_doubled_coupling_stops_every_later_stage``
+   * - 9.3
+     - ``characterise`` in an unextracted build and ``reduce`` on a truncated netlist ended in a Python
+       traceback.
+     - A missing input names the file and the stage to rerun; netlist and header errors exit 1 with
+       their message.
+     - ``test_unextracted_build_names_the_file_and_stage``,
+       ``test_garbled_netlist_with_a_matching_manifest_names_its_line``
+   * - 9.4
+     - A truncated characterisation gave a JSON error with no file named.
+     - The manifest's digest stops it, and a JSON error names the file.
+     - ``test_truncated_characterisation_names_its_file``
+   * - 9.5
+     - ``--cells sky130_fd_sc_hs__inv_1`` was read as a missing hd cell.
+     - A name of another library is refused as such, and a cell with no layout in the kit is refused.
+     - README rows run by ``test_readme_command_is_refused``
+   * - 9.6
+     - An empty library exited 0, and unknown ``--withhold`` names were ignored.
+     - Both exit 2.
+     - ``test_readme_command_is_refused``, ``test_empty_library_fails``
+   * - 9.7
+     - The job cache held the parsed result, so a tightened parse limit never reached stored runs.
+     - The run folder keeps the raw output and its output files' digests, and the parse runs on every use.
+     - ``test_stored_output_is_parsed_again_under_a_tighter_limit``,
+       ``test_output_file_edited_after_the_run_runs_again``
+   * - 9.8
+     - ``nan`` and ``inf`` passed the header reader, the corner conditions and the Liberty tables, and a
+       repeated ``AXPOINT`` or ``AXPINCAP`` line overwrote the first.
+     - Every number read or written must be finite, and a repeated line fails.
+     - ``test_threshold_that_is_not_finite_fails``, ``test_hd_copy_with_conditions_not_finite_fails``,
+       ``test_table_value_that_is_not_a_finite_number_fails``, ``test_lines_printed_twice_fails``,
+       ``test_line_printed_twice_fails``
+   * - 9.9
+     - Two runs on one build folder shared temporary names.
+     - An exclusive lock on ``build/.lock`` for every writing command, and unique temporary names.
+     - ``test_second_writing_command_names_the_holder``
+   * - 9.10
+     - ``axcorner corners`` printed a Python list.
+     - One line per file.
+     - ``test_corners_lists_the_kit``
+   * - S1
+     - After ``reduce --band 1e9:1e11``, ``liberty`` wrote the old band's tables.
+     - Each manifest's recorded inputs must equal the present outputs of the stage above.
+     - ``test_new_band_stops_liberty_at_characterisation``
+   * - S2
+     - The sign-off run could pair a library with a newer extraction.
+     - The Liberty manifest records each cell's extraction digest, and ``make signoff`` runs
+       ``axcorner verify`` first.
+     - ``test_library_older_than_its_extraction_stops_signoff``
+   * - S3
+     - The rule "no manifest, no input" would have stopped the extraction, whose inputs are the kit's.
+     - Inputs outside ``build/`` are recorded by path and digest.
+     - ``test_manifest_records_outputs_and_kit_inputs``, and the CI sample on a clean build folder
+   * - S4
+     - A job whose inputs changed during its run stored its output under the old key.
+     - The key is computed again after the run, and nothing is stored when it differs.
+     - ``test_input_changed_during_the_run_stores_nothing``,
+       ``test_second_writing_command_names_the_holder``
+   * - S5
+     - A half-made ``.venv`` was taken as installed.
+     - The install writes ``.venv/installed`` last, and every Python target depends on it.
+     - ``test_venv_without_its_stamp_is_installed_again``

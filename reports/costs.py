@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from axcorner import cli, corners, jobs, kit
+from axcorner import build, cli, corners, jobs, kit
 
 LOAD_RUNS = 3
 
@@ -28,10 +28,10 @@ def load_seconds(netlist, corner):
     return sum(times) / len(times)
 
 
-def deck_seconds(build, corner, cell, validate):
-    folder = Path(build) / ("validate" if validate else "") / "char" / corner.name / "run" / cell
-    stored = json.loads((folder / "result.json").read_text())
-    return stored["seconds"], stored["result"]["stats"]["transients"]
+def deck_seconds(folder, corner, cell, validate):
+    char = build.char_dir(folder, corner, validate)
+    stored = json.loads((char / "run" / cell / "result.json").read_text())
+    return stored["seconds"], build.read(char / f"{cell}.json").json()["stats"]["transients"]
 
 
 def main():
@@ -41,25 +41,23 @@ def main():
     arguments = parser.parse_args()
     corner = corners.parse(arguments.corner)
     shipped = corners.shipped(corner) is not None
-    build = Path(arguments.build)
+    root = Path(arguments.build)
     count = str(len(kit.CELLS))
-    if cli.main(["extract", "--build", str(build), "--jobs", count]) or \
-            cli.main(["reduce", "--build", str(build)]):
+    if cli.main(["extract", "--build", str(root), "--jobs", count]) or cli.main(["reduce", "--build", str(root)]):
         return 1
     rows = []
     for netlist in ("reduced", "full"):
-        if cli.main(["characterise", "--corner", corner.name, "--netlist", netlist, "--build", str(build),
+        if cli.main(["characterise", "--corner", corner.name, "--netlist", netlist, "--build", str(root),
                      "--jobs", count]):
             return 1
         for cell in kit.CELLS:
-            seconds, transients = deck_seconds(build, corner, cell, validate=shipped)
-            path = build / ("reduce" if netlist == "reduced" else "extract") / f"{cell}.spice"
-            loading = load_seconds(path, corner)
+            seconds, transients = deck_seconds(root, corner, cell, validate=shipped)
+            loading = load_seconds(build.netlist(root, cell, netlist), corner)
             rows.append((kit.short_name(cell), netlist, seconds, transients, loading,
                          (seconds - loading) / transients))
         # the full run would otherwise take the reduced run's results
         for cell in kit.CELLS:
-            for folder in (build / ("validate" if shipped else "") / "char" / corner.name / "run").glob(f"{cell}*"):
+            for folder in (build.char_dir(root, corner, shipped) / "run").glob(f"{cell}*"):
                 (folder / "result.json").unlink(missing_ok=True)
     print(f"| cell | netlist | deck s | transients | loading s | s per transient |")
     print("|---|---|---|---|---|---|")

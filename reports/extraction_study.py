@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from axcorner import kit
+from axcorner import build, kit
 
 CORNER = "tt_025C_1v80"
 VARIANTS = {
@@ -24,9 +24,9 @@ VARIANTS = {
 SUPPLY_PIECE = re.compile(r"^(VPWR|VGND|VPB|VNB)\.[tn]\d+$")
 
 
-def short_supplies(path):
+def short_supplies(text):
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words and words[0][0] in "RCX":
             words = [SUPPLY_PIECE.sub(r"\1", word) for word in words]
@@ -34,7 +34,15 @@ def short_supplies(path):
                 continue
             line = " ".join(words)
         lines.append(line)
-    path.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def republish(path, text, variant):
+    """The variant's netlist under the extraction's name, with a manifest that says what made it."""
+    checked = build.read(path)
+    build.publish("extraction", {path: text}, checked.manifest["inputs"],
+                  [f"{variant}: edited by reports/extraction_study.py from the checked extraction"],
+                  build.digest_bytes(text.encode()), {"variant": variant, "edited_from": checked.extraction})
 
 
 def axcorner(root, *arguments):
@@ -46,11 +54,11 @@ def study(root, variant, project):
     shutil.copytree(project / "signoff", root / "signoff", dirs_exist_ok=True)
     axcorner(root, "extract", "--diffusion", "ideal" if variant == "ideal diffusion" else "resistive")
     for cell in kit.CELLS:
-        path = root / "build" / "extract" / f"{cell}.spice"
+        path = build.netlist(root / "build", cell, "full")
         if variant == "supply nets shorted":
-            short_supplies(path)
+            republish(path, short_supplies(path.read_text()), variant)
         elif variant == "C-only":
-            shutil.copy(path.with_name(f"{cell}.conly.spice"), path)
+            republish(path, path.with_name(f"{cell}.conly.spice").read_text(), variant)
     axcorner(root, "reduce")
     axcorner(root, "characterise", "--corner", CORNER)
     axcorner(root, "liberty", "--corner", CORNER)

@@ -1,6 +1,11 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from axcorner import cli, pending
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_run_refuses_a_shipped_corner(capsys):
@@ -19,11 +24,11 @@ def test_validate_refuses_a_new_corner(capsys):
 
 
 def test_extrapolated_corner_warns(capsys, tmp_path):
-    # the run stops at extraction of a cell the kit lacks, after the corner was read
+    # the run stops at the unknown cell, after the corner was read
     status = cli.main(["run", "--corner", "tt:1.70:125.1", "--cells", "nocell_1", "--build", str(tmp_path)])
     error = capsys.readouterr().err
-    assert status == 1
-    assert "warning" in error and "extrapolated" in error
+    assert status == 2
+    assert "warning" in error and "extrapolated" in error and "no cell nocell_1" in error
     cli.main(["run", "--corner", "tt:1.70:125", "--cells", "nocell_1", "--build", str(tmp_path)])
     assert "extrapolated" not in capsys.readouterr().err
 
@@ -40,7 +45,45 @@ def test_kit_named_nokit(capsys, monkeypatch):
 
 def test_corners_lists_the_kit(capsys):
     assert cli.main(["corners"]) == 0
-    assert "tt_025C_1v80" in capsys.readouterr().out
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["library", "file", "process", "voltages", "temperature", "status"]
+    row = next(line for line in lines if "sky130_fd_sc_hd__tt_025C_1v80.lib" in line)
+    assert row.split()[2:5] == ["tt", "1.8", "25"]
+    assert not any(line.startswith("[") or line.endswith("]") for line in lines)
+
+
+# BAD INPUTS OF THE README
+
+def _bad_inputs():
+    text = (ROOT / "README.md").read_text()
+    section = text[text.index("## Bad inputs"):text.index("## Set-up")]
+    rows = [line for line in section.splitlines() if line.startswith("| ") and not line.startswith("| input")]
+    found = []
+    for row in rows:
+        cells = [cell.strip() for cell in row.strip("|").split(" | ")]
+        assert len(cells) == 4, row
+        found.append(cells)
+    return found
+
+
+def test_readme_rows_are_tests():
+    names = {match for path in (ROOT / "tests").glob("test_*.py")
+             for match in re.findall(r"^def (test_\w+)", path.read_text(), re.MULTILINE)}
+    rows = _bad_inputs()
+    assert len(rows) >= 30
+    for given, message, status, test in rows:
+        assert status in ("0", "1", "2")
+        assert test == "command" or test in names, test
+
+
+@pytest.mark.parametrize("given, message, status", [
+    (given.strip("`"), message, int(status)) for given, message, status, test in _bad_inputs() if test == "command"])
+def test_readme_command_is_refused(given, message, status, tmp_path, capsys):
+    words = given.split()
+    assert words[0] == "axcorner"
+    assert cli.main(words[1:] + ["--build", str(tmp_path / "build")]) == status
+    assert message in capsys.readouterr().err
+    assert not [path for path in tmp_path.rglob("*") if path.is_file() and path.name != ".lock"]
 
 
 # PENDING LIST

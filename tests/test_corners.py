@@ -203,6 +203,14 @@ def test_hd_copy_with_changed_conditions_fails(fake_kit, old, new, what):
         corners.list_corners()
 
 
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_hd_copy_with_conditions_not_finite_fails(fake_kit, value):
+    text = header_text(fake_kit / TT_FILE)
+    replace_tt(fake_kit, text.replace("        voltage : 1.8000000000;", f"        voltage : {value};"))
+    with pytest.raises(CornerError, match=f"{TT_FILE}:\\d+: voltage is '{value}', not a finite number"):
+        corners.list_corners()
+
+
 def test_hd_copy_within_tolerance_is_read(fake_kit):
     text = header_text(fake_kit / TT_FILE)
     replace_tt(fake_kit, text.replace("        voltage : 1.8000000000;", "        voltage : 1.8000005000;"))

@@ -122,6 +122,14 @@ def test_non_numeric_threshold_fails(tmp_path):
         header.read_header(path)
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_threshold_that_is_not_finite_fails(tmp_path, value):
+    path = header_copy(tmp_path, lambda text: text.replace("input_threshold_pct_rise : 50.000000000",
+                                                           f"input_threshold_pct_rise : {value}"))
+    with pytest.raises(HeaderError, match=r"header\.lib:\d+: input_threshold_pct_rise .* not a finite number"):
+        header.read_header(path)
+
+
 def test_header_copy_reads_like_the_kit(tmp_path):
     assert replace(header.read_header(header_copy(tmp_path)), path=None) == replace(header.read_header(), path=None)
 

@@ -27,7 +27,7 @@ quit
 
 
 class Divider:
-    """A resistor divider job whose parse counts the runs that reach it."""
+    """A resistor divider job that counts its tool runs and its parses."""
 
     def __init__(self, folder):
         self.folder = folder
@@ -35,16 +35,21 @@ class Divider:
         self.netlist.write_text(DIVIDER)
         self.supply = 4
         self.runs = 0
+        self.parses = 0
         self.fail = False
+        self.limit = None
 
     def parse(self, run_folder, stdout):
-        self.runs += 1
+        self.parses += 1
         if self.fail:
             raise ValueError("parse refused the run")
         words = [line.split() for line in stdout.splitlines() if line.startswith("AXDIVIDER")]
         if len(words) != 1:
             raise ValueError("no AXDIVIDER line")
-        return float(words[0][1])
+        value = float(words[0][1])
+        if self.limit is not None and value > self.limit:
+            raise ValueError(f"{value} V is over the limit {self.limit} V")
+        return value
 
     def job(self, inputs=None):
         deck = DECK.format(netlist=self.netlist, supply=self.supply)
@@ -54,7 +59,10 @@ class Divider:
 
     def run(self, **options):
         stream = io.StringIO()
-        [result] = jobs.run([self.job(**options)], count=1, stream=stream)
+        try:
+            [result] = jobs.run([self.job(**options)], count=1, stream=stream)
+        finally:
+            self.runs += "cached" not in stream.getvalue() and "FAILED" not in stream.getvalue()
         return result, stream.getvalue()
 
 
@@ -87,6 +95,7 @@ def test_second_run_is_cached(divider):
     result, log = divider.run()
     assert result == pytest.approx(3.0)
     assert divider.runs == 1
+    assert divider.parses == 2
     assert "divider test 1 points cached" in log
 
 
@@ -139,21 +148,53 @@ def test_tool_version_and_spiceinit_are_in_the_key(divider, monkeypatch):
 
 # STORED RESULTS
 
-def test_stale_part_file_is_not_used(divider):
+def test_leftover_temporary_file_is_not_used(divider):
     job = divider.job()
     folder = divider.folder / "run"
     folder.mkdir()
-    (folder / "result.json.part").write_text(json.dumps({"key": jobs.key(job), "seconds": 0, "result": -1.0}))
+    record = {"key": jobs.key(job), "seconds": 0, "stdout": "AXDIVIDER -1\n", "files": {}}
+    (folder / ".result.x.part").write_text(json.dumps(record))
     result, _ = divider.run()
     assert result == pytest.approx(3.0)
     assert divider.runs == 1
-    assert not (folder / "result.json.part").exists()
-    assert stored(divider)["result"] == pytest.approx(3.0)
+    assert "AXDIVIDER 3" in stored(divider)["stdout"]
+
+
+def test_stored_output_is_parsed_again_under_a_tighter_limit(divider):
+    divider.run()
+    divider.limit = 2.9
+    with pytest.raises(JobError, match="over the limit 2.9 V"):
+        divider.run()
+    assert divider.runs == 1
+    assert divider.parses == 2
+
+
+def test_output_file_edited_after_the_run_runs_again(divider):
+    job = divider.job()
+    job.outputs = ["deck.sp"]
+    jobs.run([job], count=1, stream=io.StringIO())
+    stream = io.StringIO()
+    jobs.run([job], count=1, stream=stream)
+    assert "cached" in stream.getvalue()
+    (job.folder / "deck.sp").write_text("* edited\n" + (job.folder / "deck.sp").read_text())
+    stream = io.StringIO()
+    jobs.run([job], count=1, stream=stream)
+    assert "cached" not in stream.getvalue()
+
+
+def test_input_changed_during_the_run_stores_nothing(divider, tmp_path):
+    source = tmp_path / "input.txt"
+    source.write_text("before\n")
+    job = jobs.Job(name="edits its input", folder=tmp_path / "edits", tool="ngspice",
+                   command=["sh", "-c", f"echo after >> {source}"], files={}, inputs=[source])
+    with pytest.raises(JobError, match="edits its input: an input changed while the run went on"):
+        jobs.run([job], count=1, stream=io.StringIO())
+    assert not (job.folder / "result.json").exists()
 
 
 @pytest.mark.parametrize("text", [
-    json.dumps({"key": "0" * 64, "seconds": 0, "result": -1.0}),
-    json.dumps({"seconds": 0, "result": -1.0}),
+    json.dumps({"key": "0" * 64, "seconds": 0, "stdout": "AXDIVIDER -1\n", "files": {}}),
+    json.dumps({"seconds": 0, "stdout": "AXDIVIDER -1\n", "files": {}}),
     json.dumps([-1.0]),
     '{"key": ',
 ])
@@ -177,12 +218,12 @@ def test_parse_failure_leaves_no_result(divider):
         divider.run()
     folder = divider.folder / "run"
     assert not (folder / "result.json").exists()
-    assert not (folder / "result.json.part").exists()
+    assert not list(folder.glob("*.part"))
 
     divider.fail = False
     result, _ = divider.run()
     assert result == pytest.approx(6.0)
-    assert stored(divider)["result"] == pytest.approx(6.0)
+    assert "AXDIVIDER 6" in stored(divider)["stdout"]
 
 
 def test_failure_names_the_job_among_good_ones(divider, tmp_path):

@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from axcorner import corners, header, kit, liberty
+from axcorner import build, corners, header, kit, liberty
 
 CORNER = corners.parse("tt_105C_1v70")
 HOT = corners.parse("tt:1.70:130")
@@ -33,7 +33,10 @@ def _cell(corner=CORNER):
 
 
 def _write(tmp_path, cells, corner=CORNER, notes=()):
-    return liberty.write(cells, corner, tmp_path / liberty.file_name(corner), "axcorner run --corner test", notes)
+    path = tmp_path / liberty.file_name(corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.render(cells, corner, "axcorner run --corner test", notes))
+    return path
 
 
 def _library(path):
@@ -109,8 +112,22 @@ def test_bad_input_fails(tmp_path, damage):
 
 
 def test_missing_characterisation_fails(tmp_path):
-    with pytest.raises(liberty.LibertyError, match="no characterisation"):
-        liberty.read_char(tmp_path, [kit.CELLS[0]])
+    with pytest.raises(build.StageError, match=r"clkinv_8\.json is missing; rerun the characterisation stage"):
+        liberty.library([kit.CELLS[0]], CORNER, tmp_path, False, "axcorner run")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_empty_library_fails():
+    with pytest.raises(liberty.LibertyError, match="no cells"):
+        liberty.render([], CORNER, "axcorner run")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.1"])
+def test_table_value_that_is_not_a_finite_number_fails(tmp_path, value):
+    data = _cell()
+    data["arcs"][1]["tables"]["rise_transition"][1][2] = value
+    with pytest.raises(liberty.LibertyError, match="not a finite number"):
+        _write(tmp_path, [data])
 
 
 @pytest.mark.parametrize("order", [("COUT", "SUM"), ("SUM", "COUT")])

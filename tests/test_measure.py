@@ -189,6 +189,13 @@ def test_lines_reads_points_and_halves():
     assert halves[7]["thigh"] == pytest.approx(6.49027e-11)
 
 
+@pytest.mark.parametrize("text", [f"{POINT}\n{POINT}", f"{POINT}\n{HALF}\n{HALF}",
+                                  f"{POINT}\n{POINT.replace('4.42904E-11', '4.5E-11')}"])
+def test_lines_printed_twice_fails(text):
+    with pytest.raises(MeasureError, match="7 is printed twice"):
+        measure.lines(text)
+
+
 @pytest.mark.parametrize("line", [
     POINT.replace("4.42904E-11", "4.42904E-11.5"),
     POINT.replace("4.42904E-11", "nan"),

@@ -58,6 +58,11 @@ def test_garbled_or_missing_fails(stdout):
         measure.pincap_check(stdout, MEASURED, VDD)
 
 
+def test_line_printed_twice_fails():
+    with pytest.raises(measure.MeasureError, match="A rise is printed twice"):
+        measure.pincap_check(_stdout() + "\n" + _line("A", "rise", 0.002), MEASURED, VDD)
+
+
 def test_unsettled_pin_fails():
     with pytest.raises(measure.MeasureError, match="ends at"):
         measure.pincap_check(_stdout(last=1.7), MEASURED, VDD)

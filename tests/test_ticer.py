@@ -1,4 +1,3 @@
-import json
 import math
 from pathlib import Path
 
@@ -83,15 +82,14 @@ def test_t_network_becomes_pi(name):
     assert elmore(reduced, "2", "1") == pytest.approx(r2 * c, rel=1e-9)
 
 
-def test_reduce_file_writes_netlist_and_stats(tmp_path):
-    target = tmp_path / "reduce" / "ticer_t_network.spice"
-    ticer.reduce_file(CASES / "ticer_t_network.spice", target, (1e7, 1e11))
-    lines = target.read_text().splitlines()
+def test_reduced_netlist_and_stats():
+    result = ticer.reduce(read_subckt(CASES / "ticer_t_network.spice"), (1e7, 1e11))
+    lines = result.text.splitlines()
     assert lines[0] == "* written by axcorner reduce, band 1e+07:1e+11 Hz, max degree 8"
     assert lines[1] == ".subckt ticer_t_network 1 2"
     assert lines[-1] == ".ends"
 
-    stats = json.loads(target.with_suffix(".json").read_text())
+    stats = result.stats
     r1, r2, c = 100, 300, 2e-15
     assert stats["nodes_before"] == {"all": 4, "free": 1}
     assert stats["nodes_after"] == {"all": 3, "free": 0}
@@ -149,8 +147,7 @@ def test_garbled_netlist_names_its_line(tmp_path, name, word):
     source = CASES / f"ticer_{name}.spice"
     line = next(k for k, text in enumerate(source.read_text().splitlines(), 1) if text.startswith(word))
     with pytest.raises(NetlistError, match=f"{source.name}:{line}: .*{word}"):
-        ticer.reduce_file(source, tmp_path / "out.spice", (1e7, 1e11))
-    assert not (tmp_path / "out.spice").exists()
+        ticer.reduce(read_subckt(source), (1e7, 1e11))
 
 
 @pytest.mark.parametrize("text", ["1e11:1e7", "1e9:1e9", "0:1e9", "1e7", "1e7:fast", "1e7:inf"])

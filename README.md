@@ -4,7 +4,7 @@ axcorner re-characterises sky130_fd_sc_hd combinational cells at operating corne
 
 ## Design
 
-A run is a chain of stages. Each stage reads and writes files under `build/`, so any stage can be rerun alone.
+A run is a chain of stages. Each stage reads and writes files under `build/`, so any stage can be rerun alone. Paths under `build/` come from `axcorner/build.py`, which also holds the manifests and the lock.
 
 | stage | code | writes |
 |---|---|---|
@@ -25,8 +25,19 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 | `axcorner run --corner C` | every stage at a new corner |
 | `axcorner validate --corner C` | every stage at a shipped corner |
 | `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner |
+| `axcorner verify [signoff/axcorner.toml]` | checks that each library of a sign-off configuration comes from the netlists it names |
 
-Every stage takes `--cells`, `--build` and `--jobs` (default: the number of cores). Each ngspice or Magic run has its own folder and one thread. Its result is kept beside its deck, keyed on the deck text, the bytes of every file it reads (netlist and models) and the tool's version, so a change upstream reruns exactly the jobs it touches.
+Every stage takes `--cells`, `--build` and `--jobs` (default: the number of cores). Each ngspice or Magic run has its own folder and one thread. The run folder keeps the tool's raw output, keyed on the deck text, the bytes of every file the run reads (netlist and models) and the tool's version, so a change upstream reruns exactly the jobs it touches. The output is parsed and checked again on every use, so a tightened limit applies to stored runs too. The key is computed again after each run, and a run whose inputs changed meanwhile stores nothing and fails.
+
+### Stage integrity
+
+Each stage writes its outputs under unique temporary names and renames them into place only after its own checks have passed. Beside them it writes a manifest (`CELL.manifest.json`, or one named after the library) with the stage, the SHA-256 of each output, the checks passed, and the path and digest of every input it read. Inputs under `build/` are recorded relative to the manifest, so a build folder can be moved whole. The kit's files are recorded by absolute path.
+
+A stage opens its inputs under `build/` through their manifests and follows the chain back to the extraction. An input that is missing, has no manifest or a garbled one, or differs from its manifest stops the run, and so does a stage whose recorded inputs differ from the present outputs of the stage above or from the kit's present files. The message names the file and the first stage to rerun. An edited netlist therefore never reaches a Liberty file.
+
+`make signoff` runs `axcorner verify signoff/axcorner.toml` before `signoff run`. The sign-off run reads `build/extract/CELL.spice` directly, so each library that the configuration names must have been made from exactly those netlists, cell by cell.
+
+Every command that writes under `build/` holds an exclusive lock on `build/.lock`. A second one exits 1 and names the process that holds it.
 
 ### Extraction
 
@@ -68,11 +79,48 @@ A cell whose model misses a sign-off item at a corner is left out of that corner
 
 Grid refinement, the unseen-point gate, reduced against unreduced comparison, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`. When the unseen-point gate is built, `axcorner run` will simulate it at the requested corner on the full netlist, leave out every arc that misses, name each with its error and exit non-zero, so that a user's own corner is never written without it.
 
+## Bad inputs
+
+Each input below is refused with the message shown and a non-zero exit, and leaves nothing under a final name. Exit 2 marks a bad argument and exit 1 a stage that cannot go on. Each row is a test, and `tests/test_cli.py` checks that the table and the tests agree. A command row runs as written in an empty build folder.
+
+| input | message | exit | test |
+|---|---|---|---|
+| `axcorner reduce --cells sky130_fd_sc_hs__inv_1` | is a cell of sky130_fd_sc_hs, not of sky130_fd_sc_hd | 2 | command |
+| `axcorner reduce --cells nand9_1` | sky130_fd_sc_hd has no cell nand9_1 | 2 | command |
+| `axcorner liberty --cells ,` | --cells names no cell | 2 | command |
+| `axcorner liberty --cells clkinv_8 --withhold clkinv_8` | every cell is withheld | 2 | command |
+| `axcorner liberty --cells clkinv_8 --withhold nand2_1` | which is not among the cells | 2 | command |
+| `axcorner run --corner tt_025C_1v80` | ships with the kit | 2 | command |
+| `axcorner run --corner tt:1.795:25` | ships with the kit | 2 | command |
+| `axcorner validate --corner tt_105C_1v70` | is not a shipped sky130_fd_sc_hd corner | 2 | command |
+| `axcorner run --corner tt_105X_1v70` | is not a corner | 2 | command |
+| `axcorner run --corner tt:nan:25` | is not a corner | 2 | command |
+| `axcorner reduce --band 1e11:1e7` | needs 0 < F_LO < F_HI | 2 | command |
+| `axcorner characterise --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the reduction stage | 1 | command |
+| `axcorner liberty --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the characterisation stage | 1 | command |
+| `PDK=nokit axcorner corners` | no kit named nokit | 2 | test_kit_named_nokit |
+| a kit schematic with one nfet's W doubled, then `axcorner extract` | devices differ from the schematic's | 1 | test_failed_extraction_keeps_the_good_netlist |
+| clkinv_8's `C67 A Y` doubled after extraction, then `reduce`, `characterise --netlist full` or `liberty` | differs from its manifest; rerun the extraction stage | 1 | test_doubled_coupling_stops_every_later_stage |
+| a netlist line cut short, with a manifest that matches it | FILE:LINE | 1 | test_garbled_netlist_with_a_matching_manifest_names_its_line |
+| a truncated `build/char/CORNER/CELL.json` | differs from its manifest | 1 | test_truncated_characterisation_names_its_file |
+| a stage output with no manifest, a garbled one or a failed one | rerun the reduction stage | 1 | test_output_without_a_good_manifest_stops |
+| `axcorner reduce --band 1e9:1e11`, then `axcorner liberty` alone | is stale; rerun the characterisation stage | 1 | test_new_band_stops_liberty_at_characterisation |
+| a library older than its extraction, then `make signoff` | was characterised from another extraction | 1 | test_library_older_than_its_extraction_stops_signoff |
+| a second writing command on one build folder | is held by process | 1 | test_second_writing_command_names_the_holder |
+| a run whose input changes while it runs | an input changed while the run went on | 1 | test_input_changed_during_the_run_stores_nothing |
+| a stored run under a tightened parse limit | the limit's own message | 1 | test_stored_output_is_parsed_again_under_a_tighter_limit |
+| `nan` or `inf` for a threshold in the kit header | not a finite number | 1 | test_threshold_that_is_not_finite_fails |
+| `nan` or `inf` in the kit's operating conditions | not a finite number | 2 | test_hd_copy_with_conditions_not_finite_fails |
+| `nan`, `inf` or text in a table to be written | not a finite number | 1 | test_table_value_that_is_not_a_finite_number_fails |
+| an `AXPOINT` or `AXHALF` line printed twice | is printed twice | 1 | test_lines_printed_twice_fails |
+| an `AXPINCAP` line printed twice | is printed twice | 1 | test_line_printed_twice_fails |
+| a `.venv` without its install stamp | (make installs it again) | 0 | test_venv_without_its_stamp_is_installed_again |
+
 ## Set-up
 
-The machine provides Magic, ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. Install the package with `pip install -e ".[test,plot]"`.
+The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, which checks our truth tables against the kit's Verilog models), Python 3.11 with `venv`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. The two commands below do the rest of the set-up. Either creates `.venv` and installs the package into it when the environment or its install stamp (`.venv/installed`) is missing or older than `pyproject.toml`.
 
     make library    # axcorner run at the default corner, tt_105C_1v70
     make test       # the tests, the CI sample, the sign-off run and the pending list
 
-`make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) installs the package into a fresh virtual environment, checks that `magic`, `ngspice`, `sta`, `yosys` and `signoff` are on the path, and runs `make test`.
+`make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone.
