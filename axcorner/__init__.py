@@ -1,1 +1,0 @@
-"""Corner re-characterisation of sky130_fd_sc_hd combinational cells."""

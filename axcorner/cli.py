@@ -5,12 +5,9 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import build, corners, extract, header as kit_header, jobs, kit, liberty, logic, measure, netlist, ticer
+from . import build, characterise, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer
 
 DEFAULT_CORNER = "tt_105C_1v70"
-# The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz,
-# and the slowest (1.5 ns slew) lies above 10 MHz. Every free node of the extracted cells has a time
-# constant under 0.1 ps, so all are quick under this band.
 DEFAULT_BAND = "1e7:1e11"
 DEFAULT_MAX_DEGREE = 8
 
@@ -68,7 +65,7 @@ def command_reduce(arguments):
 
 def command_characterise(arguments):
     corner, _ = _corner(arguments.corner)
-    measure.characterise(_cells(arguments), corner, arguments.build, arguments.netlist, arguments.jobs,
+    characterise.characterise(_cells(arguments), corner, arguments.build, arguments.netlist, arguments.jobs,
                          validate=corners.shipped(corner) is not None)
     return 0
 
@@ -115,7 +112,7 @@ def _every_stage(arguments, validate):
     started = time.monotonic()
     extract.extract(cells, arguments.build, arguments.jobs)
     reduced = _reduce(arguments, cells)
-    measure.characterise(cells, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
+    characterise.characterise(cells, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
     library = _library(arguments, corner, note, validate, kept)
     seconds = time.monotonic() - started
 
@@ -170,8 +167,8 @@ def parser():
                             help="diffusion and its contacts as ideal conductors (default) or with the kit's "
                                  "resistance, which the device models already carry")
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
-    characterise = add("characterise", command_characterise, "simulate every arc", corner=True)
-    characterise.add_argument("--netlist", choices=measure.NETLISTS, default="reduced")
+    characterisation = add("characterise", command_characterise, "simulate every arc", corner=True)
+    characterisation.add_argument("--netlist", choices=characterise.NETLISTS, default="reduced")
     library = add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
     run = add("run", command_run, "every stage at a corner the kit does not ship", corner=True)
     validate = add("validate", command_validate, "every stage at a shipped corner, for the kit comparison",
@@ -230,7 +227,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            jobs.JobError, netlist.NetlistError, kit_header.HeaderError, logic.LogicError, ticer.ReduceError,
+            jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError,
             OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,10 @@
-"""Operating corners, the kit's Liberty files and the corners it already ships."""
-
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .header import HeaderError, library_header
+from .liberty_reader import LibertyError, library_header
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KIT_TEMPERATURES = (-40.0, 125.0)  # C, range of the kit's device models
@@ -177,7 +175,7 @@ def _read_hd(path, relative):
 
     try:
         library = library_header(path)
-    except (HeaderError, OSError, UnicodeDecodeError) as error:
+    except (LibertyError, OSError, UnicodeDecodeError) as error:
         raise CornerError(f"{source}: cannot read the header: {error}") from None
     conditions = _conditions(library, source)
 
@@ -226,7 +224,7 @@ def _read_other(path, library_name, relative):
         conditions = _conditions(library, str(path))
         voltages = tuple(_value(group, "voltage", str(path)) for group in groups)
         temperature = _value(conditions, "temperature", str(path))
-    except (CornerError, HeaderError, OSError, UnicodeDecodeError) as error:
+    except (CornerError, LibertyError, OSError, UnicodeDecodeError) as error:
         return LibertyFile(library_name, path, relative, "not read", process, reason=str(error))
     return LibertyFile(
         library_name, path, relative, "read", process, voltages, temperature, conditions.name,
@@ -261,12 +259,6 @@ def list_corners(pdk=None):
         for path in _liberty_files(folder):
             rows.append(_read_other(path, library_dir.name, str(path.relative_to(folder))))
     return rows
-
-
-def hd_corners(pdk=None):
-    """Distinct corners the kit ships for sky130_fd_sc_hd."""
-    found = {row.corner for row in hd_files(pdk)}
-    return sorted(found, key=lambda corner: (corner.process, corner.temp, corner.vdd))
 
 
 def table(rows):

@@ -1,21 +1,16 @@
-"""Characterisation decks: one per cell, corner and netlist, rendered from templates/spice/cell.sp.j2."""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
+from . import kit, logic, templates
 
-from . import kit, logic
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "spice"
 START = 10e-12                  # input edge start, after the operating point
 STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or the output transition
 MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
 SETTLE = 0.01                   # share of the supply within which an output has settled
 FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
 RETRIES = 1                     # doublings of the stop before a point fails the cell
-# A sweep's first point has no neighbour of its own arc, and another arc's first need can be four times
-# shorter (fa_2 at 1.40 V and -40 C), so it may double up to 6.4 ns.
+# A sweep's first point has no neighbour of its own arc, and another arc's first need can be several times
+# shorter, so it may double up to 6.4 ns.
 FIRST_RETRIES = 5
 
 
@@ -32,7 +27,7 @@ class Point:
     charge: bool = False
     half: bool = False
     t0: float = START
-    need_est: str = ""
+    estimate: str = ""
     retries: int = RETRIES
     step: str = ""
 
@@ -98,15 +93,15 @@ def _estimate(point, grid, previous, slews, loads):
 
     if row == 0 and column == 0:
         point.retries = FIRST_RETRIES
-        point.need_est = _larger(_number(FIRST_GUESS), f"$need_{near}") if near is not None else _number(FIRST_GUESS)
+        point.estimate = _larger(_number(FIRST_GUESS), f"$need_{near}") if near is not None else _number(FIRST_GUESS)
         point.step = f"{_number(point.ramp)} / {STEPS_PER_EDGE}"
         return
     if pair:
-        point.need_est = _larger(f"$need_{near}", f"$need_{near} + $need_{pair[0]} - $need_{pair[1]}")
+        point.estimate = _larger(f"$need_{near}", f"$need_{near} + $need_{pair[0]} - $need_{pair[1]}")
     elif ratio:
-        point.need_est = f"$need_{near} * {ratio:.6f}"
+        point.estimate = f"$need_{near} * {ratio:.6f}"
     else:
-        point.need_est = f"$need_{near}"
+        point.estimate = f"$need_{near}"
     point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
 
 
@@ -161,8 +156,6 @@ def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, p
     inputs = [port for port in subckt.ports if port not in logic.SUPPLIES and port not in grids]
     vdd = corner.vdd
     found = sweeps(arcs, grids, header, charge_arcs, vdd)
-    environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     context = {
         "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
         "netlist": str(Path(path).resolve()), "inputs": inputs,
@@ -170,7 +163,7 @@ def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, p
         "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],
         "margin": MARGIN, "settle": SETTLE * vdd,
     }
-    return environment.get_template("cell.sp.j2").render(**context), found
+    return templates.render("spice/cell.sp.j2", **context), found
 
 
 def _view(sweep, vdd, header):
@@ -184,7 +177,7 @@ def _view(sweep, vdd, header):
         "levels": {name: _number(level) for name, level in sweep.levels.items()},
         "loads": {name: _number(load) for name, load in sweep.loads.items()},
         "v0": _number(0.0 if rising_input else vdd), "v1": _number(vdd if rising_input else 0.0),
-        "in_dir": "rise" if rising_input else "fall", "out_dir": "rise" if rising_output else "fall",
+        "input_edge": sweep.in_edge, "output_edge": sweep.edge,
         "final": _number(vdd if rising_output else 0.0),
         "band": _number((1 - SETTLE) * vdd if rising_output else SETTLE * vdd),
         "points": [{
@@ -192,7 +185,7 @@ def _view(sweep, vdd, header):
             "t50": _number(point.t0 + point.ramp * (header.input_threshold_pct_rise / 100 if rising_input
                                                      else 1 - header.input_threshold_pct_fall / 100)),
             "load": _number(point.load * 1e-12),
-            "ramp": _number(point.ramp), "need_est": point.need_est,
+            "ramp": _number(point.ramp), "estimate": point.estimate,
             "step": point.step, "charge": point.charge, "half": point.half, "retries": point.retries,
         } for point in sweep.points],
     }

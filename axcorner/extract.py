@@ -1,15 +1,10 @@
-"""Magic extraction of one cell, full RC with the C-only totals, and its checks."""
-
 import collections
 import json
 import re
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
+from . import build as build_paths, jobs, kit, netlist, templates
 
-from . import build as build_paths, jobs, kit, netlist
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 GROUND = "VNB"
 CAP_TOLERANCE = 0.01            # per net pair, relative to the C-only value
 CAP_FLOOR = 1e-21               # farad; below this two values count as equal
@@ -57,13 +52,11 @@ def derived_tech(text):
 
 
 def render(cell, pdk=None):
-    environment = Environment(loader=FileSystemLoader(TEMPLATES / "magic"), undefined=StrictUndefined,
-                              keep_trailing_newline=True)
     mag = kit.mag_dir(pdk) / f"{cell}.mag"
     if not mag.is_file():
         raise ExtractError(f"{cell}: no layout at {mag}")
-    return environment.get_template("extract.tcl").render(cell=cell, mag=str(mag), tolerance=EXTRESIST_TOLERANCE,
-                                                          tech="axcorner.tech")
+    return templates.render("magic/extract.tcl", cell=cell, mag=str(mag), tolerance=EXTRESIST_TOLERANCE,
+                            tech="axcorner.tech")
 
 
 def magic_job(cell, folder, pdk=None, diffusion="ideal"):

@@ -1,4 +1,6 @@
+import math
 import os
+import re
 from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
@@ -84,3 +86,33 @@ def cell(name, pdk=None):
 
 def short_name(cell):
     return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+# LEF AREA
+
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+def area(cell, path=None):
+    """Cell area in um^2 from the MACRO's SIZE in the kit LEF."""
+    path = Path(path) if path else lef()
+    name = full_name(cell)
+    text = path.read_text()
+    start = re.search(r"^\s*MACRO\s+" + re.escape(name) + r"\s*$", text, re.MULTILINE)
+    if not start:
+        raise KitError(f"{path}: no MACRO {name}")
+    end = re.compile(r"^\s*END\s+" + re.escape(name) + r"\s*$", re.MULTILINE).search(text, start.end())
+    line = text.count("\n", 0, start.start()) + 1
+    if not end:
+        raise KitError(f"{path}:{line}: MACRO {name} has no END")
+    size = SIZE.search(text, start.end(), end.start())
+    if not size:
+        raise KitError(f"{path}:{line}: MACRO {name} has no SIZE")
+    where = f"{path}:{text.count(chr(10), 0, size.start()) + 1}"
+    try:
+        width, height = float(size[1]), float(size[2])
+    except ValueError:
+        raise KitError(f"{where}: MACRO {name} has SIZE {size[1]} BY {size[2]}") from None
+    if not (0 < width < math.inf and 0 < height < math.inf):
+        raise KitError(f"{where}: MACRO {name} has SIZE {width} BY {height}")
+    return width * height

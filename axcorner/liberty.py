@@ -1,6 +1,7 @@
 import math
 
 from . import build as build_paths, header as kit_header, kit
+from .liberty_reader import LibertyError
 
 TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 PG_PINS = (
@@ -9,10 +10,6 @@ PG_PINS = (
     ("VPB", "nwell", None),
     ("VPWR", "primary_power", "VPB"),
 )
-
-
-class LibertyError(Exception):
-    pass
 
 
 def number(value):
@@ -74,7 +71,7 @@ def _table(writer, kind, values, slews, loads):
     writer.close()
 
 
-def _cell(writer, data, area):
+def _cell(writer, data, area, output_limit):
     cell = data["cell"]
     writer.open(f'cell ("{cell}")')
     writer.attribute("area", number(area))
@@ -107,6 +104,7 @@ def _cell(writer, data, area):
         writer.attribute("direction", "output")
         writer.attribute("function", grid["function"], quoted=True)
         writer.attribute("max_capacitance", number(max(loads)))
+        writer.attribute("max_transition", number(output_limit))
         writer.attribute("related_power_pin", "VPWR", quoted=True)
         writer.attribute("related_ground_pin", "VGND", quoted=True)
         for arc in data["arcs"]:
@@ -146,10 +144,11 @@ def render(cells, corner, command, notes=(), header=None):
     writer.attribute("pulling_resistance_unit", header.pulling_resistance_unit, quoted=True)
     value, unit = header.capacitive_load_unit
     writer.line(f'capacitive_load_unit ({number(float(value))}, "{unit}");')
-    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+    for name in kit_header.THRESHOLDS:
         writer.attribute(name, number(getattr(header, name)))
+    # an output's slew is a downstream input slew, which no cell's table may be read beyond
+    output_limit = min(max(output["index_1"]) for data in cells for output in data["outputs"].values())
+    writer.attribute("default_max_transition", number(output_limit))
     writer.attribute("nom_process", number(1.0))
     writer.attribute("nom_voltage", number(corner.vdd))
     writer.attribute("nom_temperature", number(corner.temp))
@@ -175,7 +174,7 @@ def render(cells, corner, command, notes=(), header=None):
     for data in sorted(cells, key=lambda item: item["cell"]):
         if data["corner"]["name"] != corner.name:
             raise LibertyError(f"{data['cell']} was characterised at {data['corner']['name']}, not {corner.name}")
-        _cell(writer, data, kit_header.area(data["cell"]))
+        _cell(writer, data, kit.area(data["cell"]), output_limit)
     writer.close()
     return writer.text()
 

@@ -1,15 +1,9 @@
-"""Truth tables from ngspice operating points, function strings and timing arcs."""
-
 import itertools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
+from . import jobs, kit, netlist, templates
 
-from . import jobs, kit, netlist
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "spice"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 RAIL_BAND = 0.10                # an output within 10 % of a rail is a logic level
 
@@ -45,9 +39,8 @@ def wiring(subckt):
 
 
 def render(cell, subckt, path, corner, inputs, outputs, pdk=None):
-    environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    return environment.get_template("logic.sp.j2").render(
+    return templates.render(
+        "spice/logic.sp.j2",
         cell=cell, corner=corner, models=str(kit.models(pdk)), netlist=str(Path(path).resolve()),
         inputs=inputs, outputs=outputs, vectors=vectors(inputs), ports=wiring(subckt))
 
@@ -149,56 +142,6 @@ def function(inputs, truth):
             return "1"
         words.append("(" + "&".join(literals) + ")" if len(literals) > 1 and len(terms) > 1 else "&".join(literals))
     return " | ".join(words)
-
-
-def evaluate(expression, values):
-    """Value of a Liberty function string for {pin: 0 or 1}; for tests and checks."""
-    # parsed rather than handed to eval, since Python ranks these operators unlike Liberty
-    tokens = re.findall(r"\w+|\S", expression)
-    position = 0
-
-    def take(wanted=None):
-        nonlocal position
-        token = tokens[position] if position < len(tokens) else None
-        if wanted is not None and token != wanted:
-            raise LogicError(f"function {expression!r}: {token or 'end'} where {wanted} was expected")
-        position += 1
-        return token
-
-    def operand():
-        token = take()
-        if token == "!":
-            return 1 - operand()
-        if token == "(":
-            value = either()
-            take(")")
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token in values:
-            return int(bool(values[token]))
-        raise LogicError(f"function {expression!r}: unexpected {token or 'end'}")
-
-    def chain(operator, inner, combine):
-        value = inner()
-        while position < len(tokens) and tokens[position] == operator:
-            take()
-            value = combine(value, inner())
-        return value
-
-    def exclusive():
-        return chain("^", operand, lambda a, b: a ^ b)
-
-    def both():
-        return chain("&", exclusive, lambda a, b: a & b)
-
-    def either():
-        return chain("|", both, lambda a, b: a | b)
-
-    value = either()
-    if position != len(tokens):
-        raise LogicError(f"function {expression!r}: unexpected {tokens[position]}")
-    return value
 
 
 # ARCS

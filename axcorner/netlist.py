@@ -1,5 +1,3 @@
-"""Flat SPICE subcircuits as Magic and the kit write them."""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,13 +1,9 @@
-"""Prints signoff/pending and fails on any row that may not stand there."""
-
 import fnmatch
 import re
 import sys
 from pathlib import Path
 
-# The only rows that may stand: parts not built yet, and a cell or corner left out of a library because
-# its model misses, with the measured error. An accuracy gate (kit median, unseen points, timed paths) or
-# any other missed item of the sign-off run fails CI.
+# rows that may stand
 UNBUILT = ("own:cells:*", "own:reducer:*", "own:faults:*", "own:build:*", "own:corners:*")
 LEFT_OUT = "axcorner:liberty:*/present"
 MEASURED = re.compile(r"\d\s*%")

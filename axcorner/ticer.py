@@ -1,21 +1,14 @@
-"""TICER reduction of extracted RC networks (TIme Constant Equilibration Reduction)."""
-
 import heapq
 import json
 import math
 from collections import Counter
 from dataclasses import dataclass
 from itertools import combinations
-from pathlib import Path
 
-import numpy as np
+from . import build as build_paths, netlist
 
-from . import build as build_paths
-from . import netlist
-
-# Quick elimination keeps only the first order in s*tau. At 2*pi*f*tau = 0.1 the transfer
-# admittance through the eliminated node is then 0.5 % off in magnitude at f, whereas the
-# rough conversion f = 4/tau let 2*pi*f*tau reach 25 and removed poles inside the band.
+# Quick elimination keeps only the first order in s*tau, so at 2*pi*f*tau = 0.1 the transfer
+# admittance through an eliminated node is 0.5 % off in magnitude at f.
 QUICK_LIMIT = 0.1               # 2*pi*F_HI*tau below this is quick
 SLOW_LIMIT = 10.0               # 2*pi*F_LO*tau above this is slow
 
@@ -254,30 +247,3 @@ def reduce_cells(cells, build, band, max_degree=8):
             inputs=[checked.record], checks=["ports and devices kept"], extraction=checked.extraction, parameters={"band_hz": list(band), "max_degree": max_degree})
         found[cell] = result.stats
     return found
-
-
-# MATRICES
-
-def matrices(subckt, ground=("VNB",)):
-    """Nodal G and C of the R and C elements, ground left out."""
-    grounds = {"0"} | {name.lower() for name in ground}
-    nodes = subckt.ports + [node for element in subckt.elements if element.kind in "RC"
-                            for node in element.nodes]
-    names = [node for node in dict.fromkeys(nodes) if node.lower() not in grounds]
-    index = {node: k for k, node in enumerate(names)}
-    G = np.zeros((len(names), len(names)))
-    C = np.zeros((len(names), len(names)))
-
-    for element in subckt.elements:
-        if element.kind not in "RC":
-            continue
-        matrix, value = (G, 1 / element.value) if element.kind == "R" else (C, element.value)
-        a, b = (index.get(node) for node in element.nodes)
-        if a is not None:
-            matrix[a, a] += value
-        if b is not None:
-            matrix[b, b] += value
-        if a is not None and b is not None:
-            matrix[a, b] -= value
-            matrix[b, a] -= value
-    return names, G, C

@@ -1,10 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any code was written, and each finding came with a failing case. This
-table keeps every finding with the test or run that covers it now, or the part of the work that will.
-A later review of the changes made while building the first cells follows it, and the cases of a
-second review of the plan close the page.
+We keep every fault that a review found with the fix and the test or run that covers it. Faults of the
+plan quote the figures of the plan's own review.
 
 Findings of the plan's review
 -----------------------------
@@ -107,12 +105,8 @@ Building the first cells changed the plan in five places: diffusion is extracted
 conductor, the reducer's band uses 2 pi f tau, the stop time follows an estimate of the settling time,
 pin capacitance has a second simulation, and CI checks the pending list. A reviewer who had only the
 requirements, the plan and the changed design worked cases through them on the kit's netlists at
-tt, 1.40 V and -40 C and at tt_105C_1v70. The figures in this section come from the reviewer's own
-ngspice and Magic runs on the kit's schematic netlists, which the project does not keep. No fault was
-found in the extraction or band changes: an
-nfet_01v8 of W = 0.65 um measures 1,273 ohm with NRD = NRS = 0 and 1,513 ohm with the defaults, the
-same as 125 ohm outside each terminal, and every free node of the cells has tau under 13 fs against the
-159 fs quick limit.
+tt, 1.40 V and -40 C and at tt_105C_1v70. That reviewer's runs are not kept, so their figures are left
+out below. No fault was found in the extraction or band changes.
 
 .. list-table::
    :header-rows: 1
@@ -125,16 +119,16 @@ same as 125 ohm outside each terminal, and every free node of the cells has tau 
      - test or run
    * - C1
      - A sweep's first point had one retry from max(200 ps, the previous sweep's first need). fa_2's
-       output-fall sweeps from A need 563 to 904 ps at 1.40 V and -40 C, so the first of them fails after
-       its retry whatever the deck order.
+       output-fall sweeps from A need several times that at 1.40 V and -40 C, so the first of them fails
+       after its retry whatever the deck order.
      - high
      - A sweep's first point may double its stop up to five times (6.4 ns); every other point keeps one
        retry. Every retry counts in the summed stop.
      - ``tests/test_measure.py`` on the stop statistics; fa_2 itself is issue 4.
    * - C2
      - Delay to 90 % through a resistor weights the end of the swing, so its ratio to charge over swing
-       follows the shape of C(v): clkinv_8 A fall 1.34 and mux2i_4 A0 fall 0.80 at 1.40 V and -40 C, out
-       of a 1.25 bound on correct pins.
+       follows the shape of C(v), and on correct pins of clkinv_8 and mux2i_4 at 1.40 V and -40 C it fell
+       outside the planned 1.25 bound.
      - high
      - The second simulation integrates the current through the driver resistor and must equal the
        Liberty value within 1 %. The delay-equivalent value is reported with no limit.

@@ -29,8 +29,9 @@ def test_extrapolated_corner_warns(capsys, tmp_path):
     error = capsys.readouterr().err
     assert status == 2
     assert "warning" in error and "extrapolated" in error and "no cell nocell_1" in error
-    cli.main(["run", "--corner", "tt:1.70:125", "--cells", "nocell_1", "--build", str(tmp_path)])
-    assert "extrapolated" not in capsys.readouterr().err
+    assert cli.main(["run", "--corner", "tt:1.70:125", "--cells", "nocell_1", "--build", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "extrapolated" not in error and "no cell nocell_1" in error
 
 
 def test_bad_corner_text(capsys):

@@ -101,7 +101,7 @@ def test_list_corners_on_the_kit():
     assert sorted(row.file for row in hd if row.suffix) == [
         "sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib", "sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib"]
     assert len({row.corner for row in hd}) == 16
-    assert len(corners.hd_corners()) == 16
+    assert len({row.corner for row in corners.hd_files()}) == 16
 
     libraries = {row.library for row in rows}
     assert {"sky130_fd_io", "sky130_sram_macros"} <= libraries
@@ -144,6 +144,19 @@ def test_other_process_is_not_shipped():
 def test_plain_file_is_named_before_ccsnoise():
     path = corners.shipped(corners.parse("ss_n40C_1v60"))
     assert path.name == "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+
+
+def test_plain_file_is_named_before_a_suffixed_file_that_sorts_first(fake_kit):
+    # 1.795 V lies within 5 mV of both files, and the ccsnoise file's name sorts before the plain one
+    text = header_text(fake_kit / TT_FILE)
+    for old, new in (("        voltage : 1.8000000000;", "        voltage : 1.7900000000;"),
+                     ("    nom_voltage : 1.8000000000;", "    nom_voltage : 1.7900000000;")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    suffixed = fake_kit / "sky130_fd_sc_hd__tt_025C_1v79_ccsnoise.lib"
+    suffixed.write_text(text)
+    assert sorted([suffixed.name, TT_FILE])[0] == suffixed.name
+    assert corners.shipped(corners.parse("tt:1.795:25")).name == TT_FILE
 
 
 # WRONG OR DAMAGED KITS

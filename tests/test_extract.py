@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from axcorner import cli, extract, kit, netlist, ticer
+from matrices import matrices
 
 CASES = Path(__file__).parent / "cases"
 
@@ -157,6 +158,34 @@ def test_no_resistors_fails(built, schematics):
     with pytest.raises(extract.ExtractError, match="falls into"):
         extract.check_connectivity(extracted, schematics[cell.lower()])
     with pytest.raises(extract.ExtractError, match="no resistor"):
+        extract.check_resistors(extracted)
+
+
+def test_gate_on_the_wrong_net_fails(built, schematics):
+    cell = "sky130_fd_sc_hd__clkinv_8"
+    extracted = _read(built, cell)
+    device = extracted.devices()[0]
+    output = next(node for node in device.nodes if extract.net_of(node) == "Y")
+    assert extract.net_of(device.nodes[1]) == "A"
+    device.nodes[1] = output
+    with pytest.raises(extract.ExtractError, match="device terminals are not on the schematic's nets"):
+        extract.check_connectivity(extracted, schematics[cell.lower()])
+
+
+def test_gate_net_without_resistors_fails(built, schematics):
+    # a_27_47 is nand4b_2's inverted A_N, which drives two gates and is no port
+    cell = "sky130_fd_sc_hd__nand4b_2"
+    extracted = _read(built, cell)
+    kept = []
+    for element in extracted.elements:
+        nodes = ["a_27_47" if extract.net_of(node) == "a_27_47" else node for node in element.nodes]
+        if element.kind == "R" and nodes[0] == nodes[1] == "a_27_47":
+            continue
+        element.nodes[:len(nodes)] = nodes
+        kept.append(element)
+    extracted.elements = kept
+    extract.check_connectivity(extracted, schematics[cell.lower()])
+    with pytest.raises(extract.ExtractError, match="nets with no resistor: a_27_47$"):
         extract.check_resistors(extracted)
 
 
@@ -504,8 +533,8 @@ def test_default_band_keeps_ports_devices_and_dc(built, cell):
     reduced = netlist.parse(ticer.reduce(extracted, ticer.parse_band(cli.DEFAULT_BAND)).text, "reduced")[cell.lower()]
     assert reduced.ports == extracted.ports
     assert [device.line for device in reduced.devices()] == [device.line for device in extracted.devices()]
-    names, conductance, _ = ticer.matrices(extracted)
-    kept, reduced_conductance, _ = ticer.matrices(reduced)
+    names, conductance, _ = matrices(extracted)
+    kept, reduced_conductance, _ = matrices(reduced)
     fixed = [name for name in kept if name in names]
     assert len(fixed) == len(kept)
     index = [names.index(name) for name in fixed]

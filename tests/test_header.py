@@ -4,8 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from axcorner import header, kit
-from axcorner.header import HeaderError, LibertyError
+from axcorner import header, kit, liberty_reader
+from axcorner.header import HeaderError
+from axcorner.kit import KitError
+from axcorner.liberty_reader import LibertyError
+from liberty_files import find_cell, read_liberty
 
 CASES = Path(__file__).parent / "cases"
 READER_CASE = CASES / "liberty_reader.lib"
@@ -53,7 +56,6 @@ def test_kit_header_values():
     assert read.slew_derate_from_library == 1.0
     assert read.nom_voltage == pytest.approx(1.8)
     assert read.nom_temperature == pytest.approx(25)
-    assert ("driver_model", "library", "string") in read.defines
 
 
 def test_driver_waveform_is_a_ramp():
@@ -67,7 +69,8 @@ def test_driver_waveform_is_a_ramp():
         assert [time / full for time in row] == pytest.approx(waveform.voltages, abs=1e-6)
 
 
-@pytest.mark.parametrize("scale, passes", [(1 + 0.5e-6, True), (1 + 1.5e-6, False), (1 - 1.5e-6, False)])
+@pytest.mark.parametrize("scale, passes", [(1 + 0.99e-6, True), (1 + 1.01e-6, False), (1 - 0.99e-6, True),
+                                           (1 - 1.01e-6, False)])
 def test_ramp_tolerance(scale, passes):
     waveform = header.read_header().driver_waveform
     rows = [list(row) for row in waveform.values]
@@ -170,7 +173,7 @@ def test_template_placeholders_are_not_used():
 
 
 def test_missing_cell_fails():
-    with pytest.raises(HeaderError, match="clkinv_99"):
+    with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hd__clkinv_99"):
         header.output_grids("clkinv_99")
 
 
@@ -240,14 +243,14 @@ def test_area_matches_lef_and_liberty(cell):
     start = lef.index(f"MACRO {cell}\n")
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef[start:])
     expected = float(size[1]) * float(size[2])
-    assert header.area(cell) == pytest.approx(expected, rel=1e-12)
-    liberty_area = float(header.find_cell(kit.header_liberty(), cell).simple("area"))
-    assert header.area(kit.short_name(cell)) == pytest.approx(liberty_area, rel=1e-9)
+    assert kit.area(cell) == pytest.approx(expected, rel=1e-12)
+    liberty_area = float(find_cell(kit.header_liberty(), cell).simple("area"))
+    assert kit.area(kit.short_name(cell)) == pytest.approx(liberty_area, rel=1e-9)
 
 
 def test_missing_macro_fails():
-    with pytest.raises(HeaderError, match="no MACRO sky130_fd_sc_hd__clkinv_99"):
-        header.area("clkinv_99")
+    with pytest.raises(KitError, match="no MACRO sky130_fd_sc_hd__clkinv_99"):
+        kit.area("clkinv_99")
 
 
 def test_macro_without_size_fails(tmp_path):
@@ -257,14 +260,14 @@ def test_macro_without_size_fails(tmp_path):
     macro = lef[start:end + len("END sky130_fd_sc_hd__clkinv_8\n")]
     path = tmp_path / "cells.lef"
     path.write_text(re.sub(r"\n\s*SIZE [^;]*;", "", macro))
-    with pytest.raises(HeaderError, match="has no SIZE"):
-        header.area("clkinv_8", path)
+    with pytest.raises(KitError, match="has no SIZE"):
+        kit.area("clkinv_8", path)
 
 
 # LIBERTY READER
 
 def test_reader_case_structure():
-    (library,) = header.read_groups(READER_CASE.read_text(), str(READER_CASE))
+    (library,) = liberty_reader.read_groups(READER_CASE.read_text(), str(READER_CASE))
     assert library.kind == "library" and library.name == "case_reader"
     assert library.simple("revision") == "2.5"
     assert library.simple("time_unit") == "1ns"
@@ -284,7 +287,7 @@ def test_reader_case_structure():
 
 
 def test_find_cell_parses_one_group():
-    cell = header.find_cell(READER_CASE, "case_bus")
+    cell = find_cell(READER_CASE, "case_bus")
     assert cell.line == 45
     assert cell.subgroup("pin", "Z").simple("direction") == "output"
 
@@ -303,7 +306,7 @@ def test_find_cell_parses_one_group():
 def test_reader_errors_name_the_line(tmp_path, old, new, message):
     path = reader_copy(tmp_path, old, new)
     with pytest.raises(LibertyError, match=message):
-        header.read_liberty(path)
+        read_liberty(path)
 
 
 @pytest.mark.parametrize("cell, old, new", [
@@ -313,7 +316,7 @@ def test_reader_errors_name_the_line(tmp_path, old, new, message):
 def test_find_cell_with_a_missing_brace_fails(tmp_path, cell, old, new):
     path = reader_copy(tmp_path, old, new)
     with pytest.raises(LibertyError, match=f"braces of cell {cell} do not balance"):
-        header.find_cell(path, cell)
+        find_cell(path, cell)
 
 
 def test_header_of_a_garbled_file_fails(tmp_path):

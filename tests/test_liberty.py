@@ -2,7 +2,8 @@ import copy
 
 import pytest
 
-from axcorner import build, corners, header, kit, liberty
+from axcorner import build, corners, kit, liberty
+from liberty_files import find_cell, read_liberty
 
 CORNER = corners.parse("tt_105C_1v70")
 HOT = corners.parse("tt:1.70:130")
@@ -40,11 +41,18 @@ def _write(tmp_path, cells, corner=CORNER, notes=()):
 
 
 def _library(path):
-    return header.read_liberty(path)
+    return read_liberty(path)
+
+
+def _numbers(text):
+    return [float(value) for value in text.split(",")]
 
 
 def test_round_trip(tmp_path):
     data = _cell()
+    # a negative arc among positive ones, and pins with unequal rise and fall capacitance
+    data["arcs"].append({"output": "SUM", "pin": "B", "when": "A&!CIN", "sense": "negative_unate",
+                         "tables": _tables(0.3, 2, 3)})
     library = _library(_write(tmp_path, [data]))
     assert library.name == "axcorner_sky130_fd_sc_hd__tt_105C_1v70"
     assert float(library.simple("nom_voltage")) == pytest.approx(1.7)
@@ -52,24 +60,33 @@ def test_round_trip(tmp_path):
     conditions = library.subgroup("operating_conditions")
     assert conditions.name == "tt_105C_1v70"
     assert float(conditions.simple("voltage")) == pytest.approx(1.7)
+    assert float(conditions.simple("temperature")) == pytest.approx(105)
+    rails = {name: float(level) for name, level in library.complex("voltage_map")}
+    assert rails == pytest.approx({"VPWR": 1.7, "VGND": 0.0, "VPB": 1.7, "VNB": 0.0})
     cell = library.subgroup("cell")
-    assert float(cell.simple("area")) == pytest.approx(header.area("sky130_fd_sc_hd__fa_2"))
+    assert float(cell.simple("area")) == pytest.approx(kit.area("sky130_fd_sc_hd__fa_2"))
     pins = {pin.name: pin for pin in cell.subgroups("pin")}
     assert float(pins["A"].simple("capacitance")) == pytest.approx(0.0019)
     assert float(pins["B"].simple("rise_capacitance")) == pytest.approx(0.0021)
+    assert float(pins["B"].simple("fall_capacitance")) == pytest.approx(0.0019)
     for output in ("COUT", "SUM"):
-        loads = data["outputs"][output]["index_2"]
-        assert float(pins[output].simple("max_capacitance")) == pytest.approx(max(loads))
-        timing = pins[output].subgroup("timing")
-        arc = next(arc for arc in data["arcs"] if arc["output"] == output)
-        assert timing.simple("when") == arc["when"]
-        for kind in liberty.TABLES:
-            table = timing.subgroup(kind)
-            index_2 = [float(value) for value in table.complex("index_2")[0][0].split(",")]
-            assert index_2 == pytest.approx(loads)
-            rows = [[float(value) for value in row.split(",")] for row in table.complex("values")[0]]
-            for row, wanted in zip(rows, arc["tables"][kind], strict=True):
-                assert row == pytest.approx(wanted, rel=1e-6)
+        grid = data["outputs"][output]
+        assert pins[output].simple("function") == grid["function"]
+        assert float(pins[output].simple("max_capacitance")) == pytest.approx(max(grid["index_2"]))
+        arcs = [arc for arc in data["arcs"] if arc["output"] == output]
+        timings = pins[output].subgroups("timing")
+        assert len(timings) == len(arcs)
+        for timing, arc in zip(timings, arcs):
+            assert timing.simple("related_pin") == arc["pin"]
+            assert timing.simple("timing_sense") == arc["sense"]
+            assert timing.simple("when") == arc["when"]
+            for kind in liberty.TABLES:
+                table = timing.subgroup(kind)
+                assert _numbers(table.complex("index_1")[0][0]) == pytest.approx(grid["index_1"])
+                assert _numbers(table.complex("index_2")[0][0]) == pytest.approx(grid["index_2"])
+                rows = [_numbers(row) for row in table.complex("values")[0]]
+                for row, wanted in zip(rows, arc["tables"][kind], strict=True):
+                    assert row == pytest.approx(wanted, rel=1e-6)
 
 
 def test_two_writes_are_identical(tmp_path):
@@ -141,3 +158,21 @@ def test_max_transition_is_the_largest_slew_of_any_output(tmp_path, order):
     cell = _library(_write(tmp_path, [data])).subgroup("cell")
     pins = {pin.name: pin for pin in cell.subgroups("pin")}
     assert float(pins["A"].simple("max_transition")) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("largest", [(0.2, 0.1), (0.1, 0.2)])
+def test_output_max_transition_is_the_least_largest_slew_of_the_library(tmp_path, largest):
+    cells = []
+    for name, slew in zip(("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2"), largest):
+        data = _cell()
+        data["cell"] = name
+        for output in data["outputs"].values():
+            output["index_1"] = [0.01, slew]
+        cells.append(data)
+    library = _library(_write(tmp_path, cells))
+    assert float(library.simple("default_max_transition")) == pytest.approx(0.1)
+    for cell, slew in zip(library.subgroups("cell"), largest):
+        pins = {pin.name: pin for pin in cell.subgroups("pin")}
+        assert float(pins["A"].simple("max_transition")) == pytest.approx(slew)
+        assert float(pins["SUM"].simple("max_transition")) == pytest.approx(0.1)
+        assert float(pins["COUT"].simple("max_transition")) == pytest.approx(0.1)

@@ -218,8 +218,11 @@ def test_lines_wrong_field_count_fails(line):
         measure.lines(line)
 
 
-def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15):
-    """AXPOINT and AXHALF lines whose delay and transition in ps encode edge, row and column."""
+def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0):
+    """AXPOINT and AXHALF lines whose delay and transition in ps encode edge, row and column.
+
+    charge is one value for both input edges or a dict by input edge.
+    """
     found = []
     for sweep in sweeps:
         rising = sweep.edge == "rise"
@@ -230,11 +233,12 @@ def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15):
             start, end = tout - transition / 2, tout + transition / 2
             tlow, thigh = (start, end) if rising else (end, start)
             vfirst, vlast = (0.0, vdd) if rising else (vdd, 0.0)
-            drawn = (charge if sweep.in_edge == "fall" else -charge) if point.charge else 0.0
+            amount = charge[sweep.in_edge] if isinstance(charge, dict) else charge
+            drawn = (amount if sweep.in_edge == "fall" else -amount) if point.charge else 0.0
             times = " ".join(f"{value * 1e-12:.6e}" for value in (tin, tout, tlow, thigh))
             if point.id != skip:
                 found.append(f"AXPOINT {point.id} {times} {(end + 50) * 1e-12:.6e} {vfirst} {vlast} "
-                             f"{(end + 80) * 1e-12:.6e} {drawn} 0")
+                             f"{(end + 80) * 1e-12:.6e} {drawn} {retried(point)}")
             if point.half and point.id != skip_half:
                 found.append(f"AXHALF {point.id} {times}")
     return "\n".join(found) + "\n"
@@ -255,6 +259,39 @@ def test_measure_tables_from_printed_lines():
     assert charges == pytest.approx({("A", "rise"): 3e-15 / 1.8 * 1e12, ("A", "fall"): 3e-15 / 1.8 * 1e12})
     assert stats["retries"] == 0
     assert len(stats["half_step"]) == 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 5e-15), (5e-15, 3e-15)])
+def test_measure_charge_is_kept_under_the_input_edge(rise, fall):
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    _, charges, _ = measure.measure(sweeps, printed_deck(sweeps, 1.8, charge={"rise": rise, "fall": fall}),
+                                    kit_header, 1.8)
+    assert charges == pytest.approx({("A", "rise"): rise / 1.8 * 1e12, ("A", "fall"): fall / 1.8 * 1e12})
+
+
+def test_measure_counts_retries_and_stop_by_hand():
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    points = [point for sweep in sweeps for point in sweep.points]
+    # one point with one retry and one with two, every other point with none
+    retried = {points[3].id: 1, points[30].id: 2}
+    _, _, stats = measure.measure(
+        sweeps, printed_deck(sweeps, 1.8, retried=lambda point: retried.get(point.id, 0)), kit_header, 1.8)
+    halves = 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
+    assert stats["retries"] == 3
+    assert stats["transients"] == len(points) + 3 + halves
+
+    # a retry ran to half the stop of the run after it, so a point with r retries ran stop (1 + 1/2 ... + 1/2^r)
+    total = 0.0
+    for sweep in sweeps:
+        rising = sweep.edge == "rise"
+        for point in sweep.points:
+            transition = 5 + 2 * point.row + 20 * point.column + (300 if rising else 400)
+            delay = 10 + point.row + 10 * point.column + (100 if rising else 200)
+            stop = (20.0 + delay + transition / 2 + 80) * 1e-12
+            total += sum(stop / 2 ** k for k in range(retried.get(point.id, 0) + 1))
+    assert stats["stop_s"] == pytest.approx(total, rel=1e-6)
 
 
 def test_measure_missing_point_or_rerun_fails():
@@ -408,6 +445,43 @@ def test_ramp_is_rail_to_rail():
     for sweep in sweeps_of([INVERTING], derated):
         for point in sweep.points:
             assert point.ramp == pytest.approx(point.slew * 1e-9 * 0.5 / 0.6, rel=1e-12)
+
+
+# output edge, input edge, rail-to-rail share of the input ramp, output levels, input threshold, input crossing
+EDGES = [("rise", "fall", 0.6, (0.6, 0.3, 0.7), 0.4, 0.6), ("fall", "rise", 0.4, (0.5, 0.2, 0.8), 0.5, 0.5)]
+
+
+@pytest.mark.parametrize("edge, in_edge, swing, levels, threshold, crossing", EDGES)
+def test_ramp_and_levels_follow_each_edge_thresholds(edge, in_edge, swing, levels, threshold, crossing):
+    # unequal thresholds on the two edges, so an input ramp built from the output edge's would show
+    kit_header = replace(header.read_header(), slew_lower_threshold_pct_rise=30.0,
+                         slew_upper_threshold_pct_rise=70.0, slew_lower_threshold_pct_fall=20.0,
+                         slew_upper_threshold_pct_fall=80.0, input_threshold_pct_fall=40.0,
+                         output_threshold_pct_rise=60.0, slew_derate_from_library=1.0)
+    vdd = 1.8
+    sweep = next(sweep for sweep in sweeps_of([INVERTING], kit_header) if sweep.edge == edge)
+    point = sweep.points[7]
+    assert sweep.in_edge == in_edge
+    assert point.ramp == pytest.approx(point.slew * 1e-9 / swing, rel=1e-12)
+    view = deck._view(sweep, vdd, kit_header)
+    assert (view["half"], view["low"], view["high"]) == pytest.approx(tuple(level * vdd for level in levels))
+    assert view["in_half"] == pytest.approx(threshold * vdd)
+    assert float(view["points"][7]["t50"]) == pytest.approx(deck.START + point.ramp * crossing, rel=1e-6)
+
+
+def _value(expression, names):
+    """An ngspice expression of the deck, with its $ variables given."""
+    for name, value in names.items():
+        expression = expression.replace(f"${name}", repr(value))
+    return eval(expression, {"abs": abs})
+
+
+@pytest.mark.parametrize("neighbour", [0.2, 5.0])
+def test_step_takes_the_shorter_of_ramp_and_neighbour_transition(neighbour):
+    point = sweeps_of([INVERTING])[0].points[1]
+    near = point.id - 1
+    step = _value(point.step, {f"slew_{near}": neighbour * point.ramp})
+    assert step == pytest.approx(min(point.ramp, neighbour * point.ramp) / deck.STEPS_PER_EDGE, rel=1e-6)
 
 
 def test_point_ids_unique():

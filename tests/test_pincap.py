@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from axcorner import corners, jobs, logic, measure, netlist
+from axcorner import corners, jobs, logic, measure, netlist, pincap
 
 CASES = Path(__file__).parent / "cases"
 CORNER = corners.parse("tt_025C_1v80")
@@ -34,14 +34,14 @@ MEASURED = {"A": {"rise": 0.002, "fall": 0.003}}
 def test_charge_bound(scale, passes):
     for stdout in (_stdout(scale_rise=scale), _stdout(scale_fall=scale)):
         if passes:
-            measure.pincap_check(stdout, MEASURED, VDD)
+            pincap.check(stdout, MEASURED, VDD)
         else:
             with pytest.raises(measure.MeasureError, match="apart"):
-                measure.pincap_check(stdout, MEASURED, VDD)
+                pincap.check(stdout, MEASURED, VDD)
 
 
 def test_delay_equivalent_is_reported():
-    found = measure.pincap_check(_stdout(at_pin=80e-12, ideal=70e-12), MEASURED, VDD)
+    found = pincap.check(_stdout(at_pin=80e-12, ideal=70e-12), MEASURED, VDD)
     assert found["A"]["rise"]["delay"] == pytest.approx(0.002 * 60 / 50)
     assert found["A"]["rise"]["charge"] == pytest.approx(0.002)
 
@@ -55,22 +55,22 @@ def test_delay_equivalent_is_reported():
 ])
 def test_garbled_or_missing_fails(stdout):
     with pytest.raises(measure.MeasureError):
-        measure.pincap_check(stdout, MEASURED, VDD)
+        pincap.check(stdout, MEASURED, VDD)
 
 
 def test_line_printed_twice_fails():
     with pytest.raises(measure.MeasureError, match="A rise is printed twice"):
-        measure.pincap_check(_stdout() + "\n" + _line("A", "rise", 0.002), MEASURED, VDD)
+        pincap.check(_stdout() + "\n" + _line("A", "rise", 0.002), MEASURED, VDD)
 
 
 def test_unsettled_pin_fails():
     with pytest.raises(measure.MeasureError, match="ends at"):
-        measure.pincap_check(_stdout(last=1.7), MEASURED, VDD)
+        pincap.check(_stdout(last=1.7), MEASURED, VDD)
 
 
 def test_crossing_before_driver_fails():
     with pytest.raises(measure.MeasureError, match="before its driver"):
-        measure.pincap_check(_stdout(at_pin=10e-12), MEASURED, VDD)
+        pincap.check(_stdout(at_pin=10e-12), MEASURED, VDD)
 
 
 # SECOND SIMULATION OF A LINEAR PIN
@@ -86,10 +86,10 @@ def test_linear_pin_in_ngspice(tmp_path):
     cin = values["Cin"] * 1e12
     subckt = netlist.Subckt(CELL, PORTS)
     capacitance = {"A": {"rise": cin, "fall": cin}}
-    text = measure.pincap_deck(CELL, subckt, source, CORNER, [ARC], capacitance, {"Y": "0.5f"})
+    text = pincap.render(CELL, subckt, source, CORNER, [ARC], capacitance, {"Y": "0.5f"})
     job = jobs.Job(name="pincap rc_inverter", folder=tmp_path / "run", command=["ngspice", "-b", "pincap.sp"],
                    files={"pincap.sp": text}, inputs=[source],
-                   parse=lambda folder, stdout: measure.pincap_check(stdout, capacitance, VDD))
+                   parse=lambda folder, stdout: pincap.check(stdout, capacitance, VDD))
     found = jobs.run([job], 1)[0]
     for edge in ("rise", "fall"):
         assert found["A"][edge]["charge"] == pytest.approx(cin, rel=1e-3)

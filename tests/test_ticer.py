@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from axcorner import ticer
+from axcorner import netlist, ticer
 from axcorner.netlist import NetlistError, parse, read_subckt
+from matrices import matrices
 
 CASES = Path(__file__).parent / "cases"
 
@@ -36,7 +37,7 @@ def between(subckt, kind, a, b):
 
 def port_admittance(subckt, ports, frequency=0.0, ground=("VNB",)):
     """Y = G + jwC of a subcircuit with every other node eliminated."""
-    names, G, C = ticer.matrices(subckt, ground)
+    names, G, C = matrices(subckt, ground)
     Y = G + 2j * math.pi * frequency * C
     keep = [names.index(port) for port in ports]
     drop = [k for k in range(len(names)) if k not in keep]
@@ -48,7 +49,7 @@ def port_admittance(subckt, ports, frequency=0.0, ground=("VNB",)):
 
 def elmore(subckt, source, sink):
     """Elmore delay at sink for a step at source, no DC path to ground."""
-    names, G, C = ticer.matrices(subckt)
+    names, G, C = matrices(subckt)
     rest = [k for k, name in enumerate(names) if name != source]
     delays = np.linalg.solve(G[np.ix_(rest, rest)], C[rest].sum(axis=1))
     return delays[rest.index(names.index(sink))]
@@ -120,7 +121,7 @@ def test_port_conductance_is_exact(band, rule):
 
 def test_wide_band_keeps_elements():
     original = case("wide")
-    names, G, C = ticer.matrices(original)
+    names, G, C = matrices(original)
     taus = [C[k, k] / G[k, k] for k in range(len(names)) if 0 < C[k, k] and 0 < G[k, k]]
     band = (0.01 / (2 * math.pi * max(taus)), 100 / (2 * math.pi * min(taus)))
     result = ticer.reduce(original, band)
@@ -138,6 +139,26 @@ def test_degree_cap(max_degree, survives):
     result = ticer.reduce(case("star"), (1.0, 1e6), max_degree=max_degree)
     assert ("c" in nodes_of(reparse(result))) == survives
     assert result.stats["capped"] == int(survives)
+
+
+# ELIMINATION ORDER
+
+def test_lowest_degree_goes_first():
+    # A (degree 3) and B (degree 4) are neighbours: whichever goes first lifts the other to degree 5,
+    # past the cap of 4, so the survivor shows the order
+    original = netlist.subckt("""
+.subckt order P1 P2 P3 P4 P5
+R1 A B 100
+R2 A P1 100
+R3 A P2 100
+R4 B P3 100
+R5 B P4 100
+R6 B P5 100
+.ends
+""")
+    result = ticer.reduce(original, (1e7, 1e11), max_degree=4)
+    assert nodes_of(reparse(result)) == {"B", "P1", "P2", "P3", "P4", "P5"}
+    assert (result.stats["quick"], result.stats["capped"]) == (1, 1)
 
 
 # GARBLED INPUT
@@ -184,6 +205,9 @@ def test_quick_limit(omega_tau, eliminated):
     result = ticer.reduce(original, (high / 1e3, high))
     reduced = reparse(result)
     assert ("n" not in nodes_of(reduced)) == eliminated
+    if not eliminated:
+        assert [element.line for element in reduced.elements] == [element.line for element in original.elements]
+        return
 
     before = port_admittance(original, ["1", "2"], high)[0, 1]
     after = port_admittance(reduced, ["1", "2"], high)[0, 1]
@@ -199,6 +223,9 @@ def test_slow_limit(omega_tau, eliminated):
     result = ticer.reduce(original, (low, low * 1e3))
     reduced = reparse(result)
     assert ("n" not in nodes_of(reduced)) == eliminated
+    if not eliminated:
+        assert [element.line for element in reduced.elements] == [element.line for element in original.elements]
+        return
 
     before = port_admittance(original, ["1", "2"], low)[0, 1]
     after = port_admittance(reduced, ["1", "2"], low)[0, 1]

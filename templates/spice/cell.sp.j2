@@ -25,7 +25,7 @@ alter cload_{{ pin }} = {{ load }}
 {% for point in sweep.points %}
 alter @v_{{ sweep.pin }}[pwl] = [ 0 {{ sweep.v0 }} {{ point.t0 }} {{ sweep.v0 }} {{ point.t1 }} {{ sweep.v1 }} ]
 alter cload_{{ sweep.output }} = {{ point.load }}
-let stop = {{ point.t50 }} + {{ margin }} * ({{ point.need_est }})
+let stop = {{ point.t50 }} + {{ margin }} * ({{ point.estimate }})
 {% if point.charge %}
 let stop = (stop + {{ point.t1 }} + abs(stop - {{ point.t1 }})) / 2
 {% endif %}
@@ -40,11 +40,11 @@ tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
 end
 let vfirst = v({{ sweep.output }})[0]
-meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.in_dir }}=1
-meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.out_dir }}=last
-meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.out_dir }}=last
-meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.out_dir }}=last
-meas tran tsettle when v({{ sweep.output }})={{ sweep.band }} {{ sweep.out_dir }}=last
+meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.input_edge }}=1
+meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.output_edge }}=last
+meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.output_edge }}=last
+meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.output_edge }}=last
+meas tran tsettle when v({{ sweep.output }})={{ sweep.band }} {{ sweep.output_edge }}=last
 {% if point.charge %}
 meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 {% else %}
@@ -63,10 +63,10 @@ set slew_{{ point.id }} = "$&slew"
 {% if point.half %}
 let tmax = tmax / 2
 tran $&tmax $&stop 0 $&tmax
-meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.in_dir }}=1
-meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.out_dir }}=last
-meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.out_dir }}=last
-meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.out_dir }}=last
+meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.input_edge }}=1
+meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.output_edge }}=last
+meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.output_edge }}=last
+meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.output_edge }}=last
 echo "AXHALF {{ point.id }} $&tin $&tout $&tlow $&thigh"
 {% endif %}
 destroy all

@@ -10,8 +10,10 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 |---|---|---|
 | extraction | `axcorner/extract.py`, `templates/magic/extract.tcl` | `build/extract/CELL.spice` (RC), `CELL.conly.spice` |
 | reduction | `axcorner/ticer.py` | `build/reduce/CELL.spice`, `CELL.json` |
-| characterisation | `axcorner/logic.py`, `axcorner/deck.py`, `axcorner/measure.py`, `templates/spice/*.sp.j2` | `build/char/CORNER/CELL.json` |
+| characterisation | `axcorner/characterise.py` (stage), `logic.py`, `deck.py`, `measure.py`, `pincap.py`, `templates/spice/*.sp.j2` | `build/char/CORNER/CELL.json` |
 | Liberty | `axcorner/liberty.py` | `build/lib/CORNER/axcorner_sky130_fd_sc_hd__CORNER.lib` |
+
+The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py` interprets the header and grids that it returns. Every template is rendered through one Jinja environment (`axcorner/templates.py`).
 
 `axcorner run --corner tt_105C_1v70` (or `--corner tt:1.70:105`) runs every stage for the library's cells. It refuses a corner that the kit ships for sky130_fd_sc_hd (voltage within 5 mV, temperature within 0.5 C) and exits 2 naming the shipped file. `axcorner validate --corner tt_025C_1v80` is the only path for a shipped corner. It writes under `build/validate/`, so that the sign-off run can compare our tables with the kit's. A temperature outside -40 to 125 C is accepted and reported as extrapolated on the terminal, in the library's `comment` and in the run report (`report.md` beside the library).
 
@@ -73,6 +75,10 @@ The maximum time step is one twentieth of the shorter of the input ramp and the 
 
 Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. The main run stops once the output has settled within 1 % of its rail, which bounds the Miller charge it can miss. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 
+### Liberty
+
+Each input pin's `max_transition` is the largest slew of its own cell's grid, so that no table of the cell is read beyond its index. An output's transition is the input slew of whatever it drives, so each output pin's `max_transition`, and the library's `default_max_transition`, is the least of the largest slews over the library's cells. STA then flags any net whose slew would read a downstream table past its last index.
+
 A cell whose model misses a sign-off item at a corner is left out of that corner's library (`--withhold`, set for CI in `ci/sample.toml`) and stands in `signoff/pending` with its measured error.
 
 ### Not built yet
@@ -116,9 +122,13 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | an `AXPINCAP` line printed twice | is printed twice | 1 | test_line_printed_twice_fails |
 | a `.venv` without its install stamp | (make installs it again) | 0 | test_venv_without_its_stamp_is_installed_again |
 
+## Tests
+
+`tests/mutants/` holds ten deliberate bugs, each a patch whose first lines say so. `tests/test_mutants.py` applies each one to a copy of the package and runs the tests named for it, which must fail, and runs the same tests on the unpatched copy, which must pass. The list is fixed.
+
 ## Set-up
 
-The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, which checks our truth tables against the kit's Verilog models), Python 3.11 with `venv`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. The two commands below do the rest of the set-up. Either creates `.venv` and installs the package into it when the environment or its install stamp (`.venv/installed`) is missing or older than `pyproject.toml`.
+The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, which checks our truth tables against the kit's Verilog models), Python 3.11 with `venv`, `patch`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. The two commands below do the rest of the set-up. Either creates `.venv` and installs the package into it when the environment or its install stamp (`.venv/installed`) is missing or older than `pyproject.toml`.
 
     make library    # axcorner run at the default corner, tt_105C_1v70
     make test       # the tests, the CI sample, the sign-off run and the pending list
