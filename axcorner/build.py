@@ -6,6 +6,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit
+
 MANIFEST = ".manifest.json"
 LOCK = ".lock"
 
@@ -14,7 +16,7 @@ STAGES = {
     "extract": ("extraction", "axcorner extract"),
     "reduce": ("reduction", "axcorner reduce"),
     "char": ("characterisation", "axcorner characterise --corner {corner}"),
-    "lib": ("Liberty", "axcorner liberty --corner {corner}"),
+    "lib": ("liberty", "axcorner liberty --corner {corner}"),
 }
 
 
@@ -83,11 +85,12 @@ def digest(path, of_file=None):
     """SHA-256 of a file, or of a folder's file names and contents in sorted order."""
     path = Path(path)
     if path.is_dir():
+        # a folder of links, such as a copied kit, has the digest of the folder it links to
+        files = sorted(Path(folder, name) for folder, _, names in os.walk(path, followlinks=True) for name in names)
         total = hashlib.sha256()
-        for item in sorted(path.rglob("*")):
-            if item.is_file():
-                total.update(str(item.relative_to(path)).encode())
-                total.update((of_file or digest)(item).encode())
+        for item in files:
+            total.update(str(item.relative_to(path)).encode())
+            total.update((of_file or digest)(item).encode())
         return total.hexdigest()
     if not path.is_file():
         raise StageError(f"{path}: input file missing")
@@ -101,8 +104,16 @@ def digest(path, of_file=None):
 
 
 def kit_input(path):
-    """A file read from outside build/, recorded by path and digest."""
-    return {"path": str(Path(path).resolve()), "sha256": digest(path)}
+    """A file read from outside build/: under the kit by its path in the kit, so a moved kit is compared."""
+    path = Path(os.path.abspath(path))
+    try:
+        return {"kit": str(path.relative_to(os.path.abspath(kit.root()))), "sha256": digest(path)}
+    except ValueError:
+        return {"path": str(path), "sha256": digest(path)}
+
+
+def _is_digest(value):
+    return isinstance(value, str) and len(value) == 64
 
 
 # READING THROUGH MANIFESTS
@@ -118,6 +129,19 @@ def _manifest(path):
     keys = ("stage", "outputs", "inputs", "checks", "passed", "extraction")
     if not isinstance(data, dict) or any(key not in data for key in keys):
         raise StageError(f"{where}: not a manifest (a field is missing); {rerun(path)}")
+    outputs, inputs, extraction = data["outputs"], data["inputs"], data["extraction"]
+    well_formed = (
+        isinstance(outputs, dict) and all(_is_digest(value) for value in outputs.values())
+        and isinstance(inputs, list)
+        and all(isinstance(item, dict) and _is_digest(item.get("sha256"))
+                and isinstance(item.get("kit", item.get("path")), str) for item in inputs)
+        and (_is_digest(extraction) or isinstance(extraction, dict)
+             and all(_is_digest(value) for value in extraction.values())))
+    if not well_formed:
+        raise StageError(f"{where}: not a manifest (a field has the wrong form); {rerun(path)}")
+    stage, _ = _stage_of(path)
+    if data["stage"] != stage:
+        raise StageError(f"{where} was written by the {data['stage']} stage, not the {stage} stage; {rerun(path)}")
     if data["passed"] is not True:
         raise StageError(f"{where}: the stage's checks did not pass; {rerun(path)}")
     if Path(path).name not in data["outputs"]:
@@ -128,10 +152,15 @@ def _manifest(path):
 def _chain(path, data, seen):
     """Follows the recorded inputs back to the extraction; the most upstream fault is raised first."""
     for item in data["inputs"]:
-        source = Path(item["path"])
-        if item.get("build"):
-            source = Path(os.path.normpath(Path(path).parent / source))
+        if "kit" in item:
+            source = kit.root() / item["kit"]
+        elif item.get("build"):
+            source = Path(os.path.normpath(Path(path).parent / item["path"]))
+        else:
+            source = Path(item["path"])
         if item.get("build") and source not in seen:
+            if not source.is_file():
+                raise StageError(f"{source} is missing; {rerun(source)}")
             seen.add(source)
             upstream = _manifest(source)
             _chain(source, upstream, seen)
@@ -246,32 +275,37 @@ def publish(stage, outputs, inputs, checks, extraction, parameters=None):
 # LOCK
 
 class Lock:
-    """Exclusive lock on build/.lock for one writing command; a second command fails at once."""
+    """Exclusive lock on the build folder itself for one writing command; a second command fails at once.
+
+    The holder is named in build/.lock. The lock sits on the folder and not on that file, so deleting the
+    file by hand cannot let a second writer in.
+    """
 
     def __init__(self, build, command):
-        self.path = Path(build) / LOCK
+        self.folder = Path(build)
+        self.path = self.folder / LOCK
         self.command = command
-        self.stream = None
+        self.handle = None
 
     def __enter__(self):
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        stream = open(self.path, "a+")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        handle = os.open(self.folder, os.O_RDONLY)
         try:
-            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            stream.seek(0)
-            holder = stream.read().strip() or "an unknown process"
-            stream.close()
-            raise LockError(f"{self.path} is held by {holder}; wait for it to finish") from None
-        stream.seek(0)
-        stream.truncate()
-        stream.write(f"process {os.getpid()} ({self.command})\n")
-        stream.flush()
-        self.stream = stream
+            os.close(handle)
+            try:
+                holder = self.path.read_text().strip()
+            except OSError:
+                holder = ""
+            raise LockError(f"{self.path} is held by {holder or 'another process'}; wait for it to finish") from None
+        self.handle = handle
+        write_file(self.path, f"process {os.getpid()} ({self.command})\n")
         return self
 
     def __exit__(self, *exception):
-        self.stream.seek(0)
-        self.stream.truncate()
-        self.stream.close()
+        try:
+            self.path.unlink(missing_ok=True)
+        finally:
+            os.close(self.handle)
         return False

@@ -16,7 +16,11 @@ def _cells(arguments):
     names = [name.strip() for name in arguments.cells.split(",")] if arguments.cells else kit.CELLS
     if not any(names):
         raise ValueError("--cells names no cell")
-    return [kit.cell(name) for name in names if name]
+    cells = [kit.cell(name) for name in names if name]
+    twice = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if twice:
+        raise ValueError(f"--cells names {', '.join(twice)} more than once")
+    return cells
 
 
 def _withheld(arguments, cells):
@@ -130,12 +134,31 @@ def command_validate(arguments):
     return _every_stage(arguments, validate=True)
 
 
+def _toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def _strings(value, where):
+    if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+        raise ValueError(f"{where} must be a list of strings")
+    return value
+
+
 def command_ci(arguments):
-    with open(arguments.sample, "rb") as stream:
-        sample = tomllib.load(stream)
-    arguments.cells = ",".join(sample["cells"])
+    sample = _toml(arguments.sample)
+    cells = _strings(sample.get("cells"), f"{arguments.sample}: cells")
+    names = _strings(sample.get("corners"), f"{arguments.sample}: corners")
     withheld = sample.get("withheld", {})
-    for name in sample["corners"]:
+    if not isinstance(withheld, dict):
+        raise ValueError(f"{arguments.sample}: withheld must be a table of corners")
+    for name in withheld:
+        _strings(withheld[name], f"{arguments.sample}: withheld.{name}")
+    arguments.cells = ",".join(cells)
+    for name in names:
         arguments.corner = name
         arguments.withhold = ",".join(withheld.get(name, []))
         shipped = corners.shipped(corners.parse(name)) is not None
@@ -143,6 +166,16 @@ def command_ci(arguments):
         if status:
             return status
     return 0
+
+
+def _count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return value
 
 
 def parser():
@@ -154,7 +187,7 @@ def parser():
         sub.set_defaults(function=function)
         if writes:
             sub.add_argument("--build", default="build", help="build folder (default build)")
-            sub.add_argument("--jobs", type=int, default=None, help="parallel runs (default: the number of cores)")
+            sub.add_argument("--jobs", type=_count, default=None, help="parallel runs (default: the number of cores)")
         if cells:
             sub.add_argument("--cells", default=None, help="comma-separated cells (default: the library's)")
         if corner:
@@ -182,42 +215,58 @@ def parser():
         sub.add_argument("--withhold", default=None, help="comma-separated cells to leave out of the library")
     for sub in (reduce, run, validate, ci):
         sub.add_argument("--band", default=DEFAULT_BAND, help=f"F_LO:F_HI in Hz (default {DEFAULT_BAND})")
-        sub.add_argument("--max-degree", type=int, default=DEFAULT_MAX_DEGREE)
+        sub.add_argument("--max-degree", type=_count, default=DEFAULT_MAX_DEGREE)
     return top
+
+
+def _libraries(config, path):
+    """(corner name, Liberty pattern) of every [[corner]] of a sign-off configuration."""
+    found = []
+    for corner in config.get("corner", []):
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+            raise ValueError(f"{path}: a [[corner]] has no name")
+        found += [(corner["name"], pattern) for pattern in _strings(corner.get("lib", []), f"{path}: corner.lib")]
+    return found
 
 
 def command_verify(arguments):
     """Each library of a sign-off configuration must come from the netlists that the sign-off run reads."""
-    with open(arguments.config, "rb") as stream:
-        config = tomllib.load(stream)
-    parts = [config]
+    config = _toml(arguments.config)
+    library = config.get("library")
+    if not isinstance(library, dict):
+        raise ValueError(f"{arguments.config}: [library] is missing")
+    cells = _strings(library.get("cells"), f"{arguments.config}: library.cells")
+    pattern = library.get("netlist")
+    if not cells or not isinstance(pattern, str) or "{cell}" not in pattern:
+        raise ValueError(f"{arguments.config}: [library] names no cells or no netlist with {{cell}}")
+    for cell in cells:
+        if not cell.startswith(kit.PREFIX):
+            raise ValueError(f"{arguments.config}: {cell} is not a full {kit.LIBRARY} cell name")
+    libraries = _libraries(config, arguments.config)
     if "include" in config:
-        with open(config["include"], "rb") as stream:
-            parts.append(tomllib.load(stream))
-    cells = config.get("library", {}).get("cells", [])
-    pattern = config.get("library", {}).get("netlist")
-    if not cells or not pattern:
-        raise build.StageError(f"{arguments.config} names no cells or no netlist")
+        libraries += _libraries(_toml(config["include"]), config["include"])
+
     present = {cell: build.read(pattern.format(cell=cell)).extraction for cell in cells}
-    libraries = 0
-    for part in parts:
-        for corner in part.get("corner", []):
-            for wanted in corner.get("lib", []):
-                found = sorted(glob.glob(wanted))
-                if not found:
-                    raise build.StageError(f"no library matches {wanted}; run axcorner at {corner['name']}")
-                for path in found:
-                    for cell, digest in sorted(build.read(path).extraction.items()):
-                        if present.get(cell) != digest:
-                            raise build.StageError(f"{path}: {cell} was characterised from another extraction "
-                                                   f"than {pattern.format(cell=cell)}; {build.rerun(path)}")
-                    libraries += 1
-    print(f"{libraries} libraries come from the netlists that {arguments.config} names")
+    count = 0
+    for name, wanted in libraries:
+        found = sorted(glob.glob(wanted))
+        if not found:
+            raise build.StageError(f"no library matches {wanted}; run axcorner at {name}")
+        for path in found:
+            for cell, digest in sorted(build.read(path).extraction.items()):
+                if present.get(cell) != digest:
+                    raise build.StageError(f"{path}: {cell} was characterised from another extraction "
+                                           f"than {pattern.format(cell=cell)}; {build.rerun(path)}")
+            count += 1
+    print(f"{count} libraries come from the netlists that {arguments.config} names")
     return 0
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    if getattr(arguments, "build", None) == "":
+        print("error: --build names no folder", file=sys.stderr)
+        return 2
     try:
         if hasattr(arguments, "build"):
             with build.Lock(arguments.build, "axcorner " + " ".join(argv if argv is not None else sys.argv[1:])):
@@ -227,10 +276,13 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError,
-            OSError, tomllib.TOMLDecodeError) as error:
+            jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("error: interrupted; outputs whose stage had not finished were not renamed into place",
+              file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -8,12 +8,14 @@ from .liberty_reader import LibertyError, library_header
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KIT_TEMPERATURES = (-40.0, 125.0)  # C, range of the kit's device models
+KIT_VOLTAGES = (1.28, 1.95)        # V, range of the kit's own sky130_fd_sc_hd corners
 VOLTAGE_MATCH = 0.005              # V, a corner this close to a shipped one is shipped
 TEMPERATURE_MATCH = 0.5            # C
 MATCH_SLACK = 1e-9                 # keeps a difference of exactly the match inside it
 CONDITIONS_TOLERANCE = 1e-6        # hd file name against its own operating_conditions
 
 EXTRAPOLATION_NOTE = "temperature {temp} C lies outside the kit's {low} to {high} C and is extrapolated"
+VOLTAGE_NOTE = "supply {vdd} V lies outside the {low} to {high} V of the kit's corners and is extrapolated"
 
 CORNER = re.compile(r"(?P<process>[a-z]+)_(?P<sign>n?)(?P<whole>\d+)(?:p(?P<fraction>\d+))?C_(?P<volts>\d+)v(?P<decimals>\d+)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)"
@@ -109,14 +111,16 @@ def extrapolated(corner):
 
 def extrapolation_note(corner):
     """The sentence for the terminal, the Liberty comment and the run report, or None."""
-    if not extrapolated(corner):
-        return None
-    low, high = KIT_TEMPERATURES
-    return EXTRAPOLATION_NOTE.format(
-        temp=_plain(corner.temp, "temperature"),
-        low=_plain(low, "temperature"),
-        high=_plain(high, "temperature"),
-    )
+    notes = []
+    if extrapolated(corner):
+        low, high = KIT_TEMPERATURES
+        notes.append(EXTRAPOLATION_NOTE.format(temp=_plain(corner.temp, "temperature"),
+                                               low=_plain(low, "temperature"), high=_plain(high, "temperature")))
+    low, high = KIT_VOLTAGES
+    if not low <= corner.vdd <= high:
+        notes.append(VOLTAGE_NOTE.format(vdd=_plain(corner.vdd, "voltage"), low=_plain(low, "voltage"),
+                                         high=_plain(high, "voltage")))
+    return ", and ".join(notes) or None
 
 
 # KIT LIBERTY FILES

@@ -101,6 +101,8 @@ def _stored(job, wanted):
         return None
     if not isinstance(stored, dict) or stored.get("key") != wanted or not isinstance(stored.get("stdout"), str):
         return None
+    if stored.get("stdout_sha256") != hashlib.sha256(stored["stdout"].encode()).hexdigest():
+        return None
     try:
         if stored.get("files") != _output_digests(job):
             return None
@@ -137,7 +139,8 @@ def _run_one(job):
     if key(job, fresh=True) != wanted:
         raise JobError(f"{job.name}: an input changed while the run went on, so nothing was stored")
     result = _parse(job, done.stdout)
-    record = {"key": wanted, "seconds": seconds, "stdout": done.stdout, "files": _output_digests(job)}
+    record = {"key": wanted, "seconds": seconds, "stdout": done.stdout,
+              "stdout_sha256": hashlib.sha256(done.stdout.encode()).hexdigest(), "files": _output_digests(job)}
     handle, name = tempfile.mkstemp(dir=job.folder, prefix=".result.", suffix=".part")
     with os.fdopen(handle, "w") as stream:
         stream.write(json.dumps(record))

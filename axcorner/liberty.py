@@ -185,7 +185,12 @@ def library(cells, corner, build, validate, command, notes=()):
     found, sources, extraction = [], [], {}
     for cell in cells:
         checked = build_paths.read(folder / f"{cell}.json")
-        found.append(checked.json())
+        data = checked.json()
+        made = data.get("corner", {}).get("name") if isinstance(data, dict) else None
+        if made != corner.name:
+            raise build_paths.StageError(f"{checked.path} was characterised at {made}, not {corner.name}; "
+                                         f"{build_paths.rerun(checked.path)}")
+        found.append(data)
         sources.append(checked.record)
         extraction[cell] = checked.extraction
     text = render(found, corner, command, notes)

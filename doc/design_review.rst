@@ -284,3 +284,45 @@ passes after it. The README's table of bad inputs lists them with their messages
      - A half-made ``.venv`` was taken as installed.
      - The install writes ``.venv/installed`` last, and every Python target depends on it.
      - ``test_venv_without_its_stamp_is_installed_again``
+
+A probe of commit 29cd4f9 tried 103 bad inputs as a new user would and found 25 handled wrongly. The
+ones below were fixed, each with its test. The rest are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - failing case
+     - fix
+     - test
+   * - An extraction and its manifest copied into ``build/reduce/`` were characterised as a reduction.
+     - A manifest must be written by the stage of the folder it sits in.
+     - ``test_output_copied_into_another_stage_folder_stops``
+   * - A stored run's raw output, edited by hand, was parsed into a published table.
+     - The run folder keeps the output's digest, and an output that differs is run again.
+     - ``test_stored_output_edited_after_the_run_runs_again``
+   * - Under a moved kit with an edited schematic, header or model file, later stages ran on, because
+       the manifests held the old kit's absolute paths.
+     - Kit files are recorded by their path in the kit and compared with the present kit's files.
+     - ``test_edited_kit_file_makes_its_stage_stale``, ``test_moved_kit_with_the_same_files_is_accepted``
+   * - With ``build/.lock`` deleted by hand, a second writer ran beside the first.
+     - The lock is taken on the build folder itself, and ``.lock`` only names the holder.
+     - ``test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out``
+   * - Manifests with a field of the wrong form, a sign-off configuration or CI sample with a mistyped
+       key, and Ctrl-C ended in a traceback.
+     - Each is refused with the file and the key named, and an interrupt says so and exits 130.
+     - ``test_manifest_of_the_wrong_form_stops``, ``test_verify_of_a_bad_configuration_fails``,
+       ``test_bad_ci_sample_names_its_file``, ``test_interrupt_says_so``
+   * - A characterisation copied to another corner's folder was refused without its file or stage named.
+     - The message names both.
+     - ``test_characterisation_of_another_corner_names_its_file``
+   * - ``--jobs 0`` or ``-2``, ``--max-degree -1``, ``--build ""`` and a cell named twice were accepted.
+     - Each exits 2.
+     - README rows run by ``test_readme_command_is_refused``, ``test_empty_build_folder_is_refused``
+   * - A 17 V supply (a slip for 1.7) was simulated with no word.
+     - A supply outside the 1.28 to 1.95 V of the kit's corners is reported as extrapolated, as a
+       temperature outside -40 to 125 C is. It is not refused.
+     - ``test_supply_outside_the_kit_corners_is_noted``
+
+Not changed: a command refused for a bad argument still creates the build folder it was given (empty),
+because the lock on that folder is taken before the arguments are read.

@@ -73,7 +73,7 @@ def test_readme_rows_are_tests():
     rows = _bad_inputs()
     assert len(rows) >= 30
     for given, message, status, test in rows:
-        assert status in ("0", "1", "2")
+        assert status in ("0", "1", "2", "130")
         assert test == "command" or test in names, test
 
 
@@ -82,7 +82,11 @@ def test_readme_rows_are_tests():
 def test_readme_command_is_refused(given, message, status, tmp_path, capsys):
     words = given.split()
     assert words[0] == "axcorner"
-    assert cli.main(words[1:] + ["--build", str(tmp_path / "build")]) == status
+    try:
+        found = cli.main(words[1:] + ["--build", str(tmp_path / "build")])
+    except SystemExit as stop:
+        found = stop.code
+    assert found == status
     assert message in capsys.readouterr().err
     assert not [path for path in tmp_path.rglob("*") if path.is_file() and path.name != ".lock"]
 
@@ -123,6 +127,39 @@ def test_pending_garbled_row_fails(tmp_path, text):
 
 def test_pending_missing_file_fails(tmp_path):
     assert pending.main([str(tmp_path / "none")]) == 1
+
+
+def test_empty_build_folder_is_refused(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["reduce", "--build", ""]) == 2
+    assert "--build names no folder" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_interrupt_says_so(capsys, monkeypatch, tmp_path):
+    def interrupted(arguments):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, "command_reduce", interrupted)
+    assert cli.main(["reduce", "--build", str(tmp_path)]) == 130
+    error = capsys.readouterr().err
+    assert "interrupted" in error and "Traceback" not in error
+
+
+@pytest.mark.parametrize("text, message", [
+    ('cells = ["clkinv_8"]\n', "sample.toml: corners must be a list of strings"),
+    ('cells = "clkinv_8"\ncorners = ["tt_105C_1v70"]\n', "sample.toml: cells must be a list of strings"),
+    ('cells = ["clkinv_8"]\ncorners = [105]\n', "sample.toml: corners must be a list of strings"),
+    ('cells = ["clkinv_8"]\ncorners = ["tt_105C_1v70"]\n[withheld]\ntt_105C_1v70 = "clkinv_8"\n',
+     "sample.toml: withheld.tt_105C_1v70 must be a list of strings"),
+    ('cells = ["clkinv_8"\n', "sample.toml: "),
+])
+def test_bad_ci_sample_names_its_file(text, message, tmp_path, capsys):
+    sample = tmp_path / "sample.toml"
+    sample.write_text(text)
+    assert cli.main(["ci", str(sample), "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert message in error and "Traceback" not in error
 
 
 def test_bad_band_fails(capsys, tmp_path):

@@ -91,6 +91,25 @@ def test_extrapolation_note():
     assert "-40.1 C" in corners.extrapolation_note(corners.parse("ss_n40p1C_1v60"))
 
 
+@pytest.mark.parametrize("vdd, noted", [(1.28, False), (1.2799, True), (1.95, False), (1.9501, True), (17, True)])
+def test_supply_outside_the_kit_corners_is_noted(vdd, noted):
+    note = corners.extrapolation_note(corners.make("tt", vdd, 25))
+    assert (note is not None) is noted
+    if noted:
+        assert note.startswith(f"supply {vdd:g} V lies outside the 1.28 to 1.95 V of the kit's corners")
+
+
+def test_kit_voltages_span_the_kit_corners():
+    voltages = [row.corner.vdd for row in corners.hd_files()]
+    assert (min(voltages), max(voltages)) == corners.KIT_VOLTAGES
+
+
+def test_both_notes_at_once():
+    note = corners.extrapolation_note(corners.parse("tt:2.0:130"))
+    assert note == ("temperature 130 C lies outside the kit's -40 to 125 C and is extrapolated, and supply 2 V "
+                    "lies outside the 1.28 to 1.95 V of the kit's corners and is extrapolated")
+
+
 # KIT LISTING
 
 def test_list_corners_on_the_kit():

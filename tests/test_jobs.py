@@ -1,3 +1,4 @@
+import hashlib
 import io
 import json
 
@@ -152,7 +153,9 @@ def test_leftover_temporary_file_is_not_used(divider):
     job = divider.job()
     folder = divider.folder / "run"
     folder.mkdir()
-    record = {"key": jobs.key(job), "seconds": 0, "stdout": "AXDIVIDER -1\n", "files": {}}
+    stdout = "AXDIVIDER -1\n"
+    record = {"key": jobs.key(job), "seconds": 0, "stdout": stdout,
+              "stdout_sha256": hashlib.sha256(stdout.encode()).hexdigest(), "files": {}}
     (folder / ".result.x.part").write_text(json.dumps(record))
     result, _ = divider.run()
     assert result == pytest.approx(3.0)
@@ -167,6 +170,17 @@ def test_stored_output_is_parsed_again_under_a_tighter_limit(divider):
         divider.run()
     assert divider.runs == 1
     assert divider.parses == 2
+
+
+def test_stored_output_edited_after_the_run_runs_again(divider):
+    divider.run()
+    path = divider.folder / "run" / "result.json"
+    record = json.loads(path.read_text())
+    record["stdout"] = record["stdout"].replace("AXDIVIDER 3", "AXDIVIDER 2")
+    path.write_text(json.dumps(record))
+    result, log = divider.run()
+    assert result == pytest.approx(3.0)
+    assert "cached" not in log and divider.runs == 2
 
 
 def test_output_file_edited_after_the_run_runs_again(divider):

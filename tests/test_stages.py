@@ -48,21 +48,24 @@ def _snapshot(folder):
             if path.is_file() and "run" not in path.relative_to(folder).parts and path.name != ".lock"}
 
 
-def _kit_copy(tmp_path, edit):
-    """A sky130A under tmp_path that links to the installed kit, with the hd schematic edited."""
+def _kit_copy(tmp_path, relative, edit):
+    """A sky130A under tmp_path that links to the installed kit, with one file edited."""
     source = kit.root()
     root = tmp_path / "pdk" / "sky130A"
-    (root / "libs.ref" / kit.LIBRARY / "spice").mkdir(parents=True)
-    (root / "libs.tech").symlink_to(source / "libs.tech")
-    for item in (source / "libs.ref").iterdir():
-        if item.name != kit.LIBRARY:
-            (root / "libs.ref" / item.name).symlink_to(item)
-    for item in (source / "libs.ref" / kit.LIBRARY).iterdir():
-        if item.name != "spice":
-            (root / "libs.ref" / kit.LIBRARY / item.name).symlink_to(item)
-    schematic = kit.schematic()
-    (root / "libs.ref" / kit.LIBRARY / "spice" / schematic.name).write_text(edit(schematic.read_text()))
+    parts = Path(relative).parts
+    for depth in range(len(parts)):
+        here, there = root.joinpath(*parts[:depth]), source.joinpath(*parts[:depth])
+        here.mkdir(parents=True, exist_ok=True)
+        for item in there.iterdir():
+            if item.name != parts[depth]:
+                (here / item.name).symlink_to(item)
+    target = root / relative
+    target.write_text(edit((source / relative).read_text()))
     return root.parent
+
+
+SCHEMATIC = f"libs.ref/{kit.LIBRARY}/spice/{kit.LIBRARY}.spice"
+MODELS = "libs.tech/combined/sky130.lib.spice"
 
 
 # FAILED AND CORRUPTED STAGES
@@ -72,8 +75,8 @@ def test_manifest_records_outputs_and_kit_inputs(chain):
     assert data["stage"] == "extraction" and data["passed"] is True
     netlist = chain / "extract" / f"{CELL}.spice"
     assert data["outputs"][netlist.name] == build.digest(netlist) == data["extraction"]
-    mag = str((kit.mag_dir() / f"{CELL}.mag").resolve())
-    assert {"path": mag, "sha256": build.digest(mag)} in data["inputs"]
+    mag = kit.mag_dir() / f"{CELL}.mag"
+    assert {"kit": f"libs.ref/{kit.LIBRARY}/mag/{CELL}.mag", "sha256": build.digest(mag)} in data["inputs"]
     library = json.loads((chain / LIBRARY.replace(".lib", ".manifest.json")).read_text())
     assert library["extraction"] == {CELL: data["extraction"]}
 
@@ -87,7 +90,7 @@ def test_failed_extraction_keeps_the_good_netlist(copy, tmp_path, monkeypatch, c
         assert text.index(line, start) < text.index(".ends", start)
         return text[:start] + text[start:].replace(line, line.replace("w=420000u", "w=840000u"), 1)
 
-    monkeypatch.setenv("PDK_ROOT", str(_kit_copy(tmp_path, widen)))
+    monkeypatch.setenv("PDK_ROOT", str(_kit_copy(tmp_path, SCHEMATIC, widen)))
     assert axcorner("extract", "--cells", CELL, "--build", copy) == 1
     assert "devices differ from the schematic's" in capsys.readouterr().err
     assert _snapshot(copy / "extract") == before
@@ -133,6 +136,28 @@ def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeyp
     assert CELL in error and "rerun" in error
 
 
+LIBRARY_PART = '[library]\ncells = ["{cell}"]\nnetlist = "{copy}/extract/{{cell}}.spice"\n'
+
+
+@pytest.mark.parametrize("text, message, status", [
+    ('[[corner]]\nname = "tt_105C_1v70"\nlib = ["{copy}/lib/none/*.lib"]\n' + LIBRARY_PART,
+     "no library matches", 1),
+    ('[[corner]]\nname = "tt_105C_1v70"\nlib = ["{copy}/lib/*/*.lib"]\n', "[library] is missing", 2),
+    ('[[corner]\nname = "tt_105C_1v70"\n', "signoff.toml: Expected", 2),
+    ('[[corner]]\nlib = ["{copy}/lib/*/*.lib"]\n' + LIBRARY_PART, "a [[corner]] has no name", 2),
+    ('library = "x"\n', "[library] is missing", 2),
+    ('[library]\ncells = ["clkinv_8"]\nnetlist = "{copy}/extract/{{cell}}.spice"\n',
+     "clkinv_8 is not a full sky130_fd_sc_hd cell name", 2),
+])
+def test_verify_of_a_bad_configuration_fails(copy, tmp_path, text, message, status, capsys):
+    config = tmp_path / "signoff.toml"
+    config.write_text(text.format(copy=copy, cell=CELL))
+    assert axcorner("verify", config) == status
+    error = capsys.readouterr().err
+    assert message in error and "Traceback" not in error
+    assert axcorner("verify", tmp_path / "none.toml") == 1
+
+
 def test_truncated_characterisation_names_its_file(copy, capsys):
     path = copy / "char" / CORNER / f"{CELL}.json"
     path.write_text(path.read_text()[:2000])
@@ -176,6 +201,61 @@ def test_output_without_a_good_manifest_stops(copy, damage, capsys):
     assert "rerun the reduction stage (axcorner reduce)" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("relative, words, stale", [
+    (SCHEMATIC, ["reduce"], "extract"),
+    (MODELS, ["liberty", "--corner", CORNER], f"char/{CORNER}"),
+])
+def test_edited_kit_file_makes_its_stage_stale(copy, tmp_path, monkeypatch, capsys, relative, words, stale):
+    monkeypatch.setenv("PDK_ROOT", str(_kit_copy(tmp_path, relative, lambda text: text + "* edited\n")))
+    assert axcorner(*words, "--cells", CELL, "--build", copy) == 1
+    error = capsys.readouterr().err
+    assert f"{stale}/{CELL}." in error and "is stale: its input" in error and "has changed since" in error
+
+
+def test_moved_kit_with_the_same_files_is_accepted(copy, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(_kit_copy(tmp_path, MODELS, lambda text: text)))
+    assert axcorner("liberty", "--corner", CORNER, "--cells", CELL, "--build", copy) == 0
+
+
+def test_output_copied_into_another_stage_folder_stops(copy, capsys):
+    for suffix in (".spice", ".manifest.json"):
+        shutil.copy(copy / "extract" / f"{CELL}{suffix}", copy / "reduce" / f"{CELL}{suffix}")
+    assert axcorner("characterise", "--corner", CORNER, "--cells", CELL, "--build", copy) == 1
+    assert "was written by the extraction stage, not the reduction stage" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data["inputs"][0].pop("sha256"),
+    lambda data: data.update(outputs=list(data["outputs"])),
+    lambda data: data.update(extraction=7),
+])
+def test_manifest_of_the_wrong_form_stops(copy, damage, capsys):
+    manifest = build.manifest_of(copy / "reduce" / f"{CELL}.spice")
+    data = json.loads(manifest.read_text())
+    damage(data)
+    manifest.write_text(json.dumps(data))
+    assert axcorner("liberty", "--corner", CORNER, "--cells", CELL, "--build", copy) == 1
+    error = capsys.readouterr().err
+    assert "not a manifest (a field has the wrong form); rerun the reduction stage" in error
+    assert "Traceback" not in error
+
+
+def test_characterisation_of_another_corner_names_its_file(copy, capsys):
+    other = copy / "char" / "tt_100C_1v70"
+    other.mkdir()
+    for suffix in (".json", ".manifest.json"):
+        shutil.copy(copy / "char" / CORNER / f"{CELL}{suffix}", other / f"{CELL}{suffix}")
+    assert axcorner("liberty", "--corner", "tt_100C_1v70", "--cells", CELL, "--build", copy) == 1
+    assert (f"{other}/{CELL}.json was characterised at {CORNER}, not tt_100C_1v70; rerun the characterisation "
+            "stage") in capsys.readouterr().err
+
+
+def test_characterisation_alone_names_the_missing_reduction(chain, tmp_path, capsys):
+    shutil.copytree(chain / "char", tmp_path / "char")
+    assert axcorner("liberty", "--corner", CORNER, "--cells", CELL, "--build", tmp_path) == 1
+    assert f"{tmp_path}/reduce/{CELL}.spice is missing; rerun the reduction stage" in capsys.readouterr().err
+
+
 def test_unextracted_build_names_the_file_and_stage(tmp_path, capsys):
     assert axcorner("characterise", "--corner", CORNER, "--cells", CELL, "--build", tmp_path) == 1
     error = capsys.readouterr().err
@@ -198,6 +278,14 @@ def test_second_writing_command_names_the_holder(tmp_path, capsys):
         holder.communicate("")
     assert axcorner("reduce", "--cells", CELL, "--build", tmp_path) == 1
     assert "is missing" in capsys.readouterr().err
+
+
+def test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out(tmp_path, capsys):
+    with build.Lock(tmp_path, "axcorner run"):
+        (tmp_path / ".lock").unlink()
+        assert axcorner("reduce", "--cells", CELL, "--build", tmp_path) == 1
+        assert "is held by another process" in capsys.readouterr().err
+    assert not (tmp_path / ".lock").exists()
 
 
 # SET-UP

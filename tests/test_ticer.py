@@ -161,6 +161,24 @@ R6 B P5 100
     assert (result.stats["quick"], result.stats["capped"]) == (1, 1)
 
 
+# KEPT PORTS AND DEVICES
+
+def test_reduced_netlist_must_keep_ports_and_devices():
+    original = netlist.subckt("""
+.subckt kept A Y VNB
+X0 Y A VNB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+R0 A A.t1 10
+C0 A.t1 VNB 1f
+.ends
+""")
+    result = ticer.reduce(original, (1e7, 1e11))
+    ticer.check_kept(original, result.text)
+    with pytest.raises(ticer.ReduceError, match="ports differ"):
+        ticer.check_kept(original, result.text.replace(".subckt kept A Y VNB", ".subckt kept Y A VNB"))
+    with pytest.raises(ticer.ReduceError, match="devices differ"):
+        ticer.check_kept(original, result.text.replace("w=0.42", "w=0.84"))
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("name, word", [("bad_element", "L1"), ("bad_missing", "R3"), ("bad_negative", "C2")])

@@ -15,7 +15,7 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 
 The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py` interprets the header and grids that it returns. Every template is rendered through one Jinja environment (`axcorner/templates.py`).
 
-`axcorner run --corner tt_105C_1v70` (or `--corner tt:1.70:105`) runs every stage for the library's cells. It refuses a corner that the kit ships for sky130_fd_sc_hd (voltage within 5 mV, temperature within 0.5 C) and exits 2 naming the shipped file. `axcorner validate --corner tt_025C_1v80` is the only path for a shipped corner. It writes under `build/validate/`, so that the sign-off run can compare our tables with the kit's. A temperature outside -40 to 125 C is accepted and reported as extrapolated on the terminal, in the library's `comment` and in the run report (`report.md` beside the library).
+`axcorner run --corner tt_105C_1v70` (or `--corner tt:1.70:105`) runs every stage for the library's cells. It refuses a corner that the kit ships for sky130_fd_sc_hd (voltage within 5 mV, temperature within 0.5 C) and exits 2 naming the shipped file. `axcorner validate --corner tt_025C_1v80` is the only path for a shipped corner. It writes under `build/validate/`, so that the sign-off run can compare our tables with the kit's. A temperature outside -40 to 125 C, or a supply outside the 1.28 to 1.95 V of the kit's own corners, is accepted and reported as extrapolated on the terminal, in the library's `comment` and in the run report (`report.md` beside the library).
 
 | command | does |
 |---|---|
@@ -33,7 +33,7 @@ Every stage takes `--cells`, `--build` and `--jobs` (default: the number of core
 
 ### Stage integrity
 
-Each stage writes its outputs under unique temporary names and renames them into place only after its own checks have passed. Beside them it writes a manifest (`CELL.manifest.json`, or one named after the library) with the stage, the SHA-256 of each output, the checks passed, and the path and digest of every input it read. Inputs under `build/` are recorded relative to the manifest, so a build folder can be moved whole. The kit's files are recorded by absolute path.
+Each stage writes its outputs under unique temporary names, and we rename them into place only after the stage's own checks have passed. Beside them the stage writes a manifest (`CELL.manifest.json`, or one named after the library) with the stage, the SHA-256 of each output, the checks passed, and the path and digest of every input it read. Inputs under `build/` are recorded relative to the manifest, so a build folder can be moved whole. The kit's files are recorded by absolute path.
 
 A stage opens its inputs under `build/` through their manifests and follows the chain back to the extraction. An input that is missing, has no manifest or a garbled one, or differs from its manifest stops the run, and so does a stage whose recorded inputs differ from the present outputs of the stage above or from the kit's present files. The message names the file and the first stage to rerun. An edited netlist therefore never reaches a Liberty file.
 
@@ -43,7 +43,7 @@ Every command that writes under `build/` holds an exclusive lock on `build/.lock
 
 ### Extraction
 
-Magic extracts each cell twice from the kit's `mag` view: with resistance (`extresist`) and with capacitance only. The resistance run uses a copy of the kit's technology file in which diffusion and diffusion contacts are ideal conductors. The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS, with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with their contacts, so extracting that resistance again would count it twice. Poly, poly contacts, li1, metals and wells keep the kit's values.
+We extract each cell twice with Magic from the kit's `mag` view, with resistance (`extresist`) and with capacitance only. The resistance run uses a copy of the kit's technology file in which diffusion and diffusion contacts are ideal conductors. The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS, with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with their contacts, so extracting that resistance again would count it twice. Poly, poly contacts, li1, metals and wells keep the kit's values.
 
 The RC netlist keeps Magic's resistors and devices, and takes its capacitors from the C-only extraction. A coupling between two nets keeps its C-only value and joins the two nets' anchor nodes: the port node, or for an internal net the piece with the largest capacitance to `VNB`. A net's capacitance to `VNB` is the C-only value, spread over the net's pieces in proportion to the capacitance that Magic's RC run gave each piece.
 
@@ -87,7 +87,7 @@ Grid refinement, the unseen-point gate, reduced against unreduced comparison, co
 
 ## Bad inputs
 
-Each input below is refused with the message shown and a non-zero exit, and leaves nothing under a final name. Exit 2 marks a bad argument and exit 1 a stage that cannot go on. Each row is a test, and `tests/test_cli.py` checks that the table and the tests agree. A command row runs as written in an empty build folder.
+Each input below is refused with the message shown and a non-zero exit, and leaves nothing under a final name. Exit 2 marks a bad argument or configuration, exit 1 a stage that cannot go on, and exit 130 an interrupt. Each row is a test, and `tests/test_cli.py` checks that the table and the tests agree. A command row runs as written in an empty build folder.
 
 | input | message | exit | test |
 |---|---|---|---|
@@ -102,17 +102,33 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | `axcorner run --corner tt_105X_1v70` | is not a corner | 2 | command |
 | `axcorner run --corner tt:nan:25` | is not a corner | 2 | command |
 | `axcorner reduce --band 1e11:1e7` | needs 0 < F_LO < F_HI | 2 | command |
+| `axcorner liberty --cells clkinv_8,sky130_fd_sc_hd__clkinv_8` | more than once | 2 | command |
+| `axcorner extract --jobs 0` | is not a whole number of at least 1 | 2 | command |
+| `axcorner extract --jobs -2` | is not a whole number of at least 1 | 2 | command |
+| `axcorner reduce --max-degree 0` | is not a whole number of at least 1 | 2 | command |
 | `axcorner characterise --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the reduction stage | 1 | command |
 | `axcorner liberty --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the characterisation stage | 1 | command |
+| `axcorner reduce --build ""` | --build names no folder | 2 | test_empty_build_folder_is_refused |
+| a CI sample with a missing, garbled or mistyped key | the file and the key | 2 | test_bad_ci_sample_names_its_file |
+| a sign-off configuration with a garbled or mistyped key, or a short cell name, then `axcorner verify` | the file and the key | 2 | test_verify_of_a_bad_configuration_fails |
+| Ctrl-C during a run | interrupted | 130 | test_interrupt_says_so |
 | `PDK=nokit axcorner corners` | no kit named nokit | 2 | test_kit_named_nokit |
 | a kit schematic with one nfet's W doubled, then `axcorner extract` | devices differ from the schematic's | 1 | test_failed_extraction_keeps_the_good_netlist |
 | clkinv_8's `C67 A Y` doubled after extraction, then `reduce`, `characterise --netlist full` or `liberty` | differs from its manifest; rerun the extraction stage | 1 | test_doubled_coupling_stops_every_later_stage |
 | a netlist line cut short, with a manifest that matches it | FILE:LINE | 1 | test_garbled_netlist_with_a_matching_manifest_names_its_line |
 | a truncated `build/char/CORNER/CELL.json` | differs from its manifest | 1 | test_truncated_characterisation_names_its_file |
 | a stage output with no manifest, a garbled one or a failed one | rerun the reduction stage | 1 | test_output_without_a_good_manifest_stops |
+| a manifest whose fields have the wrong form | not a manifest | 1 | test_manifest_of_the_wrong_form_stops |
+| an extraction and its manifest copied into `build/reduce/` | was written by the extraction stage | 1 | test_output_copied_into_another_stage_folder_stops |
+| a characterisation copied into another corner's folder, then `liberty` there | was characterised at | 1 | test_characterisation_of_another_corner_names_its_file |
+| a characterisation alone in an empty build folder, then `liberty` | is missing; rerun the reduction stage | 1 | test_characterisation_alone_names_the_missing_reduction |
+| a kit schematic or model file edited after its stage ran | is stale: its input | 1 | test_edited_kit_file_makes_its_stage_stale |
+| a stored run's output edited | (the run is made again) | 0 | test_stored_output_edited_after_the_run_runs_again |
 | `axcorner reduce --band 1e9:1e11`, then `axcorner liberty` alone | is stale; rerun the characterisation stage | 1 | test_new_band_stops_liberty_at_characterisation |
 | a library older than its extraction, then `make signoff` | was characterised from another extraction | 1 | test_library_older_than_its_extraction_stops_signoff |
+| a sign-off configuration whose libraries are missing, then `axcorner verify` | no library matches | 1 | test_verify_of_a_bad_configuration_fails |
 | a second writing command on one build folder | is held by process | 1 | test_second_writing_command_names_the_holder |
+| the same after `build/.lock` was deleted by hand | is held by another process | 1 | test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out |
 | a run whose input changes while it runs | an input changed while the run went on | 1 | test_input_changed_during_the_run_stores_nothing |
 | a stored run under a tightened parse limit | the limit's own message | 1 | test_stored_output_is_parsed_again_under_a_tighter_limit |
 | `nan` or `inf` for a threshold in the kit header | not a finite number | 1 | test_threshold_that_is_not_finite_fails |
@@ -124,7 +140,7 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 
 ## Tests
 
-`tests/mutants/` holds ten deliberate bugs, each a patch whose first lines say so. `tests/test_mutants.py` applies each one to a copy of the package and runs the tests named for it, which must fail, and runs the same tests on the unpatched copy, which must pass. The list is fixed.
+We keep ten deliberate bugs in `tests/mutants/`, each a patch whose first lines say so. `tests/test_mutants.py` applies each one to a copy of the package and runs the tests named for it, which must fail, and runs the same tests on the unpatched copy, which must pass. The list is fixed.
 
 ## Set-up
 

@@ -10,7 +10,7 @@ clkinv_8, nand4b_2 and o2bb2ai_1 go through the whole chain at tt_025C_1v80 (shi
 
 The sign-off tool's figure `kit_median_error_tt_025C_1v80_extracted_pct` is **5.05 %** (gate 10 %), from `signoff run signoff/axcorner.toml` in `.ci/run` on commit 4371e6d, over 3,332 entries of delays and transitions.
 
-The first run of the chain, with Magic's resistance on diffusion and diffusion contacts, missed the gate. Before any variant was measured, these candidates were written down with their physical reasons:
+The first run of the chain, with Magic's resistance on diffusion and diffusion contacts, missed the gate. Before we measured any variant, we wrote down these candidates with their physical reasons:
 
 1. Diffusion resistance counted twice. The sky130 MOSFET models carry their own source and drain series resistance, RSH times NRD and NRS. Magic writes AD, AS, PD and PS but no NRD or NRS, so each device takes the model default NRD = NRS = 0.14/W, with RSH fitted to measured devices that have their own contacts (about 125 ohm a side on a 0.65 um nfet, computed from the model card's RSH = 89.1/W + 443.5 and NRD = 0.14/W). The extraction then adds the diffusion from the gate edge to the contact (120 ohm/sq n, 197 ohm/sq p) and the diffusion contacts (185 ohm n and 585 ohm p per contact), so the same resistance is in the netlist twice.
 2. Supply-net resistance. The extraction carries the resistance of VPWR and VGND inside the cell (up to about 240 ohm on clkinv_8's VGND in the extraction of commit bf1cc3d) from a single port node. In a placed row the rails abut and are fed from both ends.
