@@ -53,6 +53,10 @@ def lib_dir(build, corner, validate):
     return Path(build) / ("validate" if validate else "lib") / corner.name
 
 
+def compare_dir(build, corner):
+    return Path(build) / "compare" / corner.name
+
+
 def manifest_of(path):
     path = Path(path)
     return path.with_name(path.name.split(".")[0] + MANIFEST)

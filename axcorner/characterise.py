@@ -26,7 +26,7 @@ class Cell:
     capacitance: dict = None    # input pin to {edge: pF}
 
 
-def _prepare(name, folder, kind, pdk):
+def prepare(name, folder, kind, pdk):
     path = build.netlist(folder, name, kind)
     checked = build.read(path)
     subckt = netlist.subckt(checked.text, name, str(path))
@@ -67,7 +67,7 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
     header = kit_header.read_header()
     target = build.char_dir(folder, corner, validate)
     target.mkdir(parents=True, exist_ok=True)
-    cells = [_prepare(name, folder, kind, pdk) for name in names]
+    cells = [prepare(name, folder, kind, pdk) for name in names]
 
     # truth tables and arcs
     truths = jobs.run([logic.logic_job(cell.name, cell.subckt, cell.path, corner,

@@ -5,7 +5,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import build, characterise, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer
+from . import build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer
 
 DEFAULT_CORNER = "tt_105C_1v70"
 DEFAULT_BAND = "1e7:1e11"
@@ -134,6 +134,16 @@ def command_validate(arguments):
     return _every_stage(arguments, validate=True)
 
 
+def command_compare(arguments):
+    corner, _ = _corner(arguments.corner)
+    found = compare.compare(_cells(arguments), corner, arguments.build, arguments.points, arguments.jobs)
+    command = f"axcorner compare --corner {corner.name} --points {arguments.points}"
+    text, misses = compare.report(found, corner, arguments.points, command)
+    build.write_file(build.compare_dir(arguments.build, corner) / f"report.{arguments.points}.md", text)
+    print(text + "".join(f"\n{miss}" for miss in misses))
+    return 1 if misses else 0
+
+
 def _toml(path):
     try:
         with open(path, "rb") as stream:
@@ -202,6 +212,9 @@ def parser():
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
     characterisation = add("characterise", command_characterise, "simulate every arc", corner=True)
     characterisation.add_argument("--netlist", choices=characterise.NETLISTS, default="reduced")
+    comparison = add("compare", command_compare, "reduced against full netlists at the same points", corner=True)
+    comparison.add_argument("--points", choices=compare.POINTS, default="sample",
+                            help="sample: the smallest-load row and the four grid corners (default)")
     library = add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
     run = add("run", command_run, "every stage at a corner the kit does not ship", corner=True)
     validate = add("validate", command_validate, "every stage at a shipped corner, for the kit comparison",
@@ -276,7 +289,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
+            compare.CompareError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

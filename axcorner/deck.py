@@ -117,15 +117,20 @@ def thresholds(header, edge):
             getattr(header, f"slew_upper_threshold_pct_{edge}") / 100)
 
 
-def sweeps(arcs, grids, header, charge_arcs, vdd):
-    """Every arc, edge and grid point in deck order, with the neighbour each estimate comes from."""
+def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None):
+    """Every arc, edge and grid point in deck order, with the neighbour each estimate comes from.
+
+    An output that is not measured carries its smallest load, which is the first of its grid unless
+    smallest gives it.
+    """
+    smallest = smallest or {output: grids[output][1][0] for output in grids}
     derate = header.slew_derate_from_library
     found = []
     count = 0
     previous = {}
     for index, arc in enumerate(arcs):
         slews, loads = grids[arc.output]
-        others = {output: grids[output][1][0] for output in grids if output != arc.output}
+        others = {output: smallest[output] for output in grids if output != arc.output}
         for edge in ("rise", "fall"):
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
             _, low, high = thresholds(header, "rise" if rising_input else "fall")
@@ -152,14 +157,15 @@ def sweeps(arcs, grids, header, charge_arcs, vdd):
     return found
 
 
-def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None):
+def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None, smallest=None):
     inputs = [port for port in subckt.ports if port not in logic.SUPPLIES and port not in grids]
     vdd = corner.vdd
-    found = sweeps(arcs, grids, header, charge_arcs, vdd)
+    smallest = smallest or {output: grids[output][1][0] for output in grids}
+    found = sweeps(arcs, grids, header, charge_arcs, vdd, smallest)
     context = {
         "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
         "netlist": str(Path(path).resolve()), "inputs": inputs,
-        "outputs": {output: f"{grids[output][1][0]}p" for output in grids},
+        "outputs": {output: f"{smallest[output]}p" for output in grids},
         "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],
         "margin": MARGIN, "settle": SETTLE * vdd,
     }

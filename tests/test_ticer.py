@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -248,6 +249,78 @@ def test_slow_limit(omega_tau, eliminated):
     before = port_admittance(original, ["1", "2"], low)[0, 1]
     after = port_admittance(reduced, ["1", "2"], low)[0, 1]
     assert abs(abs(after) / abs(before) - 1) < 0.01
+
+
+# TOTAL CAPACITANCE
+
+def total_capacitance(subckt):
+    return sum(element.value for element in subckt.of_kind("C"))
+
+
+def test_total_capacitance_kept_without_shunts():
+    original = case("total_kept")
+    result = ticer.reduce(original, (1e7, 1e10))
+    assert result.stats["quick"] == 3
+    assert total_capacitance(reparse(result)) == pytest.approx(total_capacitance(original), rel=1e-12)
+
+
+def test_shunt_conductance_loses_its_share_of_the_ground_capacitance():
+    # eliminating n loses c_gN g_gN / gamma_N of its capacitance to ground, which has a conductance beside it
+    original = case("total_shunt")
+    resistors, capacitors = values(original, "R"), values(original, "C")
+    g1, g2, shunt = (1 / resistors[name] for name in ("R1", "R2", "R3"))
+    loss = capacitors["C1"] * shunt / (g1 + g2 + shunt)
+    reduced = reparse(ticer.reduce(original, (1e7, 1e10)))
+    assert "n" not in nodes_of(reduced)
+    assert total_capacitance(original) - total_capacitance(reduced) == pytest.approx(loss, rel=1e-9)
+    assert loss > 0.02 * capacitors["C1"]
+
+
+# SLOW-NODE STAR
+
+STAR_DECK = """* slow-node star, transfer admittance
+.include "{netlist}"
+V1 a 0 dc 0 ac 1
+X1 a b 0 {name}
+Vm b 0 dc 0
+.control
+ac lin 1 {frequency} {frequency}
+let y = mag(i(vm))
+echo "AXY $&y"
+quit
+.endc
+.end
+"""
+
+
+def star_admittance(folder, text, name, frequency):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "star.spice").write_text(text)
+    (folder / "deck.sp").write_text(STAR_DECK.format(netlist=folder / "star.spice", name=name, frequency=frequency))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
+                          stdin=subprocess.DEVNULL)
+    found = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("AXY ")]
+    assert len(found) == 1, done.stdout + done.stderr
+    return float(found[0])
+
+
+def test_slow_node_star_is_the_series_capacitance(tmp_path):
+    original = case("slow_star")
+    capacitors = values(original, "C")
+    series = capacitors["C1"] * capacitors["C2"] / (capacitors["C1"] + capacitors["C2"])
+    result = ticer.reduce(original, (1e9, 1e12))
+    reduced = reparse(result)
+    assert result.stats["slow"] == 1
+    assert between(reduced, "C", "1", "2") == pytest.approx(series, rel=1e-12)
+    assert reduced.of_kind("R") == []
+
+    # in ngspice, at 100 GHz, where the node's tiny conductance no longer matters
+    frequency = 1e11
+    text = (CASES / "ticer_slow_star.spice").read_text()
+    before = star_admittance(tmp_path / "original", text, original.name, frequency)
+    after = star_admittance(tmp_path / "reduced", result.text, original.name, frequency)
+    assert before == pytest.approx(2 * math.pi * frequency * series, rel=1e-3)
+    assert after == pytest.approx(2 * math.pi * frequency * series, rel=1e-5)   # ngspice prints six digits
 
 
 # GROUND AND FLOATING NODES

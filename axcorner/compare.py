@@ -1,0 +1,201 @@
+import math
+from dataclasses import dataclass
+
+from . import build, characterise, deck, extract, header as kit_header, jobs, kit, logic, measure
+
+SPEC_PCT, SPEC_PS = 5.0, 2.0        # the specification's bound, whichever is larger
+TARGET_PCT, TARGET_PS = 2.0, 0.8    # the plan's design target for reduction
+POINTS = ("sample", "smallest-load", "all")
+# With no slow node eliminated and no conductance beside a capacitor, a quick elimination only moves
+# capacitance between the nodes of a net, so each net pair keeps its total to rounding.
+CAPACITANCE_TOLERANCE = 1e-6
+CAPACITANCE_FLOOR = 1e-21           # farad
+QUANTITIES = (("delay", "cell_{edge}"), ("transition", "{edge}_transition"))
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Difference:
+    cell: str
+    arc: str
+    edge: str
+    quantity: str               # delay or transition
+    slew: float                 # ns
+    load: float                 # pF
+    reduced: float              # ns
+    full: float                 # ns
+
+    @property
+    def ps(self):
+        return abs(self.reduced - self.full) * 1e3
+
+    @property
+    def pct(self):
+        return 100 * abs(self.reduced - self.full) / abs(self.full)
+
+    def ratio(self, pct, ps):
+        """The difference over its bound, max(pct of the full value, ps); above 1 is a miss."""
+        return self.ps / max(pct / 100 * abs(self.full) * 1e3, ps)
+
+
+def worst(differences, pct=SPEC_PCT, ps=SPEC_PS):
+    """The difference furthest past (or least inside) its bound; the first of equal ones."""
+    if not differences:
+        raise CompareError("nothing was compared")
+    return max(differences, key=lambda item: item.ratio(pct, ps))
+
+
+def subgrids(slews, loads, points):
+    """(slews, loads) grids that together hold the compared points."""
+    if points == "all":
+        return [(slews, loads)]
+    if points == "smallest-load":
+        return [(slews, loads[:1])]
+    if points == "sample":
+        return [(slews, loads[:1]), ([slews[0], slews[-1]], loads[-1:])]
+    raise CompareError(f"points are {', '.join(POINTS)}, not {points}")
+
+
+def capacitance_misses(cell, reduced, full, tolerance=CAPACITANCE_TOLERANCE):
+    """Net pairs whose capacitance the reduction changed, as (pair, reduced F, full F), largest change first."""
+    ours, theirs = extract.pair_totals(reduced), extract.pair_totals(full)
+    found = []
+    for pair in sorted(set(ours) | set(theirs), key=sorted):
+        mine, wanted = ours.get(pair, 0.0), theirs.get(pair, 0.0)
+        if abs(mine - wanted) > tolerance * abs(wanted) + CAPACITANCE_FLOOR:
+            found.append(("-".join(sorted(pair)), mine, wanted))
+    return sorted(found, key=lambda item: -abs(item[1] - item[2]))
+
+
+def differences(cell, arcs, sweeps, reduced, full):
+    """Every delay and transition of the same points, reduced against full, from measure()'s tables."""
+    found = []
+    for sweep in sweeps:
+        arc = arcs[sweep.arc]
+        for point in sweep.points:
+            for quantity, kind in QUANTITIES:
+                name = kind.format(edge=sweep.edge)
+                try:
+                    values = [tables[sweep.arc][name][point.row][point.column] for tables in (reduced, full)]
+                except (KeyError, IndexError, TypeError):
+                    raise CompareError(f"{cell}: {arc.title} has no {name} at slew {point.slew} ns, "
+                                       f"load {point.load} pF") from None
+                if not all(isinstance(value, float) and math.isfinite(value) for value in values) or values[1] <= 0:
+                    raise CompareError(f"{cell}: {arc.title} {name} at slew {point.slew} ns is {values}")
+                found.append(Difference(cell, arc.title, sweep.edge, quantity, point.slew, point.load, *values))
+    return found
+
+
+def compare(names, corner, folder, points="sample", count=None, pdk=None):
+    """Characterises the reduced and the full netlist of each cell at the same points.
+
+    Returns {cell: {"nodes": (full, reduced), "differences": [Difference]}}. The truth tables of the
+    two netlists must agree.
+    """
+    header = kit_header.read_header()
+    target = build.compare_dir(folder, corner)
+    cells = {kind: [characterise.prepare(name, folder, kind, pdk) for name in names] for kind in ("reduced", "full")}
+
+    truths = jobs.run([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
+                                       target / "run" / f"{cell.name}.{kind}.logic", pdk,
+                                       inputs=cell.inputs, outputs=cell.outputs)
+                       for kind in cells for cell in cells[kind]], count)
+    tables = {}
+    for (kind, cell), truth in zip([(kind, cell) for kind in cells for cell in cells[kind]], truths):
+        tables[(kind, cell.name)] = logic.table(truth, cell.inputs, cell.outputs)
+    for name in names:
+        if tables[("reduced", name)] != tables[("full", name)]:
+            raise CompareError(f"{name}: the reduced and the full netlist have different truth tables")
+
+    runs, plans = [], []
+    for kind in cells:
+        for cell in cells[kind]:
+            truth = tables[(kind, cell.name)]
+            arcs = logic.arcs(cell.inputs, cell.outputs, truth)
+            smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
+            parts = zip(*(subgrids(*cell.grids[output], points) for output in cell.outputs))
+            for part, grids in enumerate(parts):
+                text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, arcs,
+                                           dict(zip(cell.outputs, grids)), header, set(), pdk, smallest)
+                runs.append(jobs.Job(
+                    name=f"compare {kit.short_name(cell.name)} {corner.name} {kind} {part + 1}",
+                    folder=target / "run" / f"{cell.name}.{kind}.{part + 1}", command=["ngspice", "-b", "cell.sp"],
+                    files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
+                    parse=lambda run_folder, stdout, sweeps=sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
+                    points=sum(len(sweep.points) for sweep in sweeps)))
+                plans.append((kind, cell.name, part, arcs, sweeps))
+    results = jobs.run(runs, count)
+
+    measured = {(kind, name, part): (arcs, sweeps, result[0])
+                for (kind, name, part, arcs, sweeps), result in zip(plans, results)}
+    found = {}
+    for cell in cells["full"]:
+        reduced_cell = next(item for item in cells["reduced"] if item.name == cell.name)
+        listed = []
+        for (kind, name, part), (arcs, sweeps, full) in measured.items():
+            if kind == "full" and name == cell.name:
+                listed += differences(name, arcs, sweeps, measured[("reduced", name, part)][2], full)
+        stats = build.read(build.netlist(folder, cell.name, "reduced").with_suffix(".json")).json()
+        found[cell.name] = {
+            "nodes": (_nodes(cell.subckt), _nodes(reduced_cell.subckt)), "differences": listed,
+            "slow": stats["slow"],
+            "capacitance": None if stats["slow"] else capacitance_misses(cell.name, reduced_cell.subckt, cell.subckt),
+        }
+    return found
+
+
+def _nodes(subckt):
+    return len({node for element in subckt.elements for node in element.nodes})
+
+
+def _cell_row(name, data, pct, ps):
+    worst_delay = worst([item for item in data["differences"] if item.quantity == "delay"], pct, ps)
+    worst_transition = worst([item for item in data["differences"] if item.quantity == "transition"], pct, ps)
+    full, reduced = data["nodes"]
+    cells = [kit.short_name(name), f"{full} to {reduced}", str(len(data["differences"]) // 2)]
+    for item in (worst_delay, worst_transition):
+        cells.append(f"{item.ps:.3f} ps, {item.pct:.2f} % ({item.arc}, {item.edge}, {item.slew:g} ns, "
+                     f"{item.load * 1e3:g} fF)")
+    return cells
+
+
+def report(found, corner, points, command):
+    """Markdown of the comparison, and the lines that name every point outside the specification's bound."""
+    lines = [f"# Reduced against full netlists at {corner.name}", "",
+             f"Written by `{command}`. Points: {points}. Each difference is |reduced - full| of one delay or "
+             f"transition. The specification's bound is {SPEC_PCT:g} % or {SPEC_PS:g} ps, whichever is larger, "
+             f"and the design target {TARGET_PCT:g} % or {TARGET_PS:g} ps.", "",
+             "The net capacitance column compares each net pair's capacitance with the full netlist's, within "
+             f"{CAPACITANCE_TOLERANCE:g} relative, where the reduction eliminated no slow node.", "",
+             "| cell | nodes | points | worst delay | worst transition | specification | design target "
+             "| net capacitance |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for name, data in found.items():
+        spec = worst(data["differences"], SPEC_PCT, SPEC_PS)
+        design = worst(data["differences"], TARGET_PCT, TARGET_PS)
+        changed = data["capacitance"]
+        if changed is None:
+            capacitance = f"not compared: {data['slow']} slow nodes eliminated"
+        elif changed:
+            pair, mine, wanted = changed[0]
+            capacitance = f"{len(changed)} pairs differ, most {pair} {mine * 1e15:.4g} fF against {wanted * 1e15:.4g} fF"
+        else:
+            capacitance = "kept"
+        lines.append("| " + " | ".join(_cell_row(name, data, SPEC_PCT, SPEC_PS)
+                                       + ["met" if spec.ratio(SPEC_PCT, SPEC_PS) <= 1 else "missed",
+                                          "met" if design.ratio(TARGET_PCT, TARGET_PS) <= 1 else "missed",
+                                          capacitance]) + " |")
+        for pair, mine, wanted in changed or []:
+            misses.append(f"{kit.short_name(name)} net pair {pair}: {mine * 1e15:.5g} fF reduced against "
+                          f"{wanted * 1e15:.5g} fF full, outside tolerance")
+        for item in data["differences"]:
+            if item.ratio(SPEC_PCT, SPEC_PS) > 1:
+                misses.append(f"{kit.short_name(name)} {item.arc}, output {item.edge}, {item.quantity} at "
+                              f"{item.slew:g} ns, {item.load * 1e3:g} fF: reduced {item.reduced * 1e3:.3f} ps, "
+                              f"full {item.full * 1e3:.3f} ps, {item.ps:.3f} ps or {item.pct:.2f} % apart, "
+                              f"outside tolerance")
+    return "\n".join(lines) + "\n", misses

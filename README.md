@@ -27,6 +27,7 @@ The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py
 | `axcorner run --corner C` | every stage at a new corner |
 | `axcorner validate --corner C` | every stage at a shipped corner |
 | `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner |
+| `axcorner compare --corner C [--points sample\|smallest-load\|all]` | the reduced against the full netlist of each cell at the same points |
 | `axcorner verify [signoff/axcorner.toml]` | checks that each library of a sign-off configuration comes from the netlists it names |
 
 Every stage takes `--cells`, `--build` and `--jobs` (default: the number of cores). Each ngspice or Magic run has its own folder and one thread. The run folder keeps the tool's raw output, keyed on the deck text, the bytes of every file the run reads (netlist and models) and the tool's version, so a change upstream reruns exactly the jobs it touches. The output is parsed and checked again on every use, so a tightened limit applies to stored runs too. The key is computed again after each run, and a run whose inputs changed meanwhile stores nothing and fails.
@@ -65,6 +66,10 @@ The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Grou
 
 The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. In the `.ci/run` of commit 4371e6d every free node of the three cells was quick under this band, and none was slow (report on the first cells).
 
+We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_025C_1v80 (`make compare`), and `make library` compares every grid point and writes `reports/reduced-against-full.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+
+Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again and compares clkinv_8 at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
+
 ### Characterisation
 
 The truth table comes from ngspice operating points on the extracted netlist, one for every input vector; an output within 10 % of a rail is a logic level and anything else fails the cell. For every output and input, each assignment of the other inputs under which the output follows the input is a side state and becomes one timing group with its own `when`.
@@ -83,7 +88,7 @@ A cell whose model misses a sign-off item at a corner is left out of that corner
 
 ### Not built yet
 
-Grid refinement, the unseen-point gate, reduced against unreduced comparison, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`. When the unseen-point gate is built, `axcorner run` will simulate it at the requested corner on the full netlist, leave out every arc that misses, name each with its error and exit non-zero, so that a user's own corner is never written without it.
+Grid refinement, the unseen-point gate, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`. When the unseen-point gate is built, `axcorner run` will simulate it at the requested corner on the full netlist, leave out every arc that misses, name each with its error and exit non-zero, so that a user's own corner is never written without it.
 
 ## Bad inputs
 
@@ -147,6 +152,6 @@ We keep ten deliberate bugs in `tests/mutants/`, each a patch whose first lines 
 The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, which checks our truth tables against the kit's Verilog models), Python 3.11 with `venv`, `patch`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. The two commands below do the rest of the set-up. Either creates `.venv` and installs the package into it when the environment or its install stamp (`.venv/installed`) is missing or older than `pyproject.toml`.
 
     make library    # axcorner run at the default corner, tt_105C_1v70
-    make test       # the tests, the CI sample, the sign-off run and the pending list
+    make test       # the tests, the CI sample, the reduced-against-full comparison, the sign-off run and the pending list
 
 `make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone.
