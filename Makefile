@@ -5,7 +5,7 @@ CORNER ?= tt_105C_1v70
 JOBS ?= $(shell nproc)
 STAMP := $(VENV)/installed
 
-.PHONY: library test pytest sample compare reduce compare-fault signoff pending
+.PHONY: library test pytest sample reduce compare-fault signoff pending
 
 # the library, and reduced against full netlists at every grid point, whose report is committed
 library: $(STAMP)
@@ -19,7 +19,6 @@ test: $(STAMP)
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory sample || status=1; \
-	$(MAKE) --no-print-directory compare || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
@@ -30,10 +29,6 @@ pytest: $(STAMP)
 sample: $(STAMP)
 	$(AXCORNER) ci ci/sample.toml --jobs $(JOBS)
 
-# reduced against full netlists on the CI sample's points
-compare: $(STAMP)
-	$(AXCORNER) compare --corner tt_025C_1v80 --points sample --jobs $(JOBS)
-
 # the planted faults of signoff/axcorner.toml reduce again and compare one cell at the smallest load
 reduce: $(STAMP)
 	$(AXCORNER) reduce --jobs $(JOBS)
@@ -43,8 +38,7 @@ compare-fault: $(STAMP)
 
 # the sign-off run reads build/extract directly, so each library must come from the present extraction
 signoff: $(STAMP)
-	$(AXCORNER) verify signoff/axcorner.toml
-	signoff run signoff/axcorner.toml
+	$(AXCORNER) verify signoff/axcorner.toml --run "signoff run signoff/axcorner.toml"
 
 pending: $(STAMP)
 	$(PYTHON) -m axcorner.pending signoff/pending

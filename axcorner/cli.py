@@ -1,5 +1,7 @@
 import argparse
 import glob
+import shlex
+import subprocess
 import sys
 import time
 import tomllib
@@ -134,14 +136,17 @@ def command_validate(arguments):
     return _every_stage(arguments, validate=True)
 
 
-def command_compare(arguments):
-    corner, _ = _corner(arguments.corner)
-    found = compare.compare(_cells(arguments), corner, arguments.build, arguments.points, arguments.jobs)
-    command = f"axcorner compare --corner {corner.name} --points {arguments.points}"
-    text, misses = compare.report(found, corner, arguments.points, command)
-    build.write_file(build.compare_dir(arguments.build, corner) / f"report.{arguments.points}.md", text)
+def _compare(arguments, corner, points):
+    found = compare.compare(_cells(arguments), corner, arguments.build, points, arguments.jobs)
+    text, misses = compare.report(found, corner, points, f"axcorner compare --corner {corner.name} --points {points}")
+    build.write_file(build.compare_dir(arguments.build, corner) / f"report.{points}.md", text)
     print(text + "".join(f"\n{miss}" for miss in misses))
     return 1 if misses else 0
+
+
+def command_compare(arguments):
+    corner, _ = _corner(arguments.corner)
+    return _compare(arguments, corner, arguments.points)
 
 
 def _toml(path):
@@ -171,8 +176,11 @@ def command_ci(arguments):
     for name in names:
         arguments.corner = name
         arguments.withhold = ",".join(withheld.get(name, []))
-        shipped = corners.shipped(corners.parse(name)) is not None
-        status = (command_validate if shipped else command_run)(arguments)
+        corner = corners.parse(name)
+        status = (command_validate if corners.shipped(corner) is not None else command_run)(arguments)
+        if status:
+            return status
+        status = _compare(arguments, corner, "sample")
         if status:
             return status
     return 0
@@ -222,6 +230,9 @@ def parser():
     verify = add("verify", command_verify, "check that the libraries of a sign-off configuration come from the "
                  "present extraction", cells=False, writes=False)
     verify.add_argument("config", nargs="?", default="signoff/axcorner.toml")
+    verify.add_argument("--build", default="build", help="build folder, locked while verify runs (default build)")
+    verify.add_argument("--run", default=None, help="a command to run after the check, with the build folder "
+                                                    "still locked, such as 'signoff run signoff/axcorner.toml'")
     ci = add("ci", command_ci, "build the CI sample: every cell and corner that ci/sample.toml names", cells=False)
     ci.add_argument("sample", nargs="?", default="ci/sample.toml")
     for sub in (library, run, validate):
@@ -272,6 +283,9 @@ def command_verify(arguments):
                                            f"than {pattern.format(cell=cell)}; {build.rerun(path)}")
             count += 1
     print(f"{count} libraries come from the netlists that {arguments.config} names")
+    if arguments.run:
+        # the build folder stays locked, so nothing can change between the check and the run
+        return subprocess.run(shlex.split(arguments.run)).returncode
     return 0
 
 

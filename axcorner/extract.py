@@ -61,6 +61,9 @@ def render(cell, pdk=None):
 
 def magic_job(cell, folder, pdk=None, diffusion="ideal"):
     def parse(run_folder, stdout):
+        # Magic exits 0 when its script stops on an error, so the script's last line must be there
+        if f"AXDONE {cell}" not in stdout.split("\n"):
+            raise ExtractError(f"{cell}: the Magic script stopped early, see {run_folder}/stdout.txt")
         for suffix in ("rc", "conly"):
             if not (run_folder / f"{cell}.{suffix}.spice").is_file():
                 raise ExtractError(f"{cell}: Magic wrote no {suffix} netlist")
@@ -73,7 +76,8 @@ def magic_job(cell, folder, pdk=None, diffusion="ideal"):
                     files={"extract.tcl": render(cell, pdk),
                            "axcorner.tech": derived_tech(tech.read_text()) if diffusion == "ideal" else tech.read_text()},
                     inputs=[kit.mag_dir(pdk) / f"{cell}.mag", rc, tech],
-                    tool="magic", parse=parse, points=1, outputs=[f"{cell}.rc.spice", f"{cell}.conly.spice"])
+                    tool="magic", parse=parse, points=1, outputs=[f"{cell}.rc.spice", f"{cell}.conly.spice"],
+                    scratch=["rc", "conly"])
 
 
 # CAPACITANCE MERGE

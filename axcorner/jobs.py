@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -33,6 +34,7 @@ class Job:
     parse: object = None        # parse(folder, stdout) -> result; raises on a bad run
     points: int = 0
     outputs: list = field(default_factory=list)  # files the tool writes into the folder
+    scratch: list = field(default_factory=list)  # folders the tool writes into, emptied before a run
 
 
 @lru_cache(maxsize=None)
@@ -122,7 +124,11 @@ def _run_one(job):
     if stdout is not None:
         return _parse(job, stdout), 0.0, True
     job.folder.mkdir(parents=True, exist_ok=True)
-    (job.folder / "result.json").unlink(missing_ok=True)
+    # an earlier run's outputs must not pass for this run's when the tool stops early
+    for name in ["result.json", *job.outputs]:
+        (job.folder / name).unlink(missing_ok=True)
+    for name in job.scratch:
+        shutil.rmtree(job.folder / name, ignore_errors=True)
     for name, text in job.files.items():
         (job.folder / name).write_text(text)
     if job.tool == "ngspice":

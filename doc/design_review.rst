@@ -33,8 +33,9 @@ Findings of the plan's review
        and is computed again after the run. The run folder keeps the raw output, which is parsed and
        checked on every use.
      - ``tests/test_jobs.py``: a changed capacitor in the included netlist, a changed deck and a changed
-       tool version each rerun the job. Faults with a prebuilt ``build/`` are not built yet (issue 3,
-       on the pending list).
+       tool version each rerun the job. The sign-off tool runs each planted fault in a copy of the
+       project with its prebuilt ``build/``, reduces again there, and the comparison's runs see the new
+       netlist (the faults check of ``signoff run`` in ``make test``).
    * - R3
      - One transient costs 0.44 s on the full fa_2 and model loading 4.6 s a deck, so the CI sample came
        to about 86 core-minutes.
@@ -48,8 +49,8 @@ Findings of the plan's review
      - high
      - Design targets of 2 %, 2.5 % and 0.5 % (with their ps parts), unseen points on the full netlist.
      - The time-step part is covered: every deck reruns its five half-step points and fails beyond 0.5 %
-       or 0.2 ps. Reduction against the full netlist is issue 3 and the unseen points issue 4, both on the
-       pending list.
+       or 0.2 ps. ``axcorner compare`` reports reduction against both bounds (``make compare`` in CI,
+       ``make library`` on every grid point). The unseen points are issue 4, on the pending list.
    * - R5
      - A missed unseen point was absorbed into the grid by refinement at its own midpoint.
      - high
@@ -81,8 +82,10 @@ Findings of the plan's review
      - medium
      - A slow-node star case, a fault using gamma_N, other nets' nodes fixed in SPEF mode, no conductance
        fill-in at gamma = 0.
-     - ``tests/test_ticer.py`` covers a gamma = 0 node (C1 C2 / (C1 + C2), no resistor) and SPEF mode.
-       The star in ngspice and the fault are issue 3 (pending list).
+     - ``tests/test_ticer.py`` covers a gamma = 0 node (C1 C2 / (C1 + C2), no resistor), SPEF mode, and
+       the slow-node star held by 1 Mohm, by hand and in ngspice at 100 GHz
+       (``test_slow_node_star_is_the_series_capacitance``). The fault ``slow_rule_gamma`` of
+       ``signoff/axcorner.toml`` fails that test.
    * - R10
      - fa_2's SUM and COUT have different load indices, and the cell's first table gave SUM the wrong
        grid.
@@ -326,3 +329,45 @@ ones below were fixed, each with its test. The rest are listed after the table.
 
 Not changed: a command refused for a bad argument still creates the build folder it was given (empty),
 because the lock on that folder is taken before the arguments are read.
+
+Review of the stage-integrity and reduction changes
+---------------------------------------------------
+
+The changes to the plan made while building stage integrity, the module layout and the reduction checks
+were worked through by a reviewer who had only the plan, the list of changes and the code of commit
+c8005ae. The list covered kit files recorded by their path in the kit, the lock on the build folder, raw
+job output with its digest, ``axcorner verify``, the net-capacitance comparison of ``axcorner compare``,
+the supply range and the output ``max_transition``. The reviewer's cases on moved builds, second kit
+roots, symlinked build folders, supplies of exactly 1.28 and 1.95 V and mixed grids held, and three
+faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Under a kit copy whose technology file Magic cannot load, ``axcorner extract`` exited 0: Magic
+       exits 0 when its script stops, the previous run's netlists were still in the run folder, and the
+       new manifest certified them as made from the copy.
+     - high
+     - A run first removes its declared outputs and scratch folders, and the Magic script's last line
+       (``AXDONE CELL``) must be in its output.
+     - ``test_magic_stopped_early_keeps_the_good_netlist``,
+       ``test_outputs_of_an_earlier_run_are_removed_first``
+   * - D2
+     - ``make signoff`` checked the libraries and then ran the sign-off without the lock, so an
+       extraction in between paired a library with other netlists.
+     - medium
+     - ``axcorner verify --run`` runs the sign-off with the build folder still locked.
+     - ``test_library_older_than_its_extraction_stops_signoff``
+   * - D3
+     - CI compared reduced against full only at tt_025C_1v80, never at the corner whose library it
+       writes.
+     - low
+     - ``axcorner ci`` compares at every corner of ``ci/sample.toml``.
+     - ``make test``

@@ -196,6 +196,24 @@ def test_output_file_edited_after_the_run_runs_again(divider):
     assert "cached" not in stream.getvalue()
 
 
+def test_outputs_of_an_earlier_run_are_removed_first(tmp_path):
+    folder = tmp_path / "stops"
+    (folder / "scratch").mkdir(parents=True)
+    (folder / "out.txt").write_text("an earlier run\n")
+    (folder / "scratch" / "part.ext").write_text("an earlier run\n")
+
+    def parse(run_folder, stdout):
+        if not (run_folder / "out.txt").is_file():
+            raise ValueError("the tool wrote no out.txt")
+        return True
+
+    job = jobs.Job(name="stops early", folder=folder, tool="ngspice", command=["true"], files={}, parse=parse,
+                   outputs=["out.txt"], scratch=["scratch"])
+    with pytest.raises(JobError, match="stops early: the tool wrote no out.txt"):
+        jobs.run([job], count=1, stream=io.StringIO())
+    assert not (folder / "scratch").exists()
+
+
 def test_input_changed_during_the_run_stores_nothing(divider, tmp_path):
     source = tmp_path / "input.txt"
     source.write_text("before\n")

@@ -98,6 +98,17 @@ def test_failed_extraction_keeps_the_good_netlist(copy, tmp_path, monkeypatch, c
     assert axcorner("reduce", "--cells", CELL, "--build", copy) == 0
 
 
+def test_magic_stopped_early_keeps_the_good_netlist(copy, tmp_path, monkeypatch, capsys):
+    # Magic exits 0 when a technology file it cannot load stops its script
+    before = _snapshot(copy / "extract")
+    broken = _kit_copy(tmp_path, "libs.tech/magic/sky130A.tech", lambda text: text.replace("\ntech\n", "\ntehc\n", 1))
+    monkeypatch.setenv("PDK_ROOT", str(broken))
+    assert axcorner("extract", "--cells", CELL, "--build", copy) == 1
+    assert "the Magic script stopped early" in capsys.readouterr().err
+    assert _snapshot(copy / "extract") == before
+    assert not (copy / "extract" / "run" / CELL / f"{CELL}.rc.spice").exists()
+
+
 @pytest.mark.parametrize("words", [["reduce"], ["characterise", "--corner", CORNER, "--netlist", "full"],
                                    ["liberty", "--corner", CORNER]])
 def test_doubled_coupling_stops_every_later_stage(copy, words, capsys):
@@ -123,7 +134,13 @@ def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeyp
     config = tmp_path / "signoff.toml"
     config.write_text(f'[[corner]]\nname = "{CORNER}"\nlib = ["{copy / LIBRARY}"]\n'
                       f'[library]\ncells = ["{CELL}"]\nnetlist = "{copy}/extract/{{cell}}.spice"\n')
-    assert axcorner("verify", config) == 0
+    assert axcorner("verify", config, "--build", copy) == 0
+
+    # the command after the check runs with the build folder still locked
+    probe = (f"{sys.executable} -c \"import sys; from axcorner import build\n"
+             f"try:\n    build.Lock('{copy}', 'probe').__enter__()\nexcept build.LockError:\n    sys.exit(0)\n"
+             f"sys.exit(1)\"")
+    assert axcorner("verify", config, "--build", copy, "--run", probe) == 0
 
     # a newer extraction that passed its own checks
     netlist = copy / "extract" / f"{CELL}.spice"
@@ -131,7 +148,7 @@ def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeyp
     manifest = json.loads(build.manifest_of(netlist).read_text())
     build.publish("extraction", {netlist: text}, manifest["inputs"], manifest["checks"],
                   build.digest_bytes(text.encode()))
-    assert axcorner("verify", config) == 1
+    assert axcorner("verify", config, "--build", copy) == 1
     error = capsys.readouterr().err
     assert CELL in error and "rerun" in error
 
@@ -152,10 +169,10 @@ LIBRARY_PART = '[library]\ncells = ["{cell}"]\nnetlist = "{copy}/extract/{{cell}
 def test_verify_of_a_bad_configuration_fails(copy, tmp_path, text, message, status, capsys):
     config = tmp_path / "signoff.toml"
     config.write_text(text.format(copy=copy, cell=CELL))
-    assert axcorner("verify", config) == status
+    assert axcorner("verify", config, "--build", copy) == status
     error = capsys.readouterr().err
     assert message in error and "Traceback" not in error
-    assert axcorner("verify", tmp_path / "none.toml") == 1
+    assert axcorner("verify", tmp_path / "none.toml", "--build", copy) == 1
 
 
 def test_truncated_characterisation_names_its_file(copy, capsys):

@@ -24,4 +24,5 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -p rc -o {{ cell }}.rc.spice
+puts "AXDONE {{ cell }}"
 quit -noprompt

@@ -26,9 +26,9 @@ The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py
 | `axcorner liberty --corner C` | the Liberty of the characterised cells |
 | `axcorner run --corner C` | every stage at a new corner |
 | `axcorner validate --corner C` | every stage at a shipped corner |
-| `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner |
+| `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner, compared reduced against full on the sample's points |
 | `axcorner compare --corner C [--points sample\|smallest-load\|all]` | the reduced against the full netlist of each cell at the same points |
-| `axcorner verify [signoff/axcorner.toml]` | checks that each library of a sign-off configuration comes from the netlists it names |
+| `axcorner verify [signoff/axcorner.toml] [--run COMMAND]` | checks that each library of a sign-off configuration comes from the netlists it names |
 
 Every stage takes `--cells`, `--build` and `--jobs` (default: the number of cores). Each ngspice or Magic run has its own folder and one thread. The run folder keeps the tool's raw output, keyed on the deck text, the bytes of every file the run reads (netlist and models) and the tool's version, so a change upstream reruns exactly the jobs it touches. The output is parsed and checked again on every use, so a tightened limit applies to stored runs too. The key is computed again after each run, and a run whose inputs changed meanwhile stores nothing and fails.
 
@@ -38,7 +38,7 @@ Each stage writes its outputs under unique temporary names, and we rename them i
 
 A stage opens its inputs under `build/` through their manifests and follows the chain back to the extraction. An input that is missing, has no manifest or a garbled one, or differs from its manifest stops the run, and so does a stage whose recorded inputs differ from the present outputs of the stage above or from the kit's present files. The message names the file and the first stage to rerun. An edited netlist therefore never reaches a Liberty file.
 
-`make signoff` runs `axcorner verify signoff/axcorner.toml` before `signoff run`. The sign-off run reads `build/extract/CELL.spice` directly, so each library that the configuration names must have been made from exactly those netlists, cell by cell.
+`make signoff` runs `axcorner verify signoff/axcorner.toml --run "signoff run signoff/axcorner.toml"`, which checks the libraries and then runs the sign-off with the build folder still locked. The sign-off run reads `build/extract/CELL.spice` directly, so each library that the configuration names must have been made from exactly those netlists, cell by cell.
 
 Every command that writes under `build/` holds an exclusive lock on `build/.lock`. A second one exits 1 and names the process that holds it.
 
@@ -64,9 +64,9 @@ A test compares one net per cell with a calculation from the layout's rectangles
 
 The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Ground is node 0 and `VNB`. Ports, device terminals and ground are fixed. A node is quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10, with tau the node's capacitance over its conductance. The quick rule is a first-order expansion in s tau, so at the band's top a node that is eliminated changes the transfer admittance through it by at most 0.5 % in magnitude. Nodes are eliminated lowest degree first, and a node above the degree cap (default 8) stays. Every original element between two surviving nodes is copied as written, so a band wider than every time constant gives back the input's element list unchanged.
 
-The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. In the `.ci/run` of commit 4371e6d every free node of the three cells was quick under this band, and none was slow (report on the first cells).
+The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. The band study of `reports/reduction.md` (commit c8005ae) shows that the reduction of our cells stops growing at an upper frequency of 3 THz, where every free node is quick or above the degree cap, and that every band from 10 GHz to 100 THz keeps each cell within 0.001 ps of its full netlist. We keep 100 GHz, so that a node whose time constant matters at the fastest ramp is never eliminated, in larger cells and routing nets as well.
 
-We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_025C_1v80 (`make compare`), and `make library` compares every grid point and writes `reports/reduced-against-full.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), and `make library` compares every grid point and writes `reports/reduced-against-full.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
 
 Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again and compares clkinv_8 at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
 
@@ -152,6 +152,6 @@ We keep ten deliberate bugs in `tests/mutants/`, each a patch whose first lines 
 The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, which checks our truth tables against the kit's Verilog models), Python 3.11 with `venv`, `patch`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. The two commands below do the rest of the set-up. Either creates `.venv` and installs the package into it when the environment or its install stamp (`.venv/installed`) is missing or older than `pyproject.toml`.
 
     make library    # axcorner run at the default corner, tt_105C_1v70
-    make test       # the tests, the CI sample, the reduced-against-full comparison, the sign-off run and the pending list
+    make test       # the tests, the CI sample with its reduced-against-full comparison, the sign-off run and the pending list
 
 `make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone.
