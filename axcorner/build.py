@@ -227,10 +227,21 @@ def read(path):
 
 # WRITING
 
+def _umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
+
+
+UMASK = _umask()
+
+
 def _temporary(target, content):
     handle, name = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.", suffix=".part")
     with os.fdopen(handle, "wb") as stream:
         stream.write(content)
+    # mkstemp makes the file private; the output gets the mode any new file would
+    os.chmod(name, 0o666 & ~UMASK)
     return Path(name)
 
 

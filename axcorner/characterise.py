@@ -5,6 +5,7 @@ from pathlib import Path
 from . import build, deck, header as kit_header, jobs, kit, logic, measure, netlist, pincap
 
 NETLISTS = ("reduced", "full")
+DECK_POINTS = 400               # transients a timing deck holds at most, four arcs of a 7 by 7 grid
 CHECKS = ("logic levels", "every point measured and settled", "half-step rerun",
           "pin capacitance through a driver resistor")
 
@@ -37,6 +38,29 @@ def prepare(name, folder, kind, pdk):
     return Cell(name, path, subckt, grids, inputs, outputs, sources, checked.extraction)
 
 
+def deck_groups(arcs, grids):
+    """Runs of consecutive arcs, as arc indices, whose transients stay within DECK_POINTS a deck."""
+    groups, size = [], 0
+    for index, arc in enumerate(arcs):
+        slews, loads = grids[arc.output]
+        points = 2 * len(slews) * len(loads)
+        if not groups or size + points > DECK_POINTS:
+            groups.append([])
+            size = 0
+        groups[-1].append(index)
+        size += points
+    return groups
+
+
+def _merged(stats):
+    """Run statistics of a cell's decks, added up."""
+    total = {"transients": 0, "stop_s": 0.0, "settle_s": 0.0, "retries": 0, "half_step": []}
+    for part in stats:
+        for key in total:
+            total[key] += part[key]
+    return total
+
+
 def _capacitance(cell, charges):
     found = {}
     for (pin, edge), value in charges.items():
@@ -63,51 +87,98 @@ def _record(cell, corner, kind, stats, second):
 
 
 def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, validate=False):
-    """Writes build/char/CORNER/CELL.json (or build/validate/char/...) for every cell."""
+    """Writes build/char/CORNER/CELL.json (or build/validate/char/...) for every cell that passes.
+
+    A cell that fails leaves the others to be written, and the failures are raised together at the end.
+    """
     header = kit_header.read_header()
     target = build.char_dir(folder, corner, validate)
     target.mkdir(parents=True, exist_ok=True)
     cells = [prepare(name, folder, kind, pdk) for name in names]
+    failed = {}
+
+    def keep(results, errors):
+        """The cells whose job passed, with their results; a cell whose job failed is dropped."""
+        kept = []
+        for index, (cell, result) in enumerate(zip(list(cells), results)):
+            if index in errors:
+                failed[cell.name] = errors[index]
+            else:
+                kept.append((cell, result))
+        return kept
 
     # truth tables and arcs
-    truths = jobs.run([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
-                                       target / "run" / f"{cell.name}.logic", pdk,
-                                       inputs=cell.inputs, outputs=cell.outputs) for cell in cells], count)
-    for cell, result in zip(cells, truths):
-        cell.truth = logic.table(result, cell.inputs, cell.outputs)
-        cell.arcs = logic.arcs(cell.inputs, cell.outputs, cell.truth)
+    found = keep(*jobs.run_each([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
+                                                 target / "run" / f"{cell.name}.logic", pdk,
+                                                 inputs=cell.inputs, outputs=cell.outputs) for cell in cells], count))
+    cells = []
+    for cell, result in found:
+        try:
+            cell.truth = logic.table(result, cell.inputs, cell.outputs)
+            cell.arcs = logic.arcs(cell.inputs, cell.outputs, cell.truth)
+        except logic.LogicError as error:
+            failed[cell.name] = f"{cell.name}: {error}"
+            continue
+        cells.append(cell)
 
-    # timing decks
-    runs = []
+    # timing decks, a large cell's split so that they run side by side
+    runs, owners = [], []
     for cell in cells:
         first = {}
         for index, arc in enumerate(cell.arcs):
             first.setdefault(arc.pin, index)
-        text, cell.sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, cell.arcs,
-                                        {name: cell.grids[name] for name in cell.outputs}, header,
-                                        set(first.values()), pdk)
-        runs.append(jobs.Job(
-            name=f"char {kit.short_name(cell.name)} {corner.name} {kind}", folder=target / "run" / cell.name,
-            command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
-            parse=lambda run_folder, stdout, sweeps=cell.sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
-            points=sum(len(sweep.points) for sweep in cell.sweeps)))
-    results = jobs.run(runs, count)
-    statistics = []
-    for cell, (tables, charges, stats) in zip(cells, results):
+        for part, group in enumerate(deck_groups(cell.arcs, cell.grids), 1):
+            arcs = [cell.arcs[index] for index in group]
+            text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, arcs,
+                                       {name: cell.grids[name] for name in cell.outputs}, header,
+                                       {local for local, index in enumerate(group) if index in first.values()}, pdk)
+            cell.sweeps += sweeps
+            runs.append(jobs.Job(
+                name=f"char {kit.short_name(cell.name)} {corner.name} {kind} {part}",
+                folder=target / "run" / f"{cell.name}.{part}", command=["ngspice", "-b", "cell.sp"],
+                files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
+                parse=lambda run_folder, stdout, sweeps=sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
+                points=sum(len(sweep.points) for sweep in sweeps)))
+            owners.append((cell, group))
+    results, errors = jobs.run_each(runs, count)
+    for index, (cell, _) in enumerate(owners):
+        if index in errors:
+            failed.setdefault(cell.name, errors[index])
+
+    kept, statistics = [], {}
+    for cell in cells:
+        if cell.name in failed:
+            continue
+        tables, charges, stats = {}, {}, []
+        for (owner, group), result in zip(owners, results):
+            if owner is cell:
+                tables.update({group[local]: value for local, value in result[0].items()})
+                charges.update(result[1])
+                stats.append(result[2])
+        try:
+            cell.capacitance = _capacitance(cell, charges)
+        except measure.MeasureError as error:
+            failed[cell.name] = str(error)
+            continue
         cell.tables = tables
-        cell.capacitance = _capacitance(cell, charges)
-        statistics.append(stats)
+        statistics[cell.name] = _merged(stats)
+        kept.append(cell)
+    cells = kept
 
     # pin capacitance through a driver resistor
-    seconds = jobs.run([pincap.job(cell.name, cell.subckt, cell.path, corner, cell.arcs, cell.capacitance,
-                                   {name: f"{cell.grids[name][1][0]}p" for name in cell.outputs},
-                                   target / "run" / f"{cell.name}.pincap", kind, pdk) for cell in cells], count)
+    found = keep(*jobs.run_each([pincap.job(cell.name, cell.subckt, cell.path, corner, cell.arcs, cell.capacitance,
+                                            {name: f"{cell.grids[name][1][0]}p" for name in cell.outputs},
+                                            target / "run" / f"{cell.name}.pincap", kind, pdk) for cell in cells],
+                                count))
 
     written = {}
-    for cell, stats, second in zip(cells, statistics, seconds):
-        data = _record(cell, corner, kind, stats, second)
+    for cell, second in found:
+        data = _record(cell, corner, kind, statistics[cell.name], second)
         build.publish("characterisation", {target / f"{cell.name}.json": json.dumps(data, indent=1) + "\n"},
                       inputs=cell.sources, checks=list(CHECKS), extraction=cell.extraction,
                       parameters={"corner": corner.name, "netlist": kind})
         written[cell.name] = data
+    if failed:
+        raise measure.MeasureError(f"{len(failed)} of {len(names)} cells failed at {corner.name} and were not "
+                                   f"written: " + "; ".join(failed[name] for name in names if name in failed))
     return written

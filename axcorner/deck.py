@@ -12,6 +12,9 @@ RETRIES = 1                     # doublings of the stop before a point fails the
 # A sweep's first point has no neighbour of its own arc, and another arc's first need can be several times
 # shorter, so it may double up to 6.4 ns.
 FIRST_RETRIES = 5
+# The pin's charge point waits for every output to settle: fa_2's SUM falls some hundreds of picoseconds
+# after COUT when B rises, and its Miller charge is part of the pin's.
+CHARGE_RETRIES = 3
 
 
 @dataclass
@@ -167,7 +170,7 @@ def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, p
         "netlist": str(Path(path).resolve()), "inputs": inputs,
         "outputs": {output: f"{smallest[output]}p" for output in grids},
         "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],
-        "margin": MARGIN, "settle": SETTLE * vdd,
+        "margin": MARGIN, "settle": SETTLE * vdd, "charge_retries": CHARGE_RETRIES,
     }
     return templates.render("spice/cell.sp.j2", **context), found
 

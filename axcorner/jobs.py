@@ -160,8 +160,16 @@ def workers(count=None):
 
 def run(jobs, count=None, stream=sys.stdout):
     """Runs the jobs, count at a time, and returns their results in order; every failure is raised together."""
+    results, failures = run_each(jobs, count, stream)
+    if failures:
+        raise JobError("; ".join(failures.values()))
+    return results
+
+
+def run_each(jobs, count=None, stream=sys.stdout):
+    """Runs the jobs and returns their results in order (None for a failed job) and {index: failure}."""
     results = [None] * len(jobs)
-    failures = []
+    failures = {}
     total = len(jobs)
     finished = 0
     with ThreadPoolExecutor(max_workers=workers(count)) as pool:
@@ -173,12 +181,10 @@ def run(jobs, count=None, stream=sys.stdout):
             try:
                 result, seconds, cached = future.result()
             except Exception as error:
-                failures.append(f"{job.name}: {error}")
+                failures[index] = f"{job.name}: {error}"
                 print(f"[{finished}/{total}] {job.name} FAILED: {error}", file=stream, flush=True)
                 continue
             results[index] = result
             state = "cached" if cached else f"{seconds:.1f} s"
             print(f"[{finished}/{total}] {job.name} {job.points} points {state}", file=stream, flush=True)
-    if failures:
-        raise JobError("; ".join(failures))
-    return results
+    return results, failures

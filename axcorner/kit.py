@@ -11,6 +11,8 @@ CELLS = [
     "sky130_fd_sc_hd__clkinv_8",
     "sky130_fd_sc_hd__nand4b_2",
     "sky130_fd_sc_hd__o2bb2ai_1",
+    "sky130_fd_sc_hd__mux2i_4",
+    "sky130_fd_sc_hd__nand2_1",
 ]
 
 

@@ -4,6 +4,7 @@ from . import deck, netlist
 
 FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried")
 HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
+SETTLED_FIELDS = ("busy",)
 HALF_STEP_PCT = 0.5             # half-step rerun against the point, or
 HALF_STEP_PS = 0.2              # this many picoseconds, whichever is larger
 
@@ -26,16 +27,17 @@ def _numbers(line, names):
 
 
 def lines(stdout):
-    """{id: fields} of the AXPOINT lines and of the AXHALF lines."""
-    points, halves = {}, {}
+    """{id: fields} of the AXPOINT, AXHALF and AXSETTLED lines."""
+    points, halves, settled = {}, {}, {}
     for line in stdout.splitlines():
-        for head, names, found in (("AXPOINT", FIELDS, points), ("AXHALF", HALF_FIELDS, halves)):
+        for head, names, found in (("AXPOINT", FIELDS, points), ("AXHALF", HALF_FIELDS, halves),
+                                   ("AXSETTLED", SETTLED_FIELDS, settled)):
             if line.startswith(head):
                 index, values = _numbers(line, names)
                 if index in found:
                     raise MeasureError(f"{head} {index} is printed twice", index)
                 found[index] = values
-    return points, halves
+    return points, halves, settled
 
 
 def timing(values, edge, derate):
@@ -71,7 +73,7 @@ def half_step_error(point, full, half, edge, derate):
 def measure(sweeps, stdout, header, vdd):
     """Tables, pin charges and run statistics of one deck's output; any failed point fails the deck."""
     try:
-        points, halves = lines(stdout)
+        points, halves, settled = lines(stdout)
     except MeasureError as error:
         named = [(sweep, point) for sweep in sweeps for point in sweep.points if point.id == error.point]
         if not named:
@@ -105,6 +107,9 @@ def measure(sweeps, stdout, header, vdd):
             stats["stop_s"] += values["stop"] * (2 - 0.5 ** retried)
             stats["settle_s"] += values["tsettle"]
             if point.charge:
+                if settled.get(point.id, {}).get("busy") != 0:
+                    raise MeasureError(f"{sweep.title}: an output had not settled when pin {sweep.pin}'s charge "
+                                       f"was taken")
                 sign = -1 if sweep.in_edge == "rise" else 1
                 capacitance = sign * values["charge"] / vdd
                 if capacitance <= 0:

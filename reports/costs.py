@@ -29,9 +29,11 @@ def load_seconds(netlist, corner):
 
 
 def deck_seconds(folder, corner, cell, validate):
+    """Seconds of a cell's timing decks, added up, and their transients."""
     char = build.char_dir(folder, corner, validate)
-    stored = json.loads((char / "run" / cell / "result.json").read_text())
-    return stored["seconds"], build.read(char / f"{cell}.json").json()["stats"]["transients"]
+    seconds = sum(json.loads((run / "result.json").read_text())["seconds"]
+                  for run in (char / "run").glob(f"{cell}.[0-9]*"))
+    return seconds, build.read(char / f"{cell}.json").json()["stats"]["transients"]
 
 
 def main():

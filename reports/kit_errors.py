@@ -39,6 +39,9 @@ def text(found, source, run):
                  " | ".join(f"{np.median(np.abs(values)):.2f}" for values in found.values()) + " |")
     lines.append("| median signed error | " + " | ".join(f"{np.median(values):+.2f}" for values in found.values()) + " |")
     lines.append("| entries | " + " | ".join(str(len(values)) for values in found.values()) + " |")
+    every = np.concatenate([np.abs(values) for values in found.values()])
+    lines += ["", f"Median of the absolute error over the whole library: {np.median(every):.2f} % "
+              f"({len(every)} entries)."]
     return "\n".join(lines) + "\n"
 
 

@@ -270,6 +270,17 @@ def test_failure_names_the_job_among_good_ones(divider, tmp_path):
     assert not (bad.folder / "result.json").exists()
 
 
+def test_run_each_keeps_the_good_results(divider, tmp_path):
+    good = divider.job()
+    bad = jobs.Job(name="broken deck", folder=tmp_path / "broken", command=["ngspice", "-b", "deck.sp"],
+                   files={"deck.sp": "* no control block\n.end\n"}, parse=divider.parse)
+    for order in ([bad, good], [good, bad]):
+        results, failures = jobs.run_each(order, count=2, stream=io.StringIO())
+        broken = order.index(bad)
+        assert list(failures) == [broken] and "broken deck" in failures[broken]
+        assert results[broken] is None and results[1 - broken] == pytest.approx(3.0)
+
+
 def test_missing_input_fails(divider):
     missing = divider.folder / "absent.spice"
     with pytest.raises(JobError, match=r"divider test: .*absent\.spice: input file missing"):

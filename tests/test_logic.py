@@ -110,11 +110,13 @@ def spice_tables(kit_cells, tmp_path_factory):
     return {name: logic.table(result, kit_cells[name][3], kit_cells[name][4]) for name, result in zip(names, results)}
 
 
-def test_first_cells_pins(kit_cells):
+def test_library_cells_pins(kit_cells):
     assert {name: (inputs, outputs) for name, (_, _, _, inputs, outputs) in kit_cells.items()} == {
         "clkinv_8": (["A"], ["Y"]),
         "nand4b_2": (["A_N", "B", "C", "D"], ["Y"]),
         "o2bb2ai_1": (["A1_N", "A2_N", "B1", "B2"], ["Y"]),
+        "mux2i_4": (["A0", "A1", "S"], ["Y"]),
+        "nand2_1": (["A", "B"], ["Y"]),
     }
 
 

@@ -145,7 +145,7 @@ def test_rc_inverter_timing_matches_closed_form(runs):
 def test_rc_inverter_input_ramp(runs):
     corner, kit_header, found = runs
     sweeps, stdout = found["rc_inverter"]
-    points, _ = measure.lines(stdout)
+    points, _, _ = measure.lines(stdout)
     for sweep in sweeps:
         for point in sweep.points:
             assert points[point.id]["tin"] == pytest.approx(deck.START + point.ramp / 2, abs=1e-14)
@@ -180,7 +180,8 @@ HALF = "AXHALF 7 2.66667E-11 4.42873E-11 2.98572E-11 6.49027E-11"
 
 
 def test_lines_reads_points_and_halves():
-    points, halves = measure.lines(f"tin = 2.666666e-11\n{POINT}\n{HALF}\nngspice-45 done\n")
+    points, halves, settled = measure.lines(f"tin = 2.666666e-11\n{POINT}\n{HALF}\nAXSETTLED 7 0\nngspice-45 done\n")
+    assert settled == {7: {"busy": 0}}
     assert sorted(points) == [7]
     assert sorted(halves) == [7]
     assert points[7]["tout"] == pytest.approx(4.42904e-11)
@@ -218,7 +219,7 @@ def test_lines_wrong_field_count_fails(line):
         measure.lines(line)
 
 
-def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0):
+def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0, busy=0):
     """AXPOINT and AXHALF lines whose delay and transition in ps encode edge, row and column.
 
     charge is one value for both input edges or a dict by input edge.
@@ -239,6 +240,8 @@ def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=l
             if point.id != skip:
                 found.append(f"AXPOINT {point.id} {times} {(end + 50) * 1e-12:.6e} {vfirst} {vlast} "
                              f"{(end + 80) * 1e-12:.6e} {drawn} {retried(point)}")
+            if point.charge:
+                found.append(f"AXSETTLED {point.id} {busy}")
             if point.half and point.id != skip_half:
                 found.append(f"AXHALF {point.id} {times}")
     return "\n".join(found) + "\n"
@@ -304,6 +307,13 @@ def test_measure_missing_point_or_rerun_fails():
     half = next(point for point in sweeps[1].points if point.half)
     with pytest.raises(MeasureError, match=re.escape(f"{sweeps[1].title}: half-step rerun of point {half.id}")):
         measure.measure(sweeps, printed_deck(sweeps, 1.8, skip_half=half.id), kit_header, 1.8)
+
+
+def test_measure_charge_before_every_output_settled_fails():
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    with pytest.raises(MeasureError, match="an output had not settled when pin A's charge was taken"):
+        measure.measure(sweeps, printed_deck(sweeps, 1.8, busy=1), kit_header, 1.8)
 
 
 def test_measure_charge_of_wrong_sign_fails():
@@ -527,7 +537,7 @@ def test_first_point_doubles_until_settled_and_others_fail_after_one(tmp_path):
     # the first point reaches it only by doubling from its 200 ps guess five times. The later points'
     # estimates follow the first and settle with at most one retry.
     corner, kit_header, sweeps, stdout = _run_inverter(tmp_path, [0.3, 0.35, 0.4])
-    points, _ = measure.lines(stdout)
+    points, _, _ = measure.lines(stdout)
     first = points[sweeps[0].points[0].id]
     assert first["retried"] == deck.FIRST_RETRIES
     assert all(points[point.id]["retried"] <= deck.RETRIES for sweep in sweeps for point in sweep.points[1:])

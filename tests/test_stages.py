@@ -70,6 +70,12 @@ MODELS = "libs.tech/combined/sky130.lib.spice"
 
 # FAILED AND CORRUPTED STAGES
 
+def test_outputs_have_the_mode_of_any_new_file(chain):
+    mask = build.UMASK
+    for path in (chain / "extract" / f"{CELL}.spice", chain / LIBRARY):
+        assert path.stat().st_mode & 0o777 == 0o666 & ~mask
+
+
 def test_manifest_records_outputs_and_kit_inputs(chain):
     data = json.loads((chain / "extract" / f"{CELL}.manifest.json").read_text())
     assert data["stage"] == "extraction" and data["passed"] is True

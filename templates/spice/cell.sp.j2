@@ -12,6 +12,15 @@ cload_{{ pin }} {{ pin }} 0 {{ outputs[pin] }}
 {% endfor %}
 x1 {{ ports | join(" ") }} {{ cell }}
 
+{% macro outputs_settled() %}
+let busy = 0
+{% for pin in outputs %}
+let vo = v({{ pin }})[length(v({{ pin }})) - 1]
+if abs(vo) > {{ settle }} and abs(vo - {{ corner.vdd }}) > {{ settle }}
+let busy = 1
+end
+{% endfor %}
+{%- endmacro %}
 .control
 {% for sweep in sweeps %}
 
@@ -46,6 +55,15 @@ meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.output_edge }
 meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.output_edge }}=last
 meas tran tsettle when v({{ sweep.output }})={{ sweep.band }} {{ sweep.output_edge }}=last
 {% if point.charge %}
+* the pin's charge counts only once every output has settled, the ones not measured as well
+{{ outputs_settled() }}
+while busy > 0 and retried < {{ point.retries + charge_retries }}
+let stop = 2 * stop
+let retried = retried + 1
+tran $&tmax $&stop 0 $&tmax
+{{ outputs_settled() }}
+end
+echo "AXSETTLED {{ point.id }} $&busy"
 meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 {% else %}
 let charge = 0

@@ -74,11 +74,11 @@ Four planted faults of the reducer sit in `tests/faults/` as patches, each enter
 
 The truth table comes from ngspice operating points on the extracted netlist, one for every input vector; an output within 10 % of a rail is a logic level and anything else fails the cell. For every output and input, each assignment of the other inputs under which the output follows the input is a side state and becomes one timing group with its own `when`.
 
-Each cell has one deck per corner and netlist, rendered from `templates/spice/cell.sp.j2`. The input is a straight ramp, rail to rail in slew x derate / (upper - lower slew threshold), with the kit header's thresholds of each edge (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own.
+A cell's arcs are split into decks of at most 400 transients per corner and netlist, rendered from `templates/spice/cell.sp.j2`, so that the decks of a large cell run side by side. The input is a straight ramp, rail to rail in slew x derate / (upper - lower slew threshold), with the kit header's thresholds of each edge (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own.
 
 The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
 
-Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. The main run stops once the output has settled within 1 % of its rail, which bounds the Miller charge it can miss. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
+Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. At the charge point the run goes on, doubling its stop, until every output of the cell has settled within 1 % of a rail, the ones not measured as well, because their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises). The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 
 ### Liberty
 
