@@ -57,6 +57,10 @@ def compare_dir(build, corner):
     return Path(build) / "compare" / corner.name
 
 
+def unseen_dir(build, corner):
+    return Path(build) / "unseen" / corner.name
+
+
 def manifest_of(path):
     path = Path(path)
     return path.with_name(path.name.split(".")[0] + MANIFEST)

@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer
+from . import build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer, unseen
 
 DEFAULT_CORNER = "tt_105C_1v70"
 DEFAULT_BAND = "1e7:1e11"
@@ -119,12 +119,29 @@ def _every_stage(arguments, validate):
     extract.extract(cells, arguments.build, arguments.jobs)
     reduced = _reduce(arguments, cells)
     characterise.characterise(cells, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
+
+    # a cell with an unseen point outside the bound is left out of the library, and the run says so
+    found, half_step = unseen.unseen(kept, corner, arguments.build, "ci", arguments.jobs, validate=validate)
+    text, misses = unseen.report(found, corner, "ci", half_step,
+                                 f"axcorner {'validate' if validate else 'run'} --corner {corner.name}")
+    build.write_file(build.unseen_dir(arguments.build, corner) / "report.ci.md", text)
+    print(text + "".join(f"\n{miss}" for miss in misses))
+    missed = [cell for cell in kept if any(item.ratio > 1 for item in found[cell])]
+    kept = [cell for cell in kept if cell not in missed]
+    if not kept:
+        print(f"error: every cell missed an unseen point at {corner.name}, so no library was written",
+              file=sys.stderr)
+        return 1
+
     library = _library(arguments, corner, note, validate, kept)
     seconds = time.monotonic() - started
-
     _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", withheld)
+            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", withheld + missed)
     print(library)
+    if missed:
+        print(f"error: left out of the library for unseen points outside tolerance: "
+              f"{', '.join(kit.short_name(cell) for cell in missed)}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -147,6 +164,25 @@ def _compare(arguments, corner, points):
 def command_compare(arguments):
     corner, _ = _corner(arguments.corner)
     return _compare(arguments, corner, arguments.points)
+
+
+def _unseen(arguments, corner, points, validate):
+    found, half_step = unseen.unseen(_kept(arguments), corner, arguments.build, points, arguments.jobs,
+                                     validate=validate)
+    text, misses = unseen.report(found, corner, points, half_step,
+                                 f"axcorner unseen --corner {corner.name} --points {points}")
+    build.write_file(build.unseen_dir(arguments.build, corner) / f"report.{points}.md", text)
+    print(text + "".join(f"\n{miss}" for miss in misses))
+    return 1 if misses else 0
+
+
+def _kept(arguments):
+    return _withheld(arguments, _cells(arguments))[1] if getattr(arguments, "withhold", None) else _cells(arguments)
+
+
+def command_unseen(arguments):
+    corner, _ = _corner(arguments.corner)
+    return _unseen(arguments, corner, arguments.points, corners.shipped(corner) is not None)
 
 
 def _toml(path):
@@ -223,6 +259,11 @@ def parser():
     comparison = add("compare", command_compare, "reduced against full netlists at the same points", corner=True)
     comparison.add_argument("--points", choices=compare.POINTS, default="sample",
                             help="sample: the smallest-load row and the four grid corners (default)")
+    unseen_points = add("unseen", command_unseen, "the fixed unseen points of every arc on both netlists against "
+                        "the characterised tables", corner=True)
+    unseen_points.add_argument("--points", choices=sorted(unseen.SETS), default="ci",
+                               help="ci: 2 by 2 points an arc and edge (default); all: 3 by 3")
+    unseen_points.add_argument("--withhold", default=None, help="comma-separated cells left out of the library")
     library = add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
     run = add("run", command_run, "every stage at a corner the kit does not ship", corner=True)
     validate = add("validate", command_validate, "every stage at a shipped corner, for the kit comparison",
@@ -303,7 +344,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            compare.CompareError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
+            compare.CompareError, unseen.UnseenError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

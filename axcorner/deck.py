@@ -12,9 +12,7 @@ RETRIES = 1                     # doublings of the stop before a point fails the
 # A sweep's first point has no neighbour of its own arc, and another arc's first need can be several times
 # shorter, so it may double up to 6.4 ns.
 FIRST_RETRIES = 5
-# The pin's charge point waits for every output to settle: fa_2's SUM falls some hundreds of picoseconds
-# after COUT when B rises, and its Miller charge is part of the pin's.
-CHARGE_RETRIES = 3
+CHARGE_WINDOWS = (4, 8)          # the charge point's two longer runs, in multiples of its stop
 
 
 @dataclass
@@ -120,21 +118,25 @@ def thresholds(header, edge):
             getattr(header, f"slew_upper_threshold_pct_{edge}") / 100)
 
 
-def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None):
+def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None):
     """Every arc, edge and grid point in deck order, with the neighbour each estimate comes from.
 
     An output that is not measured carries its smallest load, which is the first of its grid unless
-    smallest gives it.
+    smallest gives it. own gives an arc and edge, as (arc index, edge), a grid of its own with the output
+    transition (ns) expected at each point. The points of such a grid lie far apart, so each may double
+    its stop as a first point does, and its step follows its own ramp and expected transition rather
+    than a neighbour's.
     """
+    own = own or {}
     smallest = smallest or {output: grids[output][1][0] for output in grids}
     derate = header.slew_derate_from_library
     found = []
     count = 0
     previous = {}
     for index, arc in enumerate(arcs):
-        slews, loads = grids[arc.output]
         others = {output: smallest[output] for output in grids if output != arc.output}
         for edge in ("rise", "fall"):
+            slews, loads, expected = own.get((index, edge), (*grids[arc.output], None))
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
             _, low, high = thresholds(header, "rise" if rising_input else "fall")
             sweep = Sweep(arc=index, title=f"{arc.title}, output {edge}", pin=arc.pin, output=arc.output,
@@ -150,6 +152,9 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None):
                     count += 1
                     point.charge = index in charge_arcs and row == 2 and column == 0
                     _estimate(point, grid, previous.get((arc.output, edge)), slews, loads)
+                    if expected is not None:
+                        point.retries = FIRST_RETRIES
+                        point.step = f"{_number(min(point.ramp, expected[row][column] * 1e-9))} / {STEPS_PER_EDGE}"
                     grid[-1].append(point)
                     sweep.points.append(point)
             if index == 0:
@@ -160,17 +165,17 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None):
     return found
 
 
-def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None, smallest=None):
+def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None, smallest=None, own=None):
     inputs = [port for port in subckt.ports if port not in logic.SUPPLIES and port not in grids]
     vdd = corner.vdd
     smallest = smallest or {output: grids[output][1][0] for output in grids}
-    found = sweeps(arcs, grids, header, charge_arcs, vdd, smallest)
+    found = sweeps(arcs, grids, header, charge_arcs, vdd, smallest, own)
     context = {
         "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
         "netlist": str(Path(path).resolve()), "inputs": inputs,
         "outputs": {output: f"{smallest[output]}p" for output in grids},
         "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],
-        "margin": MARGIN, "settle": SETTLE * vdd, "charge_retries": CHARGE_RETRIES,
+        "margin": MARGIN, "settle": SETTLE * vdd, "charge_windows": CHARGE_WINDOWS,
     }
     return templates.render("spice/cell.sp.j2", **context), found
 

@@ -4,7 +4,8 @@ from . import deck, netlist
 
 FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried")
 HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
-SETTLED_FIELDS = ("busy",)
+CHARGE_FIELDS = ("long", "longer")
+CHARGE_SETTLED = 0.0025          # the two longer runs' charges agree within this share
 HALF_STEP_PCT = 0.5             # half-step rerun against the point, or
 HALF_STEP_PS = 0.2              # this many picoseconds, whichever is larger
 
@@ -27,17 +28,17 @@ def _numbers(line, names):
 
 
 def lines(stdout):
-    """{id: fields} of the AXPOINT, AXHALF and AXSETTLED lines."""
-    points, halves, settled = {}, {}, {}
+    """{id: fields} of the AXPOINT, AXHALF and AXCHARGE lines."""
+    points, halves, charges = {}, {}, {}
     for line in stdout.splitlines():
         for head, names, found in (("AXPOINT", FIELDS, points), ("AXHALF", HALF_FIELDS, halves),
-                                   ("AXSETTLED", SETTLED_FIELDS, settled)):
+                                   ("AXCHARGE", CHARGE_FIELDS, charges)):
             if line.startswith(head):
                 index, values = _numbers(line, names)
                 if index in found:
                     raise MeasureError(f"{head} {index} is printed twice", index)
                 found[index] = values
-    return points, halves, settled
+    return points, halves, charges
 
 
 def timing(values, edge, derate):
@@ -73,7 +74,7 @@ def half_step_error(point, full, half, edge, derate):
 def measure(sweeps, stdout, header, vdd):
     """Tables, pin charges and run statistics of one deck's output; any failed point fails the deck."""
     try:
-        points, halves, settled = lines(stdout)
+        points, halves, longer_runs = lines(stdout)
     except MeasureError as error:
         named = [(sweep, point) for sweep in sweeps for point in sweep.points if point.id == error.point]
         if not named:
@@ -107,11 +108,16 @@ def measure(sweeps, stdout, header, vdd):
             stats["stop_s"] += values["stop"] * (2 - 0.5 ** retried)
             stats["settle_s"] += values["tsettle"]
             if point.charge:
-                if settled.get(point.id, {}).get("busy") != 0:
-                    raise MeasureError(f"{sweep.title}: an output had not settled when pin {sweep.pin}'s charge "
-                                       f"was taken")
+                if point.id not in longer_runs:
+                    raise MeasureError(f"{sweep.title}: the longer runs of pin {sweep.pin}'s charge are missing")
+                long, longer = longer_runs[point.id]["long"], longer_runs[point.id]["longer"]
+                if abs(longer - long) > CHARGE_SETTLED * abs(longer):
+                    raise MeasureError(f"{sweep.title}: pin {sweep.pin}'s charge still moves, {long:.5g} C and "
+                                       f"{longer:.5g} C over the two longer runs")
+                stats["transients"] += 2
+                stats["stop_s"] += values["stop"] * sum(deck.CHARGE_WINDOWS)
                 sign = -1 if sweep.in_edge == "rise" else 1
-                capacitance = sign * values["charge"] / vdd
+                capacitance = sign * longer / vdd
                 if capacitance <= 0:
                     raise MeasureError(f"{sweep.title}: pin {sweep.pin} drew charge of the wrong sign")
                 charges[(sweep.pin, sweep.in_edge)] = capacitance * 1e12

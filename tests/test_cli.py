@@ -165,3 +165,34 @@ def test_bad_ci_sample_names_its_file(text, message, tmp_path, capsys):
 def test_bad_band_fails(capsys, tmp_path):
     assert cli.main(["reduce", "--band", "1e11:1e7", "--build", str(tmp_path)]) == 2
     assert "band" in capsys.readouterr().err
+
+
+# UNSEEN POINTS IN A RUN
+
+def test_run_leaves_out_a_cell_whose_unseen_point_misses(monkeypatch, tmp_path, capsys):
+    from axcorner import characterise, extract, liberty, unseen
+
+    good = unseen.Point("A to Y when B", "rise", "delay", 0.3, 0.005, 0.1, 0.1, 0.1)
+    bad = unseen.Point("A to Y when B", "fall", "delay", 0.9, 0.09, 0.46, 0.49, 0.49)     # 6.1 % under
+    written = {}
+    monkeypatch.setattr(extract, "extract", lambda *args, **options: {})
+    monkeypatch.setattr(cli, "_reduce", lambda arguments, cells: {cell: {"nodes_before": {"all": 1},
+                                                                          "nodes_after": {"all": 1}} for cell in cells})
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **options: {})
+    monkeypatch.setattr(unseen, "unseen", lambda cells, *args, **options: (
+        {cell: [bad if cell.endswith("nand2_1") else good] for cell in cells}, {cell: [] for cell in cells}))
+
+    def library(cells, corner, folder, validate, command, notes):
+        written["cells"] = cells
+        target = tmp_path / "lib" / "library.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text("library\n")
+        return target
+
+    monkeypatch.setattr(liberty, "library", library)
+    assert cli.main(["run", "--corner", "tt_105C_1v70", "--cells", "clkinv_8,nand2_1", "--build", str(tmp_path)]) == 1
+    assert written["cells"] == ["sky130_fd_sc_hd__clkinv_8"]
+    captured = capsys.readouterr()
+    assert "nand2_1 A to Y when B, output fall, delay" in captured.out and "outside tolerance" in captured.out
+    assert "left out of the library for unseen points outside tolerance: nand2_1" in captured.err
+    assert "Left out of the library: nand2_1." in (tmp_path / "lib" / "report.md").read_text()

@@ -131,7 +131,8 @@ def test_rc_inverter_timing_matches_closed_form(runs):
     assert sorted(tables) == [0]
     halves = sum(point.half for sweep in sweeps for point in sweep.points)
     assert halves == 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
-    assert stats["transients"] == 2 * len(SLEWS) * len(LOADS) + stats["retries"] + halves
+    charged = sum(point.charge for sweep in sweeps for point in sweep.points)
+    assert stats["transients"] == 2 * len(SLEWS) * len(LOADS) + stats["retries"] + halves + 2 * charged
     for edge in ("rise", "fall"):
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(LOADS):
@@ -180,8 +181,8 @@ HALF = "AXHALF 7 2.66667E-11 4.42873E-11 2.98572E-11 6.49027E-11"
 
 
 def test_lines_reads_points_and_halves():
-    points, halves, settled = measure.lines(f"tin = 2.666666e-11\n{POINT}\n{HALF}\nAXSETTLED 7 0\nngspice-45 done\n")
-    assert settled == {7: {"busy": 0}}
+    points, halves, charges = measure.lines(f"tin = 2.666666e-11\n{POINT}\n{HALF}\nAXCHARGE 7 -3e-15 -3.001e-15\n")
+    assert charges == {7: {"long": -3e-15, "longer": -3.001e-15}}
     assert sorted(points) == [7]
     assert sorted(halves) == [7]
     assert points[7]["tout"] == pytest.approx(4.42904e-11)
@@ -219,7 +220,7 @@ def test_lines_wrong_field_count_fails(line):
         measure.lines(line)
 
 
-def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0, busy=0):
+def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0, moving=0.0):
     """AXPOINT and AXHALF lines whose delay and transition in ps encode edge, row and column.
 
     charge is one value for both input edges or a dict by input edge.
@@ -241,7 +242,7 @@ def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=l
                 found.append(f"AXPOINT {point.id} {times} {(end + 50) * 1e-12:.6e} {vfirst} {vlast} "
                              f"{(end + 80) * 1e-12:.6e} {drawn} {retried(point)}")
             if point.charge:
-                found.append(f"AXSETTLED {point.id} {busy}")
+                found.append(f"AXCHARGE {point.id} {drawn * (1 - moving):.6e} {drawn:.6e}")
             if point.half and point.id != skip_half:
                 found.append(f"AXHALF {point.id} {times}")
     return "\n".join(found) + "\n"
@@ -282,8 +283,9 @@ def test_measure_counts_retries_and_stop_by_hand():
     _, _, stats = measure.measure(
         sweeps, printed_deck(sweeps, 1.8, retried=lambda point: retried.get(point.id, 0)), kit_header, 1.8)
     halves = 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
+    charged = [point for point in points if point.charge]
     assert stats["retries"] == 3
-    assert stats["transients"] == len(points) + 3 + halves
+    assert stats["transients"] == len(points) + 3 + halves + 2 * len(charged)
 
     # a retry ran to half the stop of the run after it, so a point with r retries ran stop (1 + 1/2 ... + 1/2^r)
     total = 0.0
@@ -294,6 +296,8 @@ def test_measure_counts_retries_and_stop_by_hand():
             delay = 10 + point.row + 10 * point.column + (100 if rising else 200)
             stop = (20.0 + delay + transition / 2 + 80) * 1e-12
             total += sum(stop / 2 ** k for k in range(retried.get(point.id, 0) + 1))
+            if point.charge:
+                total += 4 * stop + 8 * stop                   # the charge's two longer runs
     assert stats["stop_s"] == pytest.approx(total, rel=1e-6)
 
 
@@ -309,11 +313,16 @@ def test_measure_missing_point_or_rerun_fails():
         measure.measure(sweeps, printed_deck(sweeps, 1.8, skip_half=half.id), kit_header, 1.8)
 
 
-def test_measure_charge_before_every_output_settled_fails():
+@pytest.mark.parametrize("moving, fails", [(0.0024, False), (0.0026, True), (-0.0026, True)])
+def test_measure_charge_still_moving_fails(moving, fails):
     kit_header = header.read_header()
     sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
-    with pytest.raises(MeasureError, match="an output had not settled when pin A's charge was taken"):
-        measure.measure(sweeps, printed_deck(sweeps, 1.8, busy=1), kit_header, 1.8)
+    stdout = printed_deck(sweeps, 1.8, moving=moving)
+    if fails:
+        with pytest.raises(MeasureError, match="pin A's charge still moves"):
+            measure.measure(sweeps, stdout, kit_header, 1.8)
+    else:
+        measure.measure(sweeps, stdout, kit_header, 1.8)
 
 
 def test_measure_charge_of_wrong_sign_fails():

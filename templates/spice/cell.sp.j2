@@ -12,15 +12,6 @@ cload_{{ pin }} {{ pin }} 0 {{ outputs[pin] }}
 {% endfor %}
 x1 {{ ports | join(" ") }} {{ cell }}
 
-{% macro outputs_settled() %}
-let busy = 0
-{% for pin in outputs %}
-let vo = v({{ pin }})[length(v({{ pin }})) - 1]
-if abs(vo) > {{ settle }} and abs(vo - {{ corner.vdd }}) > {{ settle }}
-let busy = 1
-end
-{% endfor %}
-{%- endmacro %}
 .control
 {% for sweep in sweeps %}
 
@@ -55,15 +46,6 @@ meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.output_edge }
 meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.output_edge }}=last
 meas tran tsettle when v({{ sweep.output }})={{ sweep.band }} {{ sweep.output_edge }}=last
 {% if point.charge %}
-* the pin's charge counts only once every output has settled, the ones not measured as well
-{{ outputs_settled() }}
-while busy > 0 and retried < {{ point.retries + charge_retries }}
-let stop = 2 * stop
-let retried = retried + 1
-tran $&tmax $&stop 0 $&tmax
-{{ outputs_settled() }}
-end
-echo "AXSETTLED {{ point.id }} $&busy"
 meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 {% else %}
 let charge = 0
@@ -86,6 +68,18 @@ meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.output_edge 
 meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.output_edge }}=last
 meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.output_edge }}=last
 echo "AXHALF {{ point.id }} $&tin $&tout $&tlow $&thigh"
+{% endif %}
+{% if point.charge %}
+* Nodes that the measured output does not show, such as fa_2's SUM when COUT is measured, may still be
+* moving, and their Miller charge is part of the pin's; the charge is taken again over two longer runs.
+let stop = {{ charge_windows[0] }} * stop
+tran $&tmax $&stop 0 $&tmax
+meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
+set charge_long = "$&charge"
+let stop = {{ charge_windows[1] / charge_windows[0] }} * stop
+tran $&tmax $&stop 0 $&tmax
+meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
+echo "AXCHARGE {{ point.id }} $charge_long $&charge"
 {% endif %}
 destroy all
 {% endfor %}

@@ -1,0 +1,152 @@
+import random
+from dataclasses import dataclass
+
+from . import build, characterise, compare, deck, grid, header as kit_header, jobs, kit, logic, measure
+
+SEED = 2
+SETS = {"ci": 2, "all": 3}          # slews and loads drawn per arc and edge: 2 x 2 or 3 x 3 points
+# Refinement probes sit at interval centres, so an unseen point keeps clear of them and of the grid.
+SHARES = ((0.1, 0.4), (0.6, 0.9))
+
+
+class UnseenError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    arc: str
+    edge: str
+    quantity: str               # delay or transition
+    slew: float                 # ns
+    load: float                 # pF
+    table: float                # ns, interpolated in the written table
+    reduced: float              # ns, simulated on the reduced netlist
+    full: float                 # ns, simulated on the full netlist
+
+    def error(self, against):
+        """Difference over the bound max(5 % of the full value, 2 ps); above 1 is a miss."""
+        return abs(against - self.full) / max(compare.SPEC_PCT / 100 * abs(self.full), compare.SPEC_PS * 1e-3)
+
+    @property
+    def ratio(self):
+        return self.error(self.table)
+
+
+def _inside(rng, low, high):
+    share = rng.uniform(*rng.choice(SHARES))
+    return low + share * (high - low)
+
+
+def _axis(rng, index, count):
+    """count values off the index: the last in its last interval, the others in other intervals."""
+    if len(index) < 3:
+        raise UnseenError(f"index {index} has too few intervals for unseen points")
+    inner = rng.sample(range(len(index) - 2), count - 1)
+    values = [_inside(rng, index[interval], index[interval + 1]) for interval in sorted(inner)]
+    return values + [_inside(rng, index[-2], index[-1])]
+
+
+def draw(cell, arc, edge, slews, loads, points="ci"):
+    """The fixed unseen grid of one arc and edge, drawn with seed 2 from its name."""
+    if points not in SETS:
+        raise UnseenError(f"unseen points are {' or '.join(SETS)}, not {points}")
+    rng = random.Random(f"{SEED}/{cell}/{arc}/{edge}")
+    return _axis(rng, slews, SETS[points]), _axis(rng, loads, SETS[points])
+
+
+def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=False):
+    """Each cell's unseen points on both netlists against its characterised table.
+
+    Returns {cell: [Point]} and {cell: the half-step reruns of its characterisation}.
+    """
+    header = kit_header.read_header()
+    target = build.unseen_dir(folder, corner)
+    char = build.char_dir(folder, corner, validate)
+    runs, plans = [], []
+    written = {}
+    for name in names:
+        data = build.read(char / f"{name}.json").json()
+        written[name] = data
+        for kind in ("reduced", "full"):
+            cell = characterise.prepare(name, folder, kind, pdk)
+            arcs = [logic.Arc(arc["output"], arc["pin"], _side(arc["when"]), arc["sense"]) for arc in data["arcs"]]
+            own = {}
+            for index, arc in enumerate(arcs):
+                output = data["outputs"][arc.output]
+                for edge in ("rise", "fall"):
+                    slews, loads = draw(name, arc.title, edge, output["index_1"], output["index_2"], points)
+                    table = data["arcs"][index]["tables"][f"{edge}_transition"]
+                    expected = [[grid.interpolate(output["index_1"], output["index_2"], table, slew, load)
+                                 for load in loads] for slew in slews]
+                    own[(index, edge)] = (slews, loads, expected)
+            smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
+            text, sweeps = deck.render(name, cell.subckt, cell.path, kind, corner, arcs,
+                                       {output: cell.grids[output] for output in cell.outputs}, header, set(), pdk,
+                                       smallest, own)
+            runs.append(jobs.Job(
+                name=f"unseen {kit.short_name(name)} {corner.name} {kind}", folder=target / "run" / f"{name}.{kind}",
+                command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
+                parse=lambda run_folder, stdout, sweeps=sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
+                points=sum(len(sweep.points) for sweep in sweeps)))
+            plans.append((name, kind, arcs, sweeps))
+    results = jobs.run(runs, count)
+
+    simulated = {(name, kind): (arcs, sweeps, result[0]) for (name, kind, arcs, sweeps), result in zip(plans, results)}
+    found = {}
+    for name in names:
+        arcs, sweeps, full = simulated[(name, "full")]
+        reduced = simulated[(name, "reduced")][2]
+        found[name] = _points(written[name], arcs, sweeps, reduced, full)
+    return found, {name: written[name]["stats"]["half_step"] for name in names}
+
+
+def _side(when):
+    """((pin, level), ...) of a when string such as A&!B; empty for no side input."""
+    if not when:
+        return ()
+    return tuple((term.lstrip("!"), 0 if term.startswith("!") else 1) for term in when.split("&"))
+
+
+def _points(data, arcs, sweeps, reduced, full):
+    found = []
+    for sweep in sweeps:
+        arc = arcs[sweep.arc]
+        output = data["outputs"][arc.output]
+        tables = data["arcs"][sweep.arc]["tables"]
+        for point in sweep.points:
+            for quantity, kind in compare.QUANTITIES:
+                table = kind.format(edge=sweep.edge)
+                written = grid.interpolate(output["index_1"], output["index_2"], tables[table], point.slew, point.load)
+                values = [result[sweep.arc][table][point.row][point.column] for result in (reduced, full)]
+                found.append(Point(arc.title, sweep.edge, quantity, point.slew, point.load, written, *values))
+    return found
+
+
+def report(found, corner, points, half_step, command):
+    """Markdown with the worst unseen point of each cell and the three shares of its error, and the misses."""
+    lines = [f"# Unseen points at {corner.name}", "",
+             f"Written by `{command}`. Points: {points} ({SETS[points]} by {SETS[points]} per arc and edge, "
+             f"seed {SEED}), simulated on the full and the reduced netlist. The bound is {compare.SPEC_PCT:g} % or "
+             f"{compare.SPEC_PS:g} ps of the full value, whichever is larger. The shares are table against full "
+             "(the whole error), reduced against full (reduction), table against reduced (interpolation), and the "
+             "largest half-step excess of the characterisation (time step and measurement, in ps past "
+             f"{measure.HALF_STEP_PCT} % or {measure.HALF_STEP_PS} ps).", "",
+             "| cell | points | worst (ps, % of full) | at | reduction (ps) | interpolation (ps) | time step (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    misses = []
+    for name, items in found.items():
+        worst = max(items, key=lambda item: item.ratio)
+        reduction = max(abs(item.reduced - item.full) for item in items) * 1e3
+        interpolation = max(abs(item.table - item.reduced) for item in items) * 1e3
+        step = max((entry["excess_ps"] for entry in half_step[name]), default=float("nan"))
+        lines.append(f"| {kit.short_name(name)} | {len(items) // 2} | {abs(worst.table - worst.full) * 1e3:.3f}, "
+                     f"{100 * abs(worst.table - worst.full) / abs(worst.full):.2f} | {worst.arc}, {worst.edge}, "
+                     f"{worst.quantity}, {worst.slew:.4g} ns, {worst.load * 1e3:.4g} fF | {reduction:.3f} | "
+                     f"{interpolation:.3f} | {step:.3f} |")
+        for item in items:
+            if item.ratio > 1:
+                misses.append(f"{kit.short_name(name)} {item.arc}, output {item.edge}, {item.quantity} at "
+                              f"{item.slew:.4g} ns, {item.load * 1e3:.4g} fF: table {item.table * 1e3:.3f} ps, "
+                              f"full netlist {item.full * 1e3:.3f} ps, outside tolerance")
+    return "\n".join(lines) + "\n", misses

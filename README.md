@@ -27,6 +27,7 @@ The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py
 | `axcorner run --corner C` | every stage at a new corner |
 | `axcorner validate --corner C` | every stage at a shipped corner |
 | `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner, compared reduced against full on the sample's points |
+| `axcorner unseen --corner C [--points ci\|all]` | the unseen points of every arc against the characterised tables |
 | `axcorner compare --corner C [--points sample\|smallest-load\|all]` | the reduced against the full netlist of each cell at the same points |
 | `axcorner verify [signoff/axcorner.toml] [--run COMMAND]` | checks that each library of a sign-off configuration comes from the netlists it names |
 
@@ -78,7 +79,7 @@ A cell's arcs are split into decks of at most 400 transients per corner and netl
 
 The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
 
-Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. At the charge point the run goes on, doubling its stop, until every output of the cell has settled within 1 % of a rail, the ones not measured as well, because their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises). The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
+Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. Nodes that the measured output does not show may still be moving when it has settled, and their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises, and an internal node of xnor3_1 moves on after X has settled). The charge point therefore runs again to 4 and 8 times its stop, takes the charge of the longer run, and fails the cell when the two differ by more than 0.25 %. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 
 ### Liberty
 
@@ -86,9 +87,15 @@ Each input pin's `max_transition` is the largest slew of its own cell's grid, so
 
 A cell whose model misses a sign-off item at a corner is left out of that corner's library (`--withhold`, set for CI in `ci/sample.toml`) and stands in `signoff/pending` with its measured error.
 
+### Unseen points
+
+Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name: one slew and one load off the grid, and one slew and one load in the last interval, each kept clear of the grid and of the interval's centre. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. A cell with a point outside the bound is left out of the library, named with its error, and the command exits 1, so that a user's own corner is never written without the check. `axcorner unseen --points all` draws 3 by 3 points, and `make library` runs it. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
+
+The plan leaves out only the arc that misses. We leave out its whole cell for now, which `signoff/pending` lists.
+
 ### Not built yet
 
-Grid refinement, the unseen-point gate, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`. When the unseen-point gate is built, `axcorner run` will simulate it at the requested corner on the full netlist, leave out every arc that misses, name each with its error and exit non-zero, so that a user's own corner is never written without it.
+Grid refinement, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`, and so are fa_2 and xnor3_1.
 
 ## Bad inputs
 
