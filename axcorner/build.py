@@ -16,6 +16,7 @@ STAGES = {
     "extract": ("extraction", "axcorner extract"),
     "reduce": ("reduction", "axcorner reduce"),
     "char": ("characterisation", "axcorner characterise --corner {corner}"),
+    "unseen": ("unseen points", "axcorner unseen --corner {corner}"),
     "lib": ("liberty", "axcorner liberty --corner {corner}"),
 }
 
@@ -57,8 +58,8 @@ def compare_dir(build, corner):
     return Path(build) / "compare" / corner.name
 
 
-def unseen_dir(build, corner):
-    return Path(build) / "unseen" / corner.name
+def unseen_dir(build, corner, validate=False):
+    return Path(build) / ("validate" if validate else "") / "unseen" / corner.name
 
 
 def manifest_of(path):
@@ -71,8 +72,8 @@ def _stage_of(path):
     parts = Path(path).parts
     if len(parts) >= 2 and parts[-2] in ("extract", "reduce"):
         return STAGES[parts[-2]]
-    if len(parts) >= 3 and parts[-3] == "char":
-        stage, command = STAGES["char"]
+    if len(parts) >= 3 and parts[-3] in ("char", "unseen"):
+        stage, command = STAGES[parts[-3]]
         return stage, command.format(corner=parts[-2])
     stage, command = STAGES["lib"]
     return stage, command.format(corner=Path(path).parent.name)

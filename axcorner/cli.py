@@ -118,13 +118,15 @@ def _every_stage(arguments, validate):
     started = time.monotonic()
     extract.extract(cells, arguments.build, arguments.jobs)
     reduced = _reduce(arguments, cells)
-    characterise.characterise(cells, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
+    characterise.characterise(kept, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
 
     # a cell with an unseen point outside the bound is left out of the library, and the run says so
-    found, half_step = unseen.unseen(kept, corner, arguments.build, "ci", arguments.jobs, validate=validate)
-    text, misses = unseen.report(found, corner, "ci", half_step,
-                                 f"axcorner {'validate' if validate else 'run'} --corner {corner.name}")
-    build.write_file(build.unseen_dir(arguments.build, corner) / "report.ci.md", text)
+    points = arguments.unseen
+    found, half_step = unseen.unseen(kept, corner, arguments.build, points, arguments.jobs, validate=validate)
+    text, misses = unseen.report(found, corner, points, half_step,
+                                 f"axcorner {'validate' if validate else 'run'} --corner {corner.name} "
+                                 f"--unseen {points}")
+    build.write_file(build.unseen_dir(arguments.build, corner, validate) / f"report.{points}.md", text)
     print(text + "".join(f"\n{miss}" for miss in misses))
     missed = [cell for cell in kept if any(item.ratio > 1 for item in found[cell])]
     kept = [cell for cell in kept if cell not in missed]
@@ -171,7 +173,7 @@ def _unseen(arguments, corner, points, validate):
                                      validate=validate)
     text, misses = unseen.report(found, corner, points, half_step,
                                  f"axcorner unseen --corner {corner.name} --points {points}")
-    build.write_file(build.unseen_dir(arguments.build, corner) / f"report.{points}.md", text)
+    build.write_file(build.unseen_dir(arguments.build, corner, validate) / f"report.{points}.md", text)
     print(text + "".join(f"\n{miss}" for miss in misses))
     return 1 if misses else 0
 
@@ -278,6 +280,9 @@ def parser():
     ci.add_argument("sample", nargs="?", default="ci/sample.toml")
     for sub in (library, run, validate):
         sub.add_argument("--withhold", default=None, help="comma-separated cells to leave out of the library")
+    for sub in (run, validate, ci):
+        sub.add_argument("--unseen", choices=sorted(unseen.SETS), default="ci",
+                         help="unseen points an arc and edge: ci, 2 by 2 (default), or all, 3 by 3")
     for sub in (reduce, run, validate, ci):
         sub.add_argument("--band", default=DEFAULT_BAND, help=f"F_LO:F_HI in Hz (default {DEFAULT_BAND})")
         sub.add_argument("--max-degree", type=_count, default=DEFAULT_MAX_DEGREE)

@@ -193,6 +193,12 @@ def library(cells, corner, build, validate, command, notes=()):
         found.append(data)
         sources.append(checked.record)
         extraction[cell] = checked.extraction
+        passed = build_paths.read(build_paths.unseen_dir(build, corner, validate) / f"{cell}.json")
+        missed = passed.json()["missed"]
+        if missed:
+            raise build_paths.StageError(f"{cell} missed {len(missed)} unseen points at {corner.name}, first "
+                                         f"{missed[0]}, so it cannot go into the library; leave it out with --withhold")
+        sources.append(passed.record)
     text = render(found, corner, command, notes)
     target = build_paths.lib_dir(build, corner, validate) / file_name(corner)
     sources += [build_paths.kit_input(kit.header_liberty()), build_paths.kit_input(kit.lef())]

@@ -1,3 +1,4 @@
+import json
 import random
 from dataclasses import dataclass
 
@@ -5,8 +6,7 @@ from . import build, characterise, compare, deck, grid, header as kit_header, jo
 
 SEED = 2
 SETS = {"ci": 2, "all": 3}          # slews and loads drawn per arc and edge: 2 x 2 or 3 x 3 points
-# Refinement probes sit at interval centres, so an unseen point keeps clear of them and of the grid.
-SHARES = ((0.1, 0.4), (0.6, 0.9))
+SHARE = (0.1, 0.9)                  # of its interval, so a point keeps clear of the grid
 
 
 class UnseenError(Exception):
@@ -34,17 +34,23 @@ class Point:
 
 
 def _inside(rng, low, high):
-    share = rng.uniform(*rng.choice(SHARES))
-    return low + share * (high - low)
+    return low + rng.uniform(*SHARE) * (high - low)
 
 
-def _axis(rng, index, count):
-    """count values off the index: the last in its last interval, the others in other intervals."""
-    if len(index) < 3:
+def _axis(rng, extra, index, count):
+    """The last value in the last interval, one in another interval, and for the larger set one more.
+
+    The larger set only adds to the smaller one, from its own stream, so a cell that passes it has
+    passed the smaller one too.
+    """
+    if len(index) < 4:
         raise UnseenError(f"index {index} has too few intervals for unseen points")
-    inner = rng.sample(range(len(index) - 2), count - 1)
-    values = [_inside(rng, index[interval], index[interval + 1]) for interval in sorted(inner)]
-    return values + [_inside(rng, index[-2], index[-1])]
+    inner = rng.randrange(len(index) - 2)
+    values = [_inside(rng, index[inner], index[inner + 1]), _inside(rng, index[-2], index[-1])]
+    if count == 3:
+        other = extra.choice([interval for interval in range(len(index) - 2) if interval != inner])
+        values.insert(0, _inside(extra, index[other], index[other + 1]))
+    return sorted(values)
 
 
 def draw(cell, arc, edge, slews, loads, points="ci"):
@@ -52,7 +58,11 @@ def draw(cell, arc, edge, slews, loads, points="ci"):
     if points not in SETS:
         raise UnseenError(f"unseen points are {' or '.join(SETS)}, not {points}")
     rng = random.Random(f"{SEED}/{cell}/{arc}/{edge}")
-    return _axis(rng, slews, SETS[points]), _axis(rng, loads, SETS[points])
+    extra = random.Random(f"{SEED}/{cell}/{arc}/{edge}/all")
+    try:
+        return _axis(rng, extra, slews, SETS[points]), _axis(rng, extra, loads, SETS[points])
+    except UnseenError as error:
+        raise UnseenError(f"{cell} {arc}, output {edge}: {error}") from None
 
 
 def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=False):
@@ -61,12 +71,13 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
     Returns {cell: [Point]} and {cell: the half-step reruns of its characterisation}.
     """
     header = kit_header.read_header()
-    target = build.unseen_dir(folder, corner)
+    target = build.unseen_dir(folder, corner, validate)
     char = build.char_dir(folder, corner, validate)
     runs, plans = [], []
-    written = {}
+    written, checked = {}, {}
     for name in names:
-        data = build.read(char / f"{name}.json").json()
+        checked[name] = build.read(char / f"{name}.json")
+        data = checked[name].json()
         written[name] = data
         for kind in ("reduced", "full"):
             cell = characterise.prepare(name, folder, kind, pdk)
@@ -98,6 +109,15 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
         arcs, sweeps, full = simulated[(name, "full")]
         reduced = simulated[(name, "reduced")][2]
         found[name] = _points(written[name], arcs, sweeps, reduced, full)
+        worst = max(found[name], key=lambda item: item.ratio)
+        record = {"cell": name, "corner": corner.name, "points": points, "seed": SEED,
+                  "worst": {"arc": worst.arc, "edge": worst.edge, "quantity": worst.quantity, "slew": worst.slew,
+                            "load": worst.load, "table": worst.table, "full": worst.full},
+                  "missed": [f"{item.arc}, output {item.edge}, {item.quantity} at {item.slew:.4g} ns, "
+                             f"{item.load * 1e3:.4g} fF" for item in found[name] if item.ratio > 1]}
+        build.publish("unseen points", {target / f"{name}.json": json.dumps(record, indent=1) + "\n"},
+                      inputs=[checked[name].record], checks=["every point simulated on both netlists"],
+                      extraction=checked[name].extraction, parameters={"corner": corner.name, "points": points})
     return found, {name: written[name]["stats"]["half_step"] for name in names}
 
 

@@ -12,6 +12,8 @@ from axcorner import build, cli, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__clkinv_8"
+# clkinv_8 misses an unseen point at tt_105C_1v70 on the kit grid, so the library holds nand2_1
+LIB_CELL = "sky130_fd_sc_hd__nand2_1"
 CORNER = "tt_105C_1v70"
 C67 = ("C67 A Y 1.25589e-15", "C67 A Y 2.51178e-15")
 LIBRARY = f"lib/{CORNER}/axcorner_sky130_fd_sc_hd__{CORNER}.lib"
@@ -25,8 +27,11 @@ def axcorner(*words):
 def chain(tmp_path_factory):
     """clkinv_8 through every stage at tt_105C_1v70."""
     folder = tmp_path_factory.mktemp("chain") / "build"
-    for words in (["extract"], ["reduce"], ["characterise", "--corner", CORNER], ["liberty", "--corner", CORNER]):
-        assert axcorner(*words, "--cells", CELL, "--build", folder, "--jobs", 2) == 0
+    cells = f"{CELL},{LIB_CELL}"
+    for words in (["extract"], ["reduce"], ["characterise", "--corner", CORNER]):
+        assert axcorner(*words, "--cells", cells, "--build", folder, "--jobs", 2) == 0
+    assert axcorner("unseen", "--corner", CORNER, "--cells", cells, "--build", folder, "--jobs", 2) == 1
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", folder) == 0
     return folder
 
 
@@ -84,7 +89,8 @@ def test_manifest_records_outputs_and_kit_inputs(chain):
     mag = kit.mag_dir() / f"{CELL}.mag"
     assert {"kit": f"libs.ref/{kit.LIBRARY}/mag/{CELL}.mag", "sha256": build.digest(mag)} in data["inputs"]
     library = json.loads((chain / LIBRARY.replace(".lib", ".manifest.json")).read_text())
-    assert library["extraction"] == {CELL: data["extraction"]}
+    made = json.loads((chain / "extract" / f"{LIB_CELL}.manifest.json").read_text())["extraction"]
+    assert library["extraction"] == {LIB_CELL: made}
 
 
 def test_failed_extraction_keeps_the_good_netlist(copy, tmp_path, monkeypatch, capsys):
@@ -139,7 +145,7 @@ def test_new_band_stops_liberty_at_characterisation(copy, capsys):
 def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeypatch, capsys):
     config = tmp_path / "signoff.toml"
     config.write_text(f'[[corner]]\nname = "{CORNER}"\nlib = ["{copy / LIBRARY}"]\n'
-                      f'[library]\ncells = ["{CELL}"]\nnetlist = "{copy}/extract/{{cell}}.spice"\n')
+                      f'[library]\ncells = ["{LIB_CELL}"]\nnetlist = "{copy}/extract/{{cell}}.spice"\n')
     assert axcorner("verify", config, "--build", copy) == 0
 
     # the command after the check runs with the build folder still locked
@@ -149,14 +155,14 @@ def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeyp
     assert axcorner("verify", config, "--build", copy, "--run", probe) == 0
 
     # a newer extraction that passed its own checks
-    netlist = copy / "extract" / f"{CELL}.spice"
-    text = netlist.read_text().replace(*C67)
+    netlist = copy / "extract" / f"{LIB_CELL}.spice"
+    text = netlist.read_text() + "* a newer extraction\n"
     manifest = json.loads(build.manifest_of(netlist).read_text())
     build.publish("extraction", {netlist: text}, manifest["inputs"], manifest["checks"],
                   build.digest_bytes(text.encode()))
     assert axcorner("verify", config, "--build", copy) == 1
     error = capsys.readouterr().err
-    assert CELL in error and "rerun" in error
+    assert LIB_CELL in error and "rerun" in error
 
 
 LIBRARY_PART = '[library]\ncells = ["{cell}"]\nnetlist = "{copy}/extract/{{cell}}.spice"\n'
@@ -237,7 +243,7 @@ def test_edited_kit_file_makes_its_stage_stale(copy, tmp_path, monkeypatch, caps
 
 def test_moved_kit_with_the_same_files_is_accepted(copy, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(_kit_copy(tmp_path, MODELS, lambda text: text)))
-    assert axcorner("liberty", "--corner", CORNER, "--cells", CELL, "--build", copy) == 0
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", copy) == 0
 
 
 def test_output_copied_into_another_stage_folder_stops(copy, capsys):
@@ -277,6 +283,25 @@ def test_characterisation_alone_names_the_missing_reduction(chain, tmp_path, cap
     shutil.copytree(chain / "char", tmp_path / "char")
     assert axcorner("liberty", "--corner", CORNER, "--cells", CELL, "--build", tmp_path) == 1
     assert f"{tmp_path}/reduce/{CELL}.spice is missing; rerun the reduction stage" in capsys.readouterr().err
+
+
+def test_library_needs_the_unseen_points_of_every_cell(copy, capsys):
+    record = copy / "unseen" / CORNER / f"{LIB_CELL}.json"
+    record.unlink()
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", copy) == 1
+    assert f"{record} is missing; rerun the unseen points stage" in capsys.readouterr().err
+
+
+def test_library_refuses_a_cell_that_missed_an_unseen_point(copy, capsys):
+    record = copy / "unseen" / CORNER / f"{LIB_CELL}.json"
+    data = json.loads(record.read_text())
+    data["missed"] = ["A to Y when no side input, output fall, delay at 1.075 ns, 233.6 fF"]
+    manifest = json.loads(build.manifest_of(record).read_text())
+    build.publish("unseen points", {record: json.dumps(data)}, [dict(item, path=str(record.parent / item["path"]))
+                                                                 for item in manifest["inputs"]],
+                  manifest["checks"], manifest["extraction"])
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", copy) == 1
+    assert f"{LIB_CELL} missed 1 unseen points at {CORNER}, first A to Y" in capsys.readouterr().err
 
 
 def test_unextracted_build_names_the_file_and_stage(tmp_path, capsys):

@@ -21,15 +21,25 @@ def test_draw_is_fixed_and_stratified(points):
         intervals = [_interval(index, value) for value in values]
         assert intervals[-1] == len(index) - 2                   # the last in the last interval
         assert all(interval < len(index) - 2 for interval in intervals[:-1])
+        assert len(set(intervals)) == len(intervals)
         for value, interval in zip(values, intervals):
             share = (value - index[interval]) / (index[interval + 1] - index[interval])
-            assert 0.1 <= share <= 0.4 or 0.6 <= share <= 0.9    # clear of the grid and of the centre
+            assert 0.1 <= share <= 0.9                           # clear of the grid
 
 
-def test_draw_refuses_a_short_index_or_an_unknown_set():
-    with pytest.raises(UnseenError):
-        unseen.draw("cell", "A to Y", "rise", [0.01, 1.5], LOADS)
-    with pytest.raises(UnseenError):
+def test_all_holds_the_ci_points():
+    for arc in ("A to Y when B", "A to Y when !B", "B to Y when A"):
+        small = unseen.draw("cell", arc, "fall", SLEWS, LOADS, "ci")
+        large = unseen.draw("cell", arc, "fall", SLEWS, LOADS, "all")
+        for values, more in zip(small, large):
+            assert set(values) <= set(more)
+
+
+@pytest.mark.parametrize("slews", [[0.01, 1.5], [0.01, 0.1, 1.5]])
+def test_draw_refuses_a_short_index_or_an_unknown_set(slews):
+    with pytest.raises(UnseenError, match="cell A to Y, output rise: index .* has too few intervals"):
+        unseen.draw("cell", "A to Y", "rise", slews, LOADS, "all")
+    with pytest.raises(UnseenError, match="not some"):
         unseen.draw("cell", "A to Y", "rise", SLEWS, LOADS, "some")
 
 

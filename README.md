@@ -89,7 +89,7 @@ A cell whose model misses a sign-off item at a corner is left out of that corner
 
 ### Unseen points
 
-Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name: one slew and one load off the grid, and one slew and one load in the last interval, each kept clear of the grid and of the interval's centre. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. A cell with a point outside the bound is left out of the library, named with its error, and the command exits 1, so that a user's own corner is never written without the check. `axcorner unseen --points all` draws 3 by 3 points, and `make library` runs it. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
+Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name: one slew and one load off the grid, and one slew and one load in the last interval, each between 10 % and 90 % of its interval. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. Each cell's result is a stage output (`build/unseen/CORNER/CELL.json`) that `axcorner liberty` requires, so no library is written without it. A cell with a point outside the bound is left out of the library, named with its error, and the command exits 1. `--unseen all` draws 3 by 3 points, which hold the 2 by 2, and `make library` uses it. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
 
 The plan leaves out only the arc that misses. We leave out its whole cell for now, which `signoff/pending` lists.
 
@@ -139,6 +139,8 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | `axcorner reduce --band 1e9:1e11`, then `axcorner liberty` alone | is stale; rerun the characterisation stage | 1 | test_new_band_stops_liberty_at_characterisation |
 | a library older than its extraction, then `make signoff` | was characterised from another extraction | 1 | test_library_older_than_its_extraction_stops_signoff |
 | a sign-off configuration whose libraries are missing, then `axcorner verify` | no library matches | 1 | test_verify_of_a_bad_configuration_fails |
+| `axcorner liberty` before `axcorner unseen` | is missing; rerun the unseen points stage | 1 | test_library_needs_the_unseen_points_of_every_cell |
+| `axcorner liberty` with a cell that missed an unseen point | missed 1 unseen points | 1 | test_library_refuses_a_cell_that_missed_an_unseen_point |
 | a second writing command on one build folder | is held by process | 1 | test_second_writing_command_names_the_holder |
 | the same after `build/.lock` was deleted by hand | is held by another process | 1 | test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out |
 | a run whose input changes while it runs | an input changed while the run went on | 1 | test_input_changed_during_the_run_stores_nothing |
