@@ -298,7 +298,7 @@ class Lock:
     """Exclusive lock on the build folder itself for one writing command; a second command fails at once.
 
     The holder is named in build/.lock. The lock sits on the folder and not on that file, so deleting the
-    file by hand cannot let a second writer in.
+    file cannot let a second writer in.
     """
 
     def __init__(self, build, command):

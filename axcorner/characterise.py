@@ -38,6 +38,14 @@ def prepare(name, folder, kind, pdk):
     return Cell(name, path, subckt, grids, inputs, outputs, sources, checked.extraction)
 
 
+def timing_job(name, folder, text, sweeps, path, corner, header, pdk=None):
+    """The ngspice run of one timing deck, measured into tables, pin charges and statistics."""
+    return jobs.Job(name=name, folder=folder, command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text},
+                    inputs=[path, kit.models(pdk).parent],
+                    parse=lambda run_folder, stdout: measure.measure(sweeps, stdout, header, corner.vdd),
+                    points=sum(len(sweep.points) for sweep in sweeps))
+
+
 def deck_groups(arcs, grids):
     """Runs of consecutive arcs, as arc indices, whose transients stay within DECK_POINTS a deck."""
     groups, size = [], 0
@@ -133,12 +141,9 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
                                        {name: cell.grids[name] for name in cell.outputs}, header,
                                        {local for local, index in enumerate(group) if index in first.values()}, pdk)
             cell.sweeps += sweeps
-            runs.append(jobs.Job(
-                name=f"char {kit.short_name(cell.name)} {corner.name} {kind} {part}",
-                folder=target / "run" / f"{cell.name}.{part}", command=["ngspice", "-b", "cell.sp"],
-                files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
-                parse=lambda run_folder, stdout, sweeps=sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
-                points=sum(len(sweep.points) for sweep in sweeps)))
+            runs.append(timing_job(f"char {kit.short_name(cell.name)} {corner.name} {kind} {part}",
+                                   target / "run" / f"{cell.name}.{part}", text, sweeps, cell.path, corner, header,
+                                   pdk))
             owners.append((cell, group))
     results, errors = jobs.run_each(runs, count)
     for index, (cell, _) in enumerate(owners):

@@ -5,7 +5,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from pathlib import Path
 
 from . import build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer, unseen
 

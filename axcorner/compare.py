@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from . import build, characterise, deck, extract, header as kit_header, jobs, kit, logic, measure
+from . import build, characterise, deck, extract, header as kit_header, jobs, kit, logic
 
 SPEC_PCT, SPEC_PS = 5.0, 2.0        # the specification's bound, whichever is larger
 TARGET_PCT, TARGET_PS = 2.0, 0.8    # the plan's design target for reduction
@@ -120,12 +120,9 @@ def compare(names, corner, folder, points="sample", count=None, pdk=None):
             for part, grids in enumerate(parts):
                 text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, arcs,
                                            dict(zip(cell.outputs, grids)), header, set(), pdk, smallest)
-                runs.append(jobs.Job(
-                    name=f"compare {kit.short_name(cell.name)} {corner.name} {kind} {part + 1}",
-                    folder=target / "run" / f"{cell.name}.{kind}.{part + 1}", command=["ngspice", "-b", "cell.sp"],
-                    files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
-                    parse=lambda run_folder, stdout, sweeps=sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
-                    points=sum(len(sweep.points) for sweep in sweeps)))
+                runs.append(characterise.timing_job(
+                    f"compare {kit.short_name(cell.name)} {corner.name} {kind} {part + 1}",
+                    target / "run" / f"{cell.name}.{kind}.{part + 1}", text, sweeps, cell.path, corner, header, pdk))
                 plans.append((kind, cell.name, part, arcs, sweeps))
     results = jobs.run(runs, count)
 

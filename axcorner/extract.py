@@ -1,7 +1,6 @@
 import collections
 import json
 import re
-from pathlib import Path
 
 from . import build as build_paths, jobs, kit, netlist, templates
 

@@ -95,11 +95,9 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
             text, sweeps = deck.render(name, cell.subckt, cell.path, kind, corner, arcs,
                                        {output: cell.grids[output] for output in cell.outputs}, header, set(), pdk,
                                        smallest, own)
-            runs.append(jobs.Job(
-                name=f"unseen {kit.short_name(name)} {corner.name} {kind}", folder=target / "run" / f"{name}.{kind}",
-                command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text}, inputs=[cell.path, kit.models(pdk).parent],
-                parse=lambda run_folder, stdout, sweeps=sweeps: measure.measure(sweeps, stdout, header, corner.vdd),
-                points=sum(len(sweep.points) for sweep in sweeps)))
+            runs.append(characterise.timing_job(f"unseen {kit.short_name(name)} {corner.name} {kind}",
+                                                target / "run" / f"{name}.{kind}", text, sweeps, cell.path, corner,
+                                                header, pdk))
             plans.append((name, kind, arcs, sweeps))
     results = jobs.run(runs, count)
 

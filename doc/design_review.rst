@@ -83,7 +83,7 @@ Findings of the plan's review
      - A slow-node star case, a fault using gamma_N, other nets' nodes fixed in SPEF mode, no conductance
        fill-in at gamma = 0.
      - ``tests/test_ticer.py`` covers a gamma = 0 node (C1 C2 / (C1 + C2), no resistor), SPEF mode, and
-       the slow-node star held by 1 Mohm, by hand and in ngspice at 100 GHz
+       the slow-node star held by 1 Mohm, by a hand calculation and in ngspice at 100 GHz
        (``test_slow_node_star_is_the_series_capacitance``). The fault ``slow_rule_gamma`` of
        ``signoff/axcorner.toml`` fails that test.
    * - R10
@@ -301,14 +301,14 @@ ones below were fixed, each with its test. The rest are listed after the table.
    * - An extraction and its manifest copied into ``build/reduce/`` were characterised as a reduction.
      - A manifest must be written by the stage of the folder it sits in.
      - ``test_output_copied_into_another_stage_folder_stops``
-   * - A stored run's raw output, edited by hand, was parsed into a published table.
+   * - A stored run's raw output, edited outside axcorner, was parsed into a published table.
      - The run folder keeps the output's digest, and an output that differs is run again.
      - ``test_stored_output_edited_after_the_run_runs_again``
    * - Under a moved kit with an edited schematic, header or model file, later stages ran on, because
        the manifests held the old kit's absolute paths.
      - Kit files are recorded by their path in the kit and compared with the present kit's files.
      - ``test_edited_kit_file_makes_its_stage_stale``, ``test_moved_kit_with_the_same_files_is_accepted``
-   * - With ``build/.lock`` deleted by hand, a second writer ran beside the first.
+   * - With ``build/.lock`` deleted outside axcorner, a second writer ran beside the first.
      - The lock is taken on the build folder itself, and ``.lock`` only names the holder.
      - ``test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out``
    * - Manifests with a field of the wrong form, a sign-off configuration or CI sample with a mistyped
@@ -371,3 +371,56 @@ faults were found.
      - low
      - ``axcorner ci`` compares at every corner of ``ci/sample.toml``.
      - ``make test``
+
+Review of the cells, the deck split and the unseen points
+---------------------------------------------------------
+
+Adding mux2i_4 and nand2_1, splitting large cells' decks, taking the pin charge over longer runs and
+the unseen-point stage were worked through by a reviewer who had only the plan, the list of changes and
+the code of commit b945268. The deck split held for cells of 1, 4, 5 and 18 arcs and for fa_2's two
+grids, and the longer charge runs held on nand2_1 at three corners (within 0.14 % of each other and
+0.12 % of the second simulation). Six faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - The unseen draw kept clear of interval centres, where bilinear interpolation errs most, and
+       passed clkinv_8 at tt_025C_1v80, which misses by 7.5 % at the centre of the last slew interval.
+     - high
+     - Each point lies anywhere from 10 % to 90 % of its interval.
+     - ``test_draw_is_fixed_and_stratified``; with it four cells miss at tt_025C_1v80 and two at
+       tt_105C_1v70, each listed in ``signoff/pending``.
+   * - U2
+     - The 3 by 3 set was a separate draw, so a cell could pass the CI set and miss the larger one, and
+       ``make library`` ran the larger set after the library was written.
+     - high
+     - The larger set holds the smaller one, and ``make library`` runs ``axcorner run --unseen all``.
+     - ``test_all_holds_the_ci_points``
+   * - U3
+     - ``axcorner liberty`` wrote a library with no unseen check, mux2i_4 included.
+     - medium
+     - Each cell's unseen result is a stage output that ``liberty`` requires and ``verify`` follows.
+     - ``test_library_needs_the_unseen_points_of_every_cell``,
+       ``test_library_refuses_a_cell_that_missed_an_unseen_point``
+   * - U4
+     - With seven cells CI would take about 111 core-minutes or more, over 45 minutes on 2 cores.
+     - medium
+     - Not fixed. fa_2 and xnor3_1 stay out of CI, and the 2-core time is not measured yet.
+     - ``signoff/pending``
+   * - U5
+     - A withheld cell was still characterised, so its failure stopped the run.
+     - low
+     - Only the kept cells are characterised.
+     - ``make test``
+   * - U6
+     - A short index raised a Python error that named no cell.
+     - low
+     - The draw checks the index and names the cell, arc and edge.
+     - ``test_draw_refuses_a_short_index_or_an_unknown_set``

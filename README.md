@@ -142,7 +142,7 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | `axcorner liberty` before `axcorner unseen` | is missing; rerun the unseen points stage | 1 | test_library_needs_the_unseen_points_of_every_cell |
 | `axcorner liberty` with a cell that missed an unseen point | missed 1 unseen points | 1 | test_library_refuses_a_cell_that_missed_an_unseen_point |
 | a second writing command on one build folder | is held by process | 1 | test_second_writing_command_names_the_holder |
-| the same after `build/.lock` was deleted by hand | is held by another process | 1 | test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out |
+| the same after `build/.lock` was deleted outside axcorner | is held by another process | 1 | test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out |
 | a run whose input changes while it runs | an input changed while the run went on | 1 | test_input_changed_during_the_run_stores_nothing |
 | a stored run under a tightened parse limit | the limit's own message | 1 | test_stored_output_is_parsed_again_under_a_tighter_limit |
 | `nan` or `inf` for a threshold in the kit header | not a finite number | 1 | test_threshold_that_is_not_finite_fails |
