@@ -93,6 +93,10 @@ Every `axcorner run` and `validate` ends with the unseen points of every arc and
 
 The plan leaves out only the arc that misses. We leave out its whole cell for now, which `signoff/pending` lists.
 
+### Liberty sample
+
+`lib/` holds the libraries of both CI corners as the CI sample writes them, and each names its command in its `comment`. The sign-off run's rebuilt check (`[[rebuilt]]` in `signoff/axcorner.toml`) holds them to the libraries that the run has just rebuilt, within 1 % or 0.5 ps. After a change that moves a table, copy the rebuilt libraries from `build/validate/tt_025C_1v80/` and `build/lib/tt_105C_1v70/` into `lib/` and commit them.
+
 ### Not built yet
 
 Grid refinement, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`, and so are fa_2 and xnor3_1.
