@@ -378,8 +378,8 @@ Review of the cells, the deck split and the unseen points
 Adding mux2i_4 and nand2_1, splitting large cells' decks, taking the pin charge over longer runs and
 the unseen-point stage were worked through by a reviewer who had only the plan, the list of changes and
 the code of commit b945268. The deck split held for cells of 1, 4, 5 and 18 arcs and for fa_2's two
-grids, and the longer charge runs held on nand2_1 at three corners (within 0.14 % of each other and
-0.12 % of the second simulation). Six faults were found.
+grids, and the longer charge runs held on nand2_1 at three corners. That reviewer's runs are not kept,
+so their figures are left out below. Six faults were found.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +392,7 @@ grids, and the longer charge runs held on nand2_1 at three corners (within 0.14 
      - test or run
    * - U1
      - The unseen draw kept clear of interval centres, where bilinear interpolation errs most, and
-       passed clkinv_8 at tt_025C_1v80, which misses by 7.5 % at the centre of the last slew interval.
+       passed clkinv_8 at tt_025C_1v80, which misses the bound at the centre of the last slew interval.
      - high
      - Each point lies anywhere from 10 % to 90 % of its interval.
      - ``test_draw_is_fixed_and_stratified``; with it four cells miss at tt_025C_1v80 and two at
@@ -410,7 +410,8 @@ grids, and the longer charge runs held on nand2_1 at three corners (within 0.14 
      - ``test_library_needs_the_unseen_points_of_every_cell``,
        ``test_library_refuses_a_cell_that_missed_an_unseen_point``
    * - U4
-     - With seven cells CI would take about 111 core-minutes or more, over 45 minutes on 2 cores.
+     - With seven cells CI would take longer than the 45 minutes budgeted on 2 cores, by the reviewer's
+       estimate from the probe's run times.
      - medium
      - Not fixed. fa_2 and xnor3_1 stay out of CI, and the 2-core time is not measured yet.
      - ``signoff/pending``

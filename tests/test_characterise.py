@@ -29,3 +29,9 @@ def test_merged_statistics_add_up():
     assert total["transients"] == 14 and total["retries"] == 1
     assert total["stop_s"] == pytest.approx(3e-9) and total["settle_s"] == pytest.approx(1.5e-9)
     assert [item["arc"] for item in total["half_step"]] == ["a", "b"]
+
+
+def test_a_deck_fills_up_to_exactly_its_points():
+    # 100 transients an arc: four make 400, which fits, and a fifth starts a deck
+    grids = {"Y": ([0.01] * 5, [0.0005] * 10)}
+    assert characterise.deck_groups(_arcs(["Y"] * 5), grids) == [[0, 1, 2, 3], [4]]
