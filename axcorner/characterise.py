@@ -24,6 +24,7 @@ class Cell:
     arcs: list = field(default_factory=list)
     sweeps: list = field(default_factory=list)
     tables: dict = None         # arc index to its four tables
+    own: dict = None            # (arc index, edge) to the (slews, loads) of its tables
     capacitance: dict = None    # input pin to {edge: pF}
 
 
@@ -46,12 +47,11 @@ def timing_job(name, folder, text, sweeps, path, corner, header, pdk=None):
                     points=sum(len(sweep.points) for sweep in sweeps))
 
 
-def deck_groups(arcs, grids):
-    """Runs of consecutive arcs, as arc indices, whose transients stay within DECK_POINTS a deck."""
+def deck_groups(sizes):
+    """Runs of consecutive arcs, as arc indices, whose transients (sizes, an arc's each) stay within
+    DECK_POINTS a deck."""
     groups, size = [], 0
-    for index, arc in enumerate(arcs):
-        slews, loads = grids[arc.output]
-        points = 2 * len(slews) * len(loads)
+    for index, points in enumerate(sizes):
         if not groups or size + points > DECK_POINTS:
             groups.append([])
             size = 0
@@ -79,6 +79,32 @@ def _capacitance(cell, charges):
     return {pin: found[pin] for pin in cell.inputs}
 
 
+def arc_grids(cell, grids):
+    """(arc index, edge) to (slews, loads): the kit's grid of the arc's output, or the arc's own.
+
+    grids maps an arc's title to {edge: (slews, loads)}; None means the kit's grids. A refined grid
+    must keep the kit's end points, so that the output limits stay the kit's.
+    """
+    found = {}
+    for index, arc in enumerate(cell.arcs):
+        kit_grid = cell.grids[arc.output]
+        for edge in ("rise", "fall"):
+            if grids is None:
+                found[(index, edge)] = kit_grid
+                continue
+            if arc.title not in grids or edge not in grids[arc.title]:
+                raise measure.MeasureError(f"{cell.name}: the grids give no {edge} grid for {arc.title}; "
+                                           "refine this corner with axcorner refine or use the kit's grids")
+            slews, loads = (list(axis) for axis in grids[arc.title][edge])
+            for axis, kit_axis, what in ((slews, kit_grid[0], "slew"), (loads, kit_grid[1], "load")):
+                if (len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:]))
+                        or not set(kit_axis) <= set(axis) or (axis[0], axis[-1]) != (kit_axis[0], kit_axis[-1])):
+                    raise measure.MeasureError(f"{cell.name} {arc.title}, output {edge}: the {what} grid {axis} "
+                                               f"does not hold the kit's {kit_axis} in increasing order")
+            found[(index, edge)] = (slews, loads)
+    return found
+
+
 def _record(cell, corner, kind, stats, second):
     return {
         "cell": cell.name,
@@ -89,18 +115,23 @@ def _record(cell, corner, kind, stats, second):
         "outputs": {name: {"function": logic.function(cell.inputs, cell.truth[name]),
                            "index_1": cell.grids[name][0], "index_2": cell.grids[name][1]} for name in cell.outputs},
         "arcs": [{"output": arc.output, "pin": arc.pin, "when": arc.when, "sense": arc.sense,
+                  "index": {edge: {"index_1": cell.own[(index, edge)][0], "index_2": cell.own[(index, edge)][1]}
+                            for edge in ("rise", "fall")},
                   "tables": cell.tables[index]} for index, arc in enumerate(cell.arcs)],
         "stats": stats,
     }
 
 
-def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, validate=False):
+def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, validate=False, grids=None,
+                 target=None):
     """Writes build/char/CORNER/CELL.json (or build/validate/char/...) for every cell that passes.
 
-    A cell that fails leaves the others to be written, and the failures are raised together at the end.
+    grids maps a cell to its arcs' grids (see arc_grids), and must name every cell; None gives every
+    cell the kit's grids. target replaces the folder, as the refinement's rounds do. A cell that fails leaves the
+    others to be written, and the failures are raised together at the end.
     """
     header = kit_header.read_header()
-    target = build.char_dir(folder, corner, validate)
+    target = target or build.char_dir(folder, corner, validate)
     target.mkdir(parents=True, exist_ok=True)
     cells = [prepare(name, folder, kind, pdk) for name in names]
     failed = {}
@@ -124,7 +155,11 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
         try:
             cell.truth = logic.table(result, cell.inputs, cell.outputs)
             cell.arcs = logic.arcs(cell.inputs, cell.outputs, cell.truth)
-        except logic.LogicError as error:
+            if grids is not None and cell.name not in grids:
+                raise measure.MeasureError(f"{cell.name}: the grids name no such cell at {corner.name}; refine it "
+                                           "with axcorner refine or use the kit's grids")
+            cell.own = arc_grids(cell, None if grids is None else grids[cell.name])
+        except (logic.LogicError, measure.MeasureError) as error:
             failed[cell.name] = f"{cell.name}: {error}"
             continue
         cells.append(cell)
@@ -135,11 +170,16 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
         first = {}
         for index, arc in enumerate(cell.arcs):
             first.setdefault(arc.pin, index)
-        for part, group in enumerate(deck_groups(cell.arcs, cell.grids), 1):
+        sizes = [sum(len(cell.own[(index, edge)][0]) * len(cell.own[(index, edge)][1]) for edge in ("rise", "fall"))
+                 for index in range(len(cell.arcs))]
+        for part, group in enumerate(deck_groups(sizes), 1):
             arcs = [cell.arcs[index] for index in group]
+            own = {(local, edge): (*cell.own[(index, edge)], None)
+                   for local, index in enumerate(group) for edge in ("rise", "fall")}
             text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, arcs,
                                        {name: cell.grids[name] for name in cell.outputs}, header,
-                                       {local for local, index in enumerate(group) if index in first.values()}, pdk)
+                                       {local for local, index in enumerate(group) if index in first.values()}, pdk,
+                                       own=own)
             cell.sweeps += sweeps
             runs.append(timing_job(f"char {kit.short_name(cell.name)} {corner.name} {kind} {part}",
                                    target / "run" / f"{cell.name}.{part}", text, sweeps, cell.path, corner, header,

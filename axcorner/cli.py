@@ -1,16 +1,20 @@
 import argparse
 import glob
+import json
 import shlex
 import subprocess
 import sys
 import time
 import tomllib
+from pathlib import Path
 
-from . import build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, ticer, unseen
+from . import (build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, refine,
+               ticer, unseen)
 
 DEFAULT_CORNER = "tt_105C_1v70"
 DEFAULT_BAND = "1e7:1e11"
 DEFAULT_MAX_DEGREE = 8
+DEFAULT_GRIDS = "grids/sky130_fd_sc_hd.json"
 
 
 def _cells(arguments):
@@ -25,14 +29,28 @@ def _cells(arguments):
 
 
 def _withheld(arguments, cells):
-    names = [kit.full_name(name.strip()) for name in (arguments.withhold or "").split(",") if name.strip()]
-    stray = [name for name in names if name not in cells]
-    if stray:
-        raise ValueError(f"--withhold names {', '.join(stray)}, which is not among the cells")
+    """Withheld cells, the cells kept, and withheld arcs as {cell: {arc title}}.
+
+    --withhold names a cell, or an arc as CELL/TITLE, such as nand2_1/A to Y when B.
+    """
+    names, arcs = [], {}
+    for entry in (arguments.withhold or "").split(","):
+        if not entry.strip():
+            continue
+        name, slash, title = entry.strip().partition("/")
+        name = kit.full_name(name.strip())
+        if name not in cells:
+            raise ValueError(f"--withhold names {name}, which is not among the cells")
+        if slash and not title.strip():
+            raise ValueError(f"--withhold names {entry.strip()!r}, an arc with no title")
+        if title.strip():
+            arcs.setdefault(name, set()).add(title.strip())
+        else:
+            names.append(name)
     kept = [cell for cell in cells if cell not in names]
     if not kept:
         raise ValueError("every cell is withheld, so the library would be empty")
-    return names, kept
+    return names, kept, arcs
 
 
 def _corner(text):
@@ -68,34 +86,76 @@ def command_reduce(arguments):
     return 0
 
 
+def _grids(arguments, corner, cells):
+    """The committed grids of the cells at the corner, or None for --grids kit."""
+    if arguments.grids == "kit":
+        return None
+    return refine.read(arguments.grids, corner, cells)
+
+
 def command_characterise(arguments):
     corner, _ = _corner(arguments.corner)
-    characterise.characterise(_cells(arguments), corner, arguments.build, arguments.netlist, arguments.jobs,
-                         validate=corners.shipped(corner) is not None)
+    cells = _cells(arguments)
+    characterise.characterise(cells, corner, arguments.build, arguments.netlist, arguments.jobs,
+                              validate=corners.shipped(corner) is not None, grids=_grids(arguments, corner, cells))
     return 0
 
 
-def _library(arguments, corner, note, validate, kept):
+def _commit():
+    """The checkout's commit, as git describe gives it, for the grids file to name its run."""
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    except OSError:
+        return "not in a git checkout"
+    return found.stdout.strip() if found.returncode == 0 else "not in a git checkout"
+
+
+def command_refine(arguments):
+    corner, _ = _corner(arguments.corner)
+    cells = _cells(arguments)
+    validate = corners.shipped(corner) is not None
+    grids, start, rounds = refine.refine(cells, corner, arguments.build, arguments.jobs, validate=validate)
+    command = f"axcorner refine --corner {corner.name}" + (f" --cells {arguments.cells}" if arguments.cells else "")
+    extraction = {cell: build.read(build.netlist(arguments.build, cell, "reduced")).extraction for cell in cells}
+    text = refine.report(rounds, start, grids, corner, f"{command} at commit {_commit()}")
+    build.write_file(Path(arguments.build) / "refine" / f"report.{corner.name}.md", text)
+    path = Path(arguments.grids)
+    previous = None
+    if path.exists():
+        try:
+            previous = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise refine.RefineError(f"{path} is not JSON: {error}") from None
+    path.parent.mkdir(parents=True, exist_ok=True)
+    build.write_file(path, refine.document(grids, rounds, corner, command, _commit(), previous, extraction))
+    print(text)
+    print(path)
+    return 0
+
+
+def _library(arguments, corner, note, validate, kept, arcs=None):
     command = f"axcorner {'validate' if validate else 'run'} --corner {corner.name}"
     if sys.argv[0].endswith("axcorner"):
         command = "axcorner " + " ".join(sys.argv[1:])
-    return liberty.library(kept, corner, arguments.build, validate, command, [note] if note else [])
+    return liberty.library(kept, corner, arguments.build, validate, command, [note] if note else [], arcs)
 
 
 def command_liberty(arguments):
     corner, note = _corner(arguments.corner)
-    _, kept = _withheld(arguments, _cells(arguments))
-    print(_library(arguments, corner, note, corners.shipped(corner) is not None, kept))
+    _, kept, arcs = _withheld(arguments, _cells(arguments))
+    print(_library(arguments, corner, note, corners.shipped(corner) is not None, kept, arcs))
     return 0
 
 
-def _report(path, corner, note, cells, reduced, library, seconds, command, withheld=()):
+def _report(path, corner, note, cells, reduced, library, seconds, command, withheld=(), arcs=()):
     lines = [f"# axcorner run at {corner.name}", "",
              f"Command: `{command}`. Library: `{library}`. Wall time {seconds:.0f} s.", ""]
     if note:
         lines += [f"Note: {note}.", ""]
     if withheld:
         lines += [f"Left out of the library: {', '.join(kit.short_name(cell) for cell in withheld)}.", ""]
+    if arcs:
+        lines += [f"Arcs left out of the library: {'; '.join(arcs)}.", ""]
     lines += ["| cell | nodes before | nodes after |", "|---|---|---|"]
     for cell in cells:
         stats = reduced[cell]
@@ -111,13 +171,14 @@ def _every_stage(arguments, validate):
     if not validate:
         corners.refuse_shipped(corner)
     cells = _cells(arguments)
-    withheld, kept = _withheld(arguments, cells)
+    withheld, kept, withheld_arcs = _withheld(arguments, cells)
     ticer.parse_band(arguments.band)
 
     started = time.monotonic()
     extract.extract(cells, arguments.build, arguments.jobs)
     reduced = _reduce(arguments, cells)
-    characterise.characterise(kept, corner, arguments.build, "reduced", arguments.jobs, validate=validate)
+    written = characterise.characterise(kept, corner, arguments.build, "reduced", arguments.jobs, validate=validate,
+                                        grids=_grids(arguments, corner, kept))
 
     # a cell with an unseen point outside the bound is left out of the library, and the run says so
     points = arguments.unseen
@@ -127,23 +188,35 @@ def _every_stage(arguments, validate):
                                  f"--unseen {points}")
     build.write_file(build.unseen_dir(arguments.build, corner, validate) / f"report.{points}.md", text)
     print(text + "".join(f"\n{miss}" for miss in misses))
-    missed = [cell for cell in kept if any(item.ratio > 1 for item in found[cell])]
-    kept = [cell for cell in kept if cell not in missed]
+    # an arc that misses is left out alone; a cell goes whole when a pin would lose its last arc to an output
+    missed = {cell: sorted({item.arc for item in found[cell] if item.ratio > 1}) for cell in kept}
+    unexpected = {cell: [arc for arc in arcs if arc not in withheld_arcs.get(cell, ())]
+                  for cell, arcs in missed.items()}
+    passing = {cell: sorted(withheld_arcs.get(cell, set()) - set(missed[cell])) for cell in kept}
+    arcs = {cell: set(missed[cell]) | withheld_arcs.get(cell, set()) for cell in kept}
+    gone = [cell for cell in kept if liberty.bare_pins(written[cell]["arcs"], arcs[cell])]
+    kept = [cell for cell in kept if cell not in gone]
     if not kept:
         print(f"error: every cell missed an unseen point at {corner.name}, so no library was written",
               file=sys.stderr)
         return 1
+    arcs = {cell: arcs[cell] for cell in kept}
+    left_arcs = [f"{kit.short_name(cell)} {arc}" for cell in kept for arc in sorted(arcs[cell])]
 
-    library = _library(arguments, corner, note, validate, kept)
+    library = _library(arguments, corner, note, validate, kept, arcs)
     seconds = time.monotonic() - started
     _report(library.parent / "report.md", corner, note, cells, reduced, library, seconds,
-            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", withheld + missed)
+            f"axcorner {'validate' if validate else 'run'} --corner {corner.name}", withheld + gone, left_arcs)
     print(library)
-    if missed:
-        print(f"error: left out of the library for unseen points outside tolerance: "
-              f"{', '.join(kit.short_name(cell) for cell in missed)}", file=sys.stderr)
-        return 1
-    return 0
+    failed = [f"{kit.short_name(cell)} ({', '.join(arcs)})" for cell, arcs in unexpected.items() if arcs]
+    if failed:
+        print(f"error: left out of the library for unseen points outside tolerance: {'; '.join(failed)}",
+              file=sys.stderr)
+    stale = [f"{kit.short_name(cell)} ({', '.join(arcs)})" for cell, arcs in passing.items() if arcs]
+    if stale:
+        print(f"error: withheld arcs that pass their unseen points, whose withholding and pending rows go: "
+              f"{'; '.join(stale)}", file=sys.stderr)
+    return 1 if failed or stale else 0
 
 
 def command_run(arguments):
@@ -257,6 +330,8 @@ def parser():
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
     characterisation = add("characterise", command_characterise, "simulate every arc", corner=True)
     characterisation.add_argument("--netlist", choices=characterise.NETLISTS, default="reduced")
+    refinement = add("refine", command_refine, "probe every grid interval and add points where the table misses; "
+                     "writes the grids file", corner=True)
     comparison = add("compare", command_compare, "reduced against full netlists at the same points", corner=True)
     comparison.add_argument("--points", choices=compare.POINTS, default="sample",
                             help="sample: the smallest-load row and the four grid corners (default)")
@@ -278,10 +353,15 @@ def parser():
     ci = add("ci", command_ci, "build the CI sample: every cell and corner that ci/sample.toml names", cells=False)
     ci.add_argument("sample", nargs="?", default="ci/sample.toml")
     for sub in (library, run, validate):
-        sub.add_argument("--withhold", default=None, help="comma-separated cells to leave out of the library")
+        sub.add_argument("--withhold", default=None, help="comma-separated cells, or arcs as CELL/TITLE, to leave out of the library")
     for sub in (run, validate, ci):
         sub.add_argument("--unseen", choices=sorted(unseen.SETS), default="ci",
                          help="unseen points an arc and edge: ci, 2 by 2 (default), or all, 3 by 3")
+    for sub in (characterisation, run, validate, ci):
+        sub.add_argument("--grids", default=DEFAULT_GRIDS,
+                         help=f"the refined grids (default {DEFAULT_GRIDS}), or kit for the kit's grids")
+    refinement.add_argument("--grids", default=DEFAULT_GRIDS, help=f"grids file to write (default {DEFAULT_GRIDS}); "
+                            "the other corners' entries are kept")
     for sub in (reduce, run, validate, ci):
         sub.add_argument("--band", default=DEFAULT_BAND, help=f"F_LO:F_HI in Hz (default {DEFAULT_BAND})")
         sub.add_argument("--max-degree", type=_count, default=DEFAULT_MAX_DEGREE)
@@ -348,7 +428,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            compare.CompareError, unseen.UnseenError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
+            compare.CompareError, unseen.UnseenError, refine.RefineError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

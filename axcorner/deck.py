@@ -5,6 +5,9 @@ from . import kit, logic, templates
 
 START = 10e-12                  # input edge start, after the operating point
 STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or the output transition
+# Under an input ramp this many times longer than the output transition, the output's edge is steepest
+# around its 50 % crossing, and the step is halved again (mux2i_4 at 1.5 ns and 0.5 fF was 0.4 ps late).
+SLOW_RAMP = 4
 MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
 SETTLE = 0.01                   # share of the supply within which an output has settled
 FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
@@ -31,6 +34,7 @@ class Point:
     estimate: str = ""
     retries: int = RETRIES
     step: str = ""
+    slow: str = ""              # deck condition under which the step is halved
 
     @property
     def t1(self):
@@ -104,6 +108,7 @@ def _estimate(point, grid, previous, slews, loads):
     else:
         point.estimate = f"$need_{near}"
     point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
+    point.slow = f"{_number(point.ramp)} > {SLOW_RAMP} * $slew_{near}"
 
 
 def half_step_points(rows, columns):
@@ -118,17 +123,19 @@ def thresholds(header, edge):
             getattr(header, f"slew_upper_threshold_pct_{edge}") / 100)
 
 
-def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None):
+def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_own=False):
     """Every arc, edge and grid point in deck order, with the neighbour each estimate comes from.
 
     An output that is not measured carries its smallest load, which is the first of its grid unless
     smallest gives it. own gives an arc and edge, as (arc index, edge), a grid of its own with the output
     transition (ns) expected at each point. The points of such a grid lie far apart, so each may double
     its stop as a first point does, and its step follows its own ramp and expected transition rather
-    than a neighbour's.
+    than a neighbour's. With only_own, an arc and edge that own does not name is left out.
     """
     own = own or {}
     smallest = smallest or {output: grids[output][1][0] for output in grids}
+    # The previous sweep of the same output and edge lends its needs point by point only when it has
+    # the same grid; a refined grid of another shape starts afresh, as a deck's first sweep does.
     derate = header.slew_derate_from_library
     found = []
     count = 0
@@ -136,7 +143,10 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None):
     for index, arc in enumerate(arcs):
         others = {output: smallest[output] for output in grids if output != arc.output}
         for edge in ("rise", "fall"):
+            if only_own and (index, edge) not in own:
+                continue
             slews, loads, expected = own.get((index, edge), (*grids[arc.output], None))
+            charge_slew = grids[arc.output][0][2]
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
             _, low, high = thresholds(header, "rise" if rising_input else "fall")
             sweep = Sweep(arc=index, title=f"{arc.title}, output {edge}", pin=arc.pin, output=arc.output,
@@ -150,26 +160,33 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None):
                     point = Point(id=count, arc=index, edge=edge, row=row, column=column, slew=slew, load=load,
                                   ramp=slew * 1e-9 * derate / (high - low))
                     count += 1
-                    point.charge = index in charge_arcs and row == 2 and column == 0
-                    _estimate(point, grid, previous.get((arc.output, edge)), slews, loads)
+                    # the kit's third slew, which every refined grid keeps
+                    point.charge = index in charge_arcs and slew == charge_slew and column == 0
+                    before = previous.get((arc.output, edge))
+                    _estimate(point, grid, before[2] if before and before[:2] == (slews, loads) else None,
+                              slews, loads)
                     if expected is not None:
                         point.retries = FIRST_RETRIES
-                        point.step = f"{_number(min(point.ramp, expected[row][column] * 1e-9))} / {STEPS_PER_EDGE}"
+                        transition = expected[row][column] * 1e-9
+                        split = STEPS_PER_EDGE * (2 if point.ramp > SLOW_RAMP * transition else 1)
+                        point.step = f"{_number(min(point.ramp, transition))} / {split}"
+                        point.slow = ""
                     grid[-1].append(point)
                     sweep.points.append(point)
             if index == 0:
                 for row, column in half_step_points(len(slews), len(loads)):
                     grid[row][column].half = True
-            previous[(arc.output, edge)] = grid
+            previous[(arc.output, edge)] = (slews, loads, grid)
             found.append(sweep)
     return found
 
 
-def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None, smallest=None, own=None):
+def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None, smallest=None, own=None,
+           only_own=False):
     inputs = [port for port in subckt.ports if port not in logic.SUPPLIES and port not in grids]
     vdd = corner.vdd
     smallest = smallest or {output: grids[output][1][0] for output in grids}
-    found = sweeps(arcs, grids, header, charge_arcs, vdd, smallest, own)
+    found = sweeps(arcs, grids, header, charge_arcs, vdd, smallest, own, only_own)
     context = {
         "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
         "netlist": str(Path(path).resolve()), "inputs": inputs,
@@ -200,6 +217,6 @@ def _view(sweep, vdd, header):
                                                      else 1 - header.input_threshold_pct_fall / 100)),
             "load": _number(point.load * 1e-12),
             "ramp": _number(point.ramp), "estimate": point.estimate,
-            "step": point.step, "charge": point.charge, "half": point.half, "retries": point.retries,
+            "step": point.step, "slow": point.slow, "charge": point.charge, "half": point.half, "retries": point.retries,
         } for point in sweep.points],
     }

@@ -13,6 +13,8 @@ CELLS = [
     "sky130_fd_sc_hd__o2bb2ai_1",
     "sky130_fd_sc_hd__mux2i_4",
     "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__fa_2",
+    "sky130_fd_sc_hd__xnor3_1",
 ]
 
 

@@ -1,6 +1,6 @@
 import math
 
-from . import build as build_paths, header as kit_header, kit
+from . import build as build_paths, header as kit_header, kit, logic
 from .liberty_reader import LibertyError
 
 TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
@@ -71,6 +71,15 @@ def _table(writer, kind, values, slews, loads):
     writer.close()
 
 
+def _index(arc, kind):
+    """The index_1 and index_2 of one table: an arc's rise tables share one grid, its fall tables another."""
+    edge = "rise" if "rise" in kind else "fall"
+    index = arc.get("index", {}).get(edge)
+    if not index:
+        raise LibertyError(f"{arc['pin']} to {arc['output']}: no {edge} grid for {kind}")
+    return index
+
+
 def _cell(writer, data, area, output_limit):
     cell = data["cell"]
     writer.open(f'cell ("{cell}")')
@@ -99,7 +108,7 @@ def _cell(writer, data, area, output_limit):
         writer.close()
 
     for output, grid in data["outputs"].items():
-        slews, loads = grid["index_1"], grid["index_2"]
+        loads = grid["index_2"]
         writer.open(f'pin ("{output}")')
         writer.attribute("direction", "output")
         writer.attribute("function", grid["function"], quoted=True)
@@ -119,7 +128,8 @@ def _cell(writer, data, area, output_limit):
             for kind in TABLES:
                 if kind not in arc["tables"]:
                     raise LibertyError(f"{cell} {arc['pin']} to {output}: no {kind}")
-                _table(writer, kind, arc["tables"][kind], slews, loads)
+                index = _index(arc, kind)
+                _table(writer, kind, arc["tables"][kind], index["index_1"], index["index_2"])
             writer.close()
         writer.close()
     writer.close()
@@ -161,8 +171,8 @@ def render(cells, corner, command, notes=(), header=None):
     for name, level in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
         writer.line(f'voltage_map ("{name}", {number(level)});')
 
-    shapes = sorted({(len(output["index_1"]), len(output["index_2"])) for data in cells
-                     for output in data["outputs"].values()})
+    shapes = sorted({(len(index["index_1"]), len(index["index_2"])) for data in cells for arc in data["arcs"]
+                     for index in (_index(arc, "cell_rise"), _index(arc, "cell_fall"))})
     for rows, columns in shapes:
         writer.open(f'lu_table_template ("delay_template_{rows}x{columns}")')
         writer.attribute("variable_1", "input_net_transition")
@@ -179,10 +189,24 @@ def render(cells, corner, command, notes=(), header=None):
     return writer.text()
 
 
-def library(cells, corner, build, validate, command, notes=()):
-    """Writes the Liberty of the cells from their checked characterisations; returns its path."""
+def bare_pins(arcs, leave):
+    """(pin, output) pairs that would have no arc left once the arcs titled in leave are left out."""
+    pairs = {}
+    for arc in arcs:
+        pairs.setdefault((arc["pin"], arc["output"]), []).append(logic.arc_of(arc).title)
+    return sorted(pair for pair, titles in pairs.items() if set(titles) <= set(leave))
+
+
+def library(cells, corner, build, validate, command, notes=(), withheld_arcs=None):
+    """Writes the Liberty of the cells from their checked characterisations; returns its path.
+
+    An arc that missed an unseen point, or that withheld_arcs ({cell: {arc title}}) names, is left out
+    and the library's comment says so. A cell that would keep no arc from a pin to an output cannot go
+    in, because STA would drop the paths through that pin without a warning.
+    """
+    withheld_arcs = withheld_arcs or {}
     folder = build_paths.char_dir(build, corner, validate)
-    found, sources, extraction = [], [], {}
+    found, sources, extraction, left_out = [], [], {}, []
     for cell in cells:
         checked = build_paths.read(folder / f"{cell}.json")
         data = checked.json()
@@ -190,18 +214,34 @@ def library(cells, corner, build, validate, command, notes=()):
         if made != corner.name:
             raise build_paths.StageError(f"{checked.path} was characterised at {made}, not {corner.name}; "
                                          f"{build_paths.rerun(checked.path)}")
-        found.append(data)
-        sources.append(checked.record)
-        extraction[cell] = checked.extraction
         passed = build_paths.read(build_paths.unseen_dir(build, corner, validate) / f"{cell}.json")
-        missed = passed.json()["missed"]
-        if missed:
-            raise build_paths.StageError(f"{cell} missed {len(missed)} unseen points at {corner.name}, first "
-                                         f"{missed[0]}, so it cannot go into the library; leave it out with --withhold")
-        sources.append(passed.record)
+        record = passed.json()
+        missed = record.get("arcs_missed")
+        if not isinstance(missed, list) or bool(missed) != bool(record.get("missed")):
+            raise build_paths.StageError(f"{passed.path} does not name the arcs of its missed points; "
+                                         f"{build_paths.rerun(passed.path)}")
+        leave = set(missed) | set(withheld_arcs.get(cell, ()))
+        titles = [logic.arc_of(arc).title for arc in data["arcs"]]
+        stray = sorted(leave - set(titles))
+        if stray:
+            raise build_paths.StageError(f"{cell} has no arc {stray[0]} at {corner.name}")
+        bare = bare_pins(data["arcs"], leave)
+        if bare:
+            first = record["missed"][0] if record.get("missed") else "none, the arcs are withheld"
+            raise build_paths.StageError(f"{cell} would keep no arc from {bare[0][0]} to {bare[0][1]} at "
+                                         f"{corner.name} (missed {len(record['missed'])} unseen points, first "
+                                         f"{first}), so it cannot go into the library; leave it out with --withhold")
+        data = dict(data, arcs=[arc for arc, title in zip(data["arcs"], titles) if title not in leave])
+        left_out += [f"{kit.short_name(cell)} {title}" for title in titles if title in leave]
+        found.append(data)
+        sources += [checked.record, passed.record]
+        extraction[cell] = checked.extraction
+    if left_out:
+        notes = [*notes, "left out for unseen points outside 5 % or 2 ps, or withheld: " + "; ".join(left_out)]
     text = render(found, corner, command, notes)
     target = build_paths.lib_dir(build, corner, validate) / file_name(corner)
     sources += [build_paths.kit_input(kit.header_liberty()), build_paths.kit_input(kit.lef())]
     build_paths.publish("liberty", {target: text}, inputs=sources, checks=["tables complete and finite"],
-                        extraction=extraction, parameters={"corner": corner.name, "cells": list(cells)})
+                        extraction=extraction, parameters={"corner": corner.name, "cells": list(cells),
+                                                           "arcs left out": left_out})
     return target

@@ -29,6 +29,18 @@ class Arc:
         return f"{self.pin} to {self.output} when {state}"
 
 
+def side_of(when):
+    """((pin, level), ...) of a when string such as A&!B; empty for no side input."""
+    if not when:
+        return ()
+    return tuple((term.lstrip("!"), 0 if term.startswith("!") else 1) for term in when.split("&"))
+
+
+def arc_of(record):
+    """The Arc of an arc as a characterisation record holds it."""
+    return Arc(record["output"], record["pin"], side_of(record["when"]), record["sense"])
+
+
 def vectors(inputs):
     return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 # rows that may stand
 UNBUILT = ("own:cells:*", "own:reducer:*", "own:faults:*", "own:build:*", "own:corners:*")
-LEFT_OUT = "axcorner:liberty:*/present"
+# a cell left out of a corner's library, and an arc as own:arcs:CELL/CORNER/PIN-OUTPUT/WHEN/present
+LEFT_OUT = ("axcorner:liberty:*/present", "own:arcs:*/present")
 MEASURED = re.compile(r"\d\s*%")
 
 
@@ -35,7 +36,7 @@ def refused(found):
     for key, reason, number in found:
         if any(fnmatch.fnmatch(key, pattern) for pattern in UNBUILT):
             continue
-        if fnmatch.fnmatch(key, LEFT_OUT):
+        if any(fnmatch.fnmatch(key, pattern) for pattern in LEFT_OUT):
             if not MEASURED.search(reason):
                 bad.append((key, number, "a part left out must give its measured error"))
             continue

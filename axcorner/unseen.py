@@ -81,14 +81,16 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
         written[name] = data
         for kind in ("reduced", "full"):
             cell = characterise.prepare(name, folder, kind, pdk)
-            arcs = [logic.Arc(arc["output"], arc["pin"], _side(arc["when"]), arc["sense"]) for arc in data["arcs"]]
+            arcs = [logic.arc_of(arc) for arc in data["arcs"]]
             own = {}
             for index, arc in enumerate(arcs):
-                output = data["outputs"][arc.output]
+                kit_grid = data["outputs"][arc.output]
                 for edge in ("rise", "fall"):
-                    slews, loads = draw(name, arc.title, edge, output["index_1"], output["index_2"], points)
+                    # drawn from the kit's intervals, so that refining a grid never moves the set
+                    slews, loads = draw(name, arc.title, edge, kit_grid["index_1"], kit_grid["index_2"], points)
+                    index_of = data["arcs"][index]["index"][edge]
                     table = data["arcs"][index]["tables"][f"{edge}_transition"]
-                    expected = [[grid.interpolate(output["index_1"], output["index_2"], table, slew, load)
+                    expected = [[grid.interpolate(index_of["index_1"], index_of["index_2"], table, slew, load)
                                  for load in loads] for slew in slews]
                     own[(index, edge)] = (slews, loads, expected)
             smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
@@ -112,30 +114,24 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
                   "worst": {"arc": worst.arc, "edge": worst.edge, "quantity": worst.quantity, "slew": worst.slew,
                             "load": worst.load, "table": worst.table, "full": worst.full},
                   "missed": [f"{item.arc}, output {item.edge}, {item.quantity} at {item.slew:.4g} ns, "
-                             f"{item.load * 1e3:.4g} fF" for item in found[name] if item.ratio > 1]}
+                             f"{item.load * 1e3:.4g} fF" for item in found[name] if item.ratio > 1],
+                  "arcs_missed": sorted({item.arc for item in found[name] if item.ratio > 1})}
         build.publish("unseen points", {target / f"{name}.json": json.dumps(record, indent=1) + "\n"},
                       inputs=[checked[name].record], checks=["every point simulated on both netlists"],
                       extraction=checked[name].extraction, parameters={"corner": corner.name, "points": points})
     return found, {name: written[name]["stats"]["half_step"] for name in names}
 
 
-def _side(when):
-    """((pin, level), ...) of a when string such as A&!B; empty for no side input."""
-    if not when:
-        return ()
-    return tuple((term.lstrip("!"), 0 if term.startswith("!") else 1) for term in when.split("&"))
-
-
 def _points(data, arcs, sweeps, reduced, full):
     found = []
     for sweep in sweeps:
         arc = arcs[sweep.arc]
-        output = data["outputs"][arc.output]
+        index = data["arcs"][sweep.arc]["index"][sweep.edge]
         tables = data["arcs"][sweep.arc]["tables"]
         for point in sweep.points:
             for quantity, kind in compare.QUANTITIES:
                 table = kind.format(edge=sweep.edge)
-                written = grid.interpolate(output["index_1"], output["index_2"], tables[table], point.slew, point.load)
+                written = grid.interpolate(index["index_1"], index["index_2"], tables[table], point.slew, point.load)
                 values = [result[sweep.arc][table][point.row][point.column] for result in (reduced, full)]
                 found.append(Point(arc.title, sweep.edge, quantity, point.slew, point.load, written, *values))
     return found

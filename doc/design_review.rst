@@ -408,7 +408,7 @@ so their figures are left out below. Six faults were found.
      - medium
      - Each cell's unseen result is a stage output that ``liberty`` requires and ``verify`` follows.
      - ``test_library_needs_the_unseen_points_of_every_cell``,
-       ``test_library_refuses_a_cell_that_missed_an_unseen_point``
+       ``test_library_refuses_a_pin_left_with_no_arc``
    * - U4
      - With seven cells CI would take longer than the 45 minutes budgeted on 2 cores, by the reviewer's
        estimate from the probe's run times.
@@ -425,3 +425,73 @@ so their figures are left out below. Six faults were found.
      - low
      - The draw checks the index and names the cell, arc and edge.
      - ``test_draw_refuses_a_short_index_or_an_unknown_set``
+
+Review of the grid refinement and the arcs left out alone
+----------------------------------------------------------
+
+The refinement stage, the per-arc grids in characterisation, decks and Liberty, the grids file and
+leaving out a single arc were reviewed against the issue's requirements and the plan's section on grids
+and unseen points. The reviewer got only those and the code, worked the cases through with the
+simulators stubbed out, and reported eight faults. Cases that held: a miss in the last slew interval,
+the coverage of the second round's probes (386 for nand2_1, recounted set by set), decks whose arcs have
+grids of different shapes, a library with different rise and fall grids read back against a plane, and
+an unexpected miss stopping ``axcorner ci``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 27 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - ``unseen()`` reused the name of the dict that holds each cell's record for one arc's grid, so
+       every ``run``, ``validate`` and ``ci`` stopped with a KeyError.
+     - high
+     - The loop variable has its own name.
+     - the chain fixture of ``tests/test_stages.py``, which runs the unseen stage on two cells
+   * - G2
+     - No grids file was committed, so CI stopped at its first corner.
+     - medium
+     - ``grids/sky130_fd_sc_hd.json`` is committed from ``axcorner refine`` at both corners.
+     - ``make test``
+   * - G3
+     - ``--withhold "nand2_1/"`` withheld the whole cell and exited 0.
+     - medium
+     - An entry with a slash and no title is refused.
+     - the Bad inputs row ``--withhold nand2_1/``
+   * - G4
+     - Leaving out nand2_1's ``A to Y when B``, its pin's only arc, left the function reading A with no
+       timing from A, so STA would drop those paths without a warning.
+     - medium
+     - A cell that would keep no arc from a pin to an output is left out whole.
+     - ``test_library_refuses_a_pin_left_with_no_arc``,
+       ``test_run_leaves_out_the_cell_when_a_pin_loses_its_last_arc``
+   * - G5
+     - A withheld arc that passed its unseen points was still left out, and the run exited 0.
+     - low
+     - The run fails and names the arc, so that its withholding and its row go.
+     - ``test_run_fails_on_a_withheld_arc_that_passes``
+   * - G6
+     - The unseen points were drawn from the written grid, so refining moved them (nand2_1's missed
+       slew of 0.9227 ns was no longer tried) and crowded them into refined regions.
+     - low
+     - They are drawn from the kit's grid of the output, so the set stays fixed. A point can lie near
+       a refined grid point, which the README says.
+     - ``test_draw_is_fixed_and_stratified``
+   * - G7
+     - The grids file named a commit with uncommitted changes, left ``--cells`` out of the command and
+       did not record the extraction.
+     - low
+     - The command holds ``--cells``, each cell records its extraction, and the committed file is
+       written from a committed tree. The extraction is not compared on reading, because the unseen
+       points judge the tables made on any grid.
+     - ``test_the_grids_file_reads_back``
+   * - G8
+     - Four refusal tests of ``tests/test_cli.py`` used the checkout's own build folder and failed
+       while another command held its lock.
+     - low
+     - They use a folder of their own.
+     - ``tests/test_cli.py``

@@ -8,18 +8,18 @@ from axcorner import cli, pending
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_run_refuses_a_shipped_corner(capsys):
-    assert cli.main(["run", "--corner", "tt_025C_1v80"]) == 2
+def test_run_refuses_a_shipped_corner(capsys, tmp_path):
+    assert cli.main(["run", "--corner", "tt_025C_1v80", "--build", str(tmp_path)]) == 2
     assert "sky130_fd_sc_hd__tt_025C_1v80.lib" in capsys.readouterr().err
 
 
-def test_run_refuses_within_5_mv(capsys):
-    assert cli.main(["run", "--corner", "tt:1.795:25"]) == 2
+def test_run_refuses_within_5_mv(capsys, tmp_path):
+    assert cli.main(["run", "--corner", "tt:1.795:25", "--build", str(tmp_path)]) == 2
     assert "sky130_fd_sc_hd__tt_025C_1v80.lib" in capsys.readouterr().err
 
 
-def test_validate_refuses_a_new_corner(capsys):
-    assert cli.main(["validate", "--corner", "tt_105C_1v70"]) == 2
+def test_validate_refuses_a_new_corner(capsys, tmp_path):
+    assert cli.main(["validate", "--corner", "tt_105C_1v70", "--build", str(tmp_path)]) == 2
     assert "not a shipped" in capsys.readouterr().err
 
 
@@ -34,8 +34,8 @@ def test_extrapolated_corner_warns(capsys, tmp_path):
     assert "extrapolated" not in error and "no cell nocell_1" in error
 
 
-def test_bad_corner_text(capsys):
-    assert cli.main(["run", "--corner", "tt_105X_1v70"]) == 2
+def test_bad_corner_text(capsys, tmp_path):
+    assert cli.main(["run", "--corner", "tt_105X_1v70", "--build", str(tmp_path)]) == 2
 
 
 def test_kit_named_nokit(capsys, monkeypatch):
@@ -114,8 +114,9 @@ def test_pending_refuses_a_gate_or_any_other_miss(tmp_path, key):
     assert pending.main([str(path)]) == 1
 
 
-def test_pending_left_out_needs_its_error(tmp_path):
-    key = "axcorner:liberty:sky130_fd_sc_hd__clkinv_8/tt_105C_1v70/present"
+@pytest.mark.parametrize("key", ["axcorner:liberty:sky130_fd_sc_hd__clkinv_8/tt_105C_1v70/present",
+                                 "own:arcs:sky130_fd_sc_hd__nand2_1/tt_105C_1v70/A-Y/B/present"])
+def test_pending_left_out_needs_its_error(tmp_path, key):
     assert pending.main([str(_write(tmp_path, f"{key}   delay 6.8 % under ngspice\n"))]) == 0
     assert pending.main([str(_write(tmp_path, f"{key}   left out\n"))]) == 1
 
@@ -178,11 +179,12 @@ def test_run_leaves_out_a_cell_whose_unseen_point_misses(monkeypatch, tmp_path, 
     monkeypatch.setattr(extract, "extract", lambda *args, **options: {})
     monkeypatch.setattr(cli, "_reduce", lambda arguments, cells: {cell: {"nodes_before": {"all": 1},
                                                                           "nodes_after": {"all": 1}} for cell in cells})
-    monkeypatch.setattr(characterise, "characterise", lambda *args, **options: {})
+    monkeypatch.setattr(characterise, "characterise", lambda cells, *args, **options: {
+        cell: {"arcs": [{"output": "Y", "pin": "A", "when": "B", "sense": "negative_unate"}]} for cell in cells})
     monkeypatch.setattr(unseen, "unseen", lambda cells, *args, **options: (
         {cell: [bad if cell.endswith("nand2_1") else good] for cell in cells}, {cell: [] for cell in cells}))
 
-    def library(cells, corner, folder, validate, command, notes):
+    def library(cells, corner, folder, validate, command, notes, arcs):
         written["cells"] = cells
         target = tmp_path / "lib" / "library.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -190,9 +192,79 @@ def test_run_leaves_out_a_cell_whose_unseen_point_misses(monkeypatch, tmp_path, 
         return target
 
     monkeypatch.setattr(liberty, "library", library)
-    assert cli.main(["run", "--corner", "tt_105C_1v70", "--cells", "clkinv_8,nand2_1", "--build", str(tmp_path)]) == 1
+    assert cli.main(["run", "--corner", "tt_105C_1v70", "--cells", "clkinv_8,nand2_1", "--grids", "kit",
+                     "--build", str(tmp_path)]) == 1
     assert written["cells"] == ["sky130_fd_sc_hd__clkinv_8"]
     captured = capsys.readouterr()
     assert "nand2_1 A to Y when B, output fall, delay" in captured.out and "outside tolerance" in captured.out
     assert "left out of the library for unseen points outside tolerance: nand2_1" in captured.err
     assert "Left out of the library: nand2_1." in (tmp_path / "lib" / "report.md").read_text()
+
+
+def _run_with_points(monkeypatch, tmp_path, points, *extra):
+    """axcorner run of nand2_1, given two arcs from A and one from B, and its unseen points; returns the
+    status and what the library was asked to write."""
+    from axcorner import characterise, extract, liberty, unseen
+
+    written = {}
+    arcs = [{"output": "Y", "pin": pin, "when": when, "sense": "negative_unate"}
+            for pin, when in (("A", "B"), ("A", "!B"), ("B", "A"))]
+    monkeypatch.setattr(extract, "extract", lambda *args, **options: {})
+    monkeypatch.setattr(cli, "_reduce", lambda arguments, cells: {cell: {"nodes_before": {"all": 1},
+                                                                          "nodes_after": {"all": 1}} for cell in cells})
+    monkeypatch.setattr(characterise, "characterise", lambda cells, *args, **options: {
+        cell: {"arcs": arcs} for cell in cells})
+    monkeypatch.setattr(unseen, "unseen", lambda cells, *args, **options: ({cell: points for cell in cells},
+                                                                          {cell: [] for cell in cells}))
+
+    def library(cells, corner, folder, validate, command, notes, arcs):
+        written.update(cells=cells, arcs=arcs)
+        target = tmp_path / "lib" / "library.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text("library\n")
+        return target
+
+    monkeypatch.setattr(liberty, "library", library)
+    status = cli.main(["run", "--corner", "tt_105C_1v70", "--cells", "nand2_1", "--grids", "kit",
+                       "--build", str(tmp_path), *extra])
+    return status, written
+
+
+def _points(bad_arc="A to Y when B"):
+    from axcorner import unseen
+
+    found = [unseen.Point(arc, "rise", "delay", 0.3, 0.005, 0.1, 0.1, 0.1)
+             for arc in ("A to Y when B", "A to Y when !B", "B to Y when A")]
+    if bad_arc:
+        found.append(unseen.Point(bad_arc, "fall", "delay", 0.9, 0.09, 0.46, 0.49, 0.49))     # 6.1 % under
+    return found
+
+
+def test_run_leaves_out_an_arc_whose_unseen_point_misses(monkeypatch, tmp_path, capsys):
+    status, written = _run_with_points(monkeypatch, tmp_path, _points())
+    assert status == 1
+    assert written == {"cells": ["sky130_fd_sc_hd__nand2_1"], "arcs": {"sky130_fd_sc_hd__nand2_1": {"A to Y when B"}}}
+    assert "left out of the library for unseen points outside tolerance: nand2_1 (A to Y when B)" in \
+        capsys.readouterr().err
+    assert "Arcs left out of the library: nand2_1 A to Y when B." in (tmp_path / "lib" / "report.md").read_text()
+
+
+def test_run_passes_with_the_missed_arc_withheld(monkeypatch, tmp_path):
+    status, written = _run_with_points(monkeypatch, tmp_path, _points(), "--withhold", "nand2_1/A to Y when B")
+    assert status == 0
+    assert written["arcs"] == {"sky130_fd_sc_hd__nand2_1": {"A to Y when B"}}
+
+
+def test_run_leaves_out_the_cell_when_a_pin_loses_its_last_arc(monkeypatch, tmp_path, capsys):
+    # B has one arc only, so the whole cell goes; nothing is left to write
+    status, written = _run_with_points(monkeypatch, tmp_path, _points("B to Y when A"))
+    assert status == 1 and written == {}
+    assert "every cell missed an unseen point" in capsys.readouterr().err
+
+
+def test_run_fails_on_a_withheld_arc_that_passes(monkeypatch, tmp_path, capsys):
+    status, written = _run_with_points(monkeypatch, tmp_path, _points(None), "--withhold", "nand2_1/A to Y when !B")
+    assert written["arcs"] == {"sky130_fd_sc_hd__nand2_1": {"A to Y when !B"}}
+    assert status == 1
+    assert "withheld arcs that pass their unseen points, whose withholding and pending rows go: nand2_1 " \
+           "(A to Y when !B)" in capsys.readouterr().err

@@ -9,14 +9,22 @@ CORNER = corners.parse("tt_105C_1v70")
 HOT = corners.parse("tt:1.70:130")
 
 
-def _tables(offset, rows, columns):
+def _tables(offset, rows, columns, fall_rows=None):
+    """Four tables; the fall tables have fall_rows rows where the fall grid is refined apart."""
     return {kind: [[offset + index + 0.001 * row + 0.0001 * column + 1e-9 for column in range(columns)]
-                   for row in range(rows)] for index, kind in enumerate(liberty.TABLES)}
+                   for row in range(fall_rows if fall_rows and "fall" in kind else rows)]
+            for index, kind in enumerate(liberty.TABLES)}
+
+
+def _index(outputs, output, fall_slews=None):
+    """An arc's grids: the output's, and for the fall tables fall_slews where given."""
+    grid = {"index_1": outputs[output]["index_1"], "index_2": outputs[output]["index_2"]}
+    return {"rise": dict(grid), "fall": dict(grid, index_1=fall_slews) if fall_slews else dict(grid)}
 
 
 def _cell(corner=CORNER):
-    # two outputs with their own grids, as fa_2's SUM and COUT have
-    return {
+    # two outputs with their own grids, as fa_2's SUM and COUT have; the SUM arc's fall grid is refined
+    data = {
         "cell": "sky130_fd_sc_hd__fa_2",
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "inputs": ["A", "B", "CIN"],
@@ -28,9 +36,13 @@ def _cell(corner=CORNER):
         },
         "arcs": [
             {"output": "COUT", "pin": "A", "when": "B&!CIN", "sense": "positive_unate", "tables": _tables(0.1, 2, 3)},
-            {"output": "SUM", "pin": "A", "when": "!B&!CIN", "sense": "positive_unate", "tables": _tables(0.2, 2, 3)},
+            {"output": "SUM", "pin": "A", "when": "!B&!CIN", "sense": "positive_unate",
+             "tables": _tables(0.2, 2, 3, fall_rows=4)},
         ],
     }
+    data["arcs"][0]["index"] = _index(data["outputs"], "COUT")
+    data["arcs"][1]["index"] = _index(data["outputs"], "SUM", [0.01, 0.04, 0.07, 0.1])
+    return data
 
 
 def _write(tmp_path, cells, corner=CORNER, notes=()):
@@ -52,7 +64,7 @@ def test_round_trip(tmp_path):
     data = _cell()
     # a negative arc among positive ones, and pins with unequal rise and fall capacitance
     data["arcs"].append({"output": "SUM", "pin": "B", "when": "A&!CIN", "sense": "negative_unate",
-                         "tables": _tables(0.3, 2, 3)})
+                         "tables": _tables(0.3, 2, 3), "index": _index(data["outputs"], "SUM")})
     library = _library(_write(tmp_path, [data]))
     assert library.name == "axcorner_sky130_fd_sc_hd__tt_105C_1v70"
     assert float(library.simple("nom_voltage")) == pytest.approx(1.7)
@@ -82,8 +94,9 @@ def test_round_trip(tmp_path):
             assert timing.simple("when") == arc["when"]
             for kind in liberty.TABLES:
                 table = timing.subgroup(kind)
-                assert _numbers(table.complex("index_1")[0][0]) == pytest.approx(grid["index_1"])
-                assert _numbers(table.complex("index_2")[0][0]) == pytest.approx(grid["index_2"])
+                index = arc["index"]["rise" if "rise" in kind else "fall"]
+                assert _numbers(table.complex("index_1")[0][0]) == pytest.approx(index["index_1"])
+                assert _numbers(table.complex("index_2")[0][0]) == pytest.approx(index["index_2"])
                 rows = [_numbers(row) for row in table.complex("values")[0]]
                 for row, wanted in zip(rows, arc["tables"][kind], strict=True):
                     assert row == pytest.approx(wanted, rel=1e-6)
@@ -113,10 +126,26 @@ def test_no_when_on_a_single_arc(tmp_path):
     assert "when" not in text
 
 
-@pytest.mark.parametrize("damage", ["missing table", "empty entry", "short row", "other corner"])
+def test_a_refined_grid_has_its_own_template(tmp_path):
+    library = _library(_write(tmp_path, [_cell()]))
+    templates = {group.name for group in library.subgroups("lu_table_template")}
+    assert templates == {"delay_template_2x3", "delay_template_4x3"}
+    cell = library.subgroup("cell")
+    pins = {pin.name: pin for pin in cell.subgroups("pin")}
+    timing = pins["SUM"].subgroup("timing")
+    assert timing.subgroup("cell_fall").name == "delay_template_4x3"
+    assert timing.subgroup("cell_rise").name == "delay_template_2x3"
+
+
+@pytest.mark.parametrize("damage", ["missing table", "empty entry", "short row", "other corner", "no fall grid",
+                                    "fall grid of the rise shape"])
 def test_bad_input_fails(tmp_path, damage):
     data = copy.deepcopy(_cell())
-    if damage == "missing table":
+    if damage == "no fall grid":
+        del data["arcs"][0]["index"]["fall"]
+    elif damage == "fall grid of the rise shape":
+        data["arcs"][1]["index"]["fall"] = dict(data["arcs"][1]["index"]["rise"])
+    elif damage == "missing table":
         del data["arcs"][0]["tables"]["cell_rise"]
     elif damage == "empty entry":
         data["arcs"][0]["tables"]["cell_rise"][1][2] = None
@@ -155,6 +184,7 @@ def test_max_transition_is_the_largest_slew_of_any_output(tmp_path, order):
     data["outputs"] = {name: data["outputs"][name] for name in order}
     for arc in data["arcs"]:
         arc["tables"] = _tables(0.1, 2, 3)
+        arc["index"] = _index(data["outputs"], arc["output"])
     cell = _library(_write(tmp_path, [data])).subgroup("cell")
     pins = {pin.name: pin for pin in cell.subgroups("pin")}
     assert float(pins["A"].simple("max_transition")) == pytest.approx(0.2)
@@ -168,6 +198,9 @@ def test_output_max_transition_is_the_least_largest_slew_of_the_library(tmp_path
         data["cell"] = name
         for output in data["outputs"].values():
             output["index_1"] = [0.01, slew]
+        for arc in data["arcs"]:
+            arc["tables"] = _tables(0.1, 2, 3)
+            arc["index"] = _index(data["outputs"], arc["output"])
         cells.append(data)
     library = _library(_write(tmp_path, cells))
     assert float(library.simple("default_max_transition")) == pytest.approx(0.1)

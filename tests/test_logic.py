@@ -117,6 +117,8 @@ def test_library_cells_pins(kit_cells):
         "o2bb2ai_1": (["A1_N", "A2_N", "B1", "B2"], ["Y"]),
         "mux2i_4": (["A0", "A1", "S"], ["Y"]),
         "nand2_1": (["A", "B"], ["Y"]),
+        "fa_2": (["A", "B", "CIN"], ["COUT", "SUM"]),
+        "xnor3_1": (["A", "B", "C"], ["X"]),
     }
 
 

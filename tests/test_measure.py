@@ -503,6 +503,24 @@ def test_step_takes_the_shorter_of_ramp_and_neighbour_transition(neighbour):
     assert step == pytest.approx(min(point.ramp, neighbour * point.ramp) / deck.STEPS_PER_EDGE, rel=1e-6)
 
 
+@pytest.mark.parametrize("ratio, slow", [(4.01, True), (3.99, False)])
+def test_step_halves_under_a_ramp_four_times_the_neighbours_transition(ratio, slow):
+    point = sweeps_of([INVERTING])[0].points[1]
+    near = point.id - 1
+    assert _value(point.slow, {f"slew_{near}": point.ramp / ratio}) is slow
+
+
+@pytest.mark.parametrize("ratio, split", [(4.01, 2 * deck.STEPS_PER_EDGE), (3.99, deck.STEPS_PER_EDGE)])
+def test_an_expected_transition_halves_the_step_the_same_way(ratio, split):
+    ramp = 0.4 * 1e-9 * header.read_header().slew_derate_from_library / 0.6
+    expected = [[ramp / ratio * 1e9]]
+    own = {(0, "rise"): ([0.4], [0.001], expected)}
+    point = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own,
+                        only_own=True)[0].points[0]
+    assert point.ramp == pytest.approx(ramp, rel=1e-3)
+    assert point.step.endswith(f"/ {split}") and not point.slow
+
+
 def test_point_ids_unique():
     arcs = [INVERTING, logic.Arc("Y", "B", (("A", 1),), "positive_unate")]
     ids = [point.id for sweep in sweeps_of(arcs) for point in sweep.points]
@@ -521,6 +539,36 @@ def test_half_step_and_charge_points():
         charged = {(point.row, point.column) for point in sweep.points if point.charge}
         assert halves == (expected if sweep.arc == 0 else set())
         assert charged == ({(2, 0)} if sweep.arc == 1 else set())
+
+
+
+def test_a_refined_grid_keeps_the_charge_at_the_kits_third_slew():
+    # thirds of the first slew interval push the kit's third slew, 0.1 ns, to row 4
+    refined = [0.02, 0.03, 0.04, 0.05, 0.1, 0.2, 0.4]
+    own = {(0, edge): (refined, LOADS, None) for edge in ("rise", "fall")}
+    found = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), {0}, 1.8, own=own)
+    for sweep in found:
+        assert {(point.row, point.column, point.slew) for point in sweep.points if point.charge} == {(4, 0, 0.1)}
+
+
+def test_a_sweep_of_another_grid_lends_no_need():
+    # the second arc's rise grid differs from the first's, so its first point starts from the first guess
+    # alone; its fall grid is the first arc's, whose need at the same point it takes
+    second = logic.Arc("Y", "B", (("A", 1),), "positive_unate")
+    own = {(1, "rise"): ([0.02, 0.03, 0.04, 0.05, 0.1, 0.2, 0.4], LOADS, None)}
+    rise, fall = deck.sweeps([INVERTING, second], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8,
+                             own=own)[2:]
+    assert "$need_" not in rise.points[0].estimate
+    assert "$need_" in fall.points[0].estimate
+    # a later point of the refined sweep leans on its own neighbours
+    assert f"$need_{rise.points[0].id}" in rise.points[1].estimate
+
+
+def test_only_own_leaves_out_the_edges_it_does_not_name():
+    own = {(0, "fall"): ([0.03], [0.0007], [[0.05]])}
+    found = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own, only_own=True)
+    assert [(sweep.edge, len(sweep.points)) for sweep in found] == [("fall", 1)]
+    assert len(deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own)) == 2
 
 
 # RETRIES

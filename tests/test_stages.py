@@ -28,7 +28,7 @@ def chain(tmp_path_factory):
     """clkinv_8 through every stage at tt_105C_1v70."""
     folder = tmp_path_factory.mktemp("chain") / "build"
     cells = f"{CELL},{LIB_CELL}"
-    for words in (["extract"], ["reduce"], ["characterise", "--corner", CORNER]):
+    for words in (["extract"], ["reduce"], ["characterise", "--corner", CORNER, "--grids", "kit"]):
         assert axcorner(*words, "--cells", cells, "--build", folder, "--jobs", 2) == 0
     assert axcorner("unseen", "--corner", CORNER, "--cells", cells, "--build", folder, "--jobs", 2) == 1
     assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", folder) == 0
@@ -121,7 +121,7 @@ def test_magic_stopped_early_keeps_the_good_netlist(copy, tmp_path, monkeypatch,
     assert not (copy / "extract" / "run" / CELL / f"{CELL}.rc.spice").exists()
 
 
-@pytest.mark.parametrize("words", [["reduce"], ["characterise", "--corner", CORNER, "--netlist", "full"],
+@pytest.mark.parametrize("words", [["reduce"], ["characterise", "--corner", CORNER, "--grids", "kit", "--netlist", "full"],
                                    ["liberty", "--corner", CORNER]])
 def test_doubled_coupling_stops_every_later_stage(copy, words, capsys):
     netlist = copy / "extract" / f"{CELL}.spice"
@@ -226,7 +226,7 @@ def test_output_without_a_good_manifest_stops(copy, damage, capsys):
         data = json.loads(manifest.read_text())
         data["passed"] = False
         manifest.write_text(json.dumps(data))
-    assert axcorner("characterise", "--corner", CORNER, "--cells", CELL, "--build", copy) == 1
+    assert axcorner("characterise", "--corner", CORNER, "--grids", "kit", "--cells", CELL, "--build", copy) == 1
     assert "rerun the reduction stage (axcorner reduce)" in capsys.readouterr().err
 
 
@@ -249,7 +249,7 @@ def test_moved_kit_with_the_same_files_is_accepted(copy, tmp_path, monkeypatch):
 def test_output_copied_into_another_stage_folder_stops(copy, capsys):
     for suffix in (".spice", ".manifest.json"):
         shutil.copy(copy / "extract" / f"{CELL}{suffix}", copy / "reduce" / f"{CELL}{suffix}")
-    assert axcorner("characterise", "--corner", CORNER, "--cells", CELL, "--build", copy) == 1
+    assert axcorner("characterise", "--corner", CORNER, "--grids", "kit", "--cells", CELL, "--build", copy) == 1
     assert "was written by the extraction stage, not the reduction stage" in capsys.readouterr().err
 
 
@@ -292,20 +292,70 @@ def test_library_needs_the_unseen_points_of_every_cell(copy, capsys):
     assert f"{record} is missing; rerun the unseen points stage" in capsys.readouterr().err
 
 
-def test_library_refuses_a_cell_that_missed_an_unseen_point(copy, capsys):
-    record = copy / "unseen" / CORNER / f"{LIB_CELL}.json"
+def _republish(record, edit, stage):
+    """A stage output edited and published again with its manifest's inputs."""
     data = json.loads(record.read_text())
-    data["missed"] = ["A to Y when no side input, output fall, delay at 1.075 ns, 233.6 fF"]
+    edit(data)
     manifest = json.loads(build.manifest_of(record).read_text())
-    build.publish("unseen points", {record: json.dumps(data)}, [dict(item, path=str(record.parent / item["path"]))
-                                                                 for item in manifest["inputs"]],
+    build.publish(stage, {record: json.dumps(data)}, [dict(item, path=str(record.parent / item["path"]))
+                                                      if item.get("build") else item for item in manifest["inputs"]],
                   manifest["checks"], manifest["extraction"])
+
+
+def _missed(record, arcs):
+    """The unseen record published again with a miss on each of the arcs."""
+    def edit(data):
+        data["missed"] = [f"{arc}, output fall, delay at 1.075 ns, 233.6 fF" for arc in arcs]
+        data["arcs_missed"] = sorted(arcs)
+    _republish(record, edit, "unseen points")
+
+
+def _second_a_arc(copy):
+    """nand2_1's characterisation with a second arc from A, a copy of the first under when !B, and its
+    unseen record published again on it."""
+    def edit(data):
+        first = next(arc for arc in data["arcs"] if arc["pin"] == "A")
+        data["arcs"].append(dict(first, when="!B"))
+    char = copy / "char" / CORNER / f"{LIB_CELL}.json"
+    _republish(char, edit, "characterisation")
+    record = copy / "unseen" / CORNER / f"{LIB_CELL}.json"
+    manifest = json.loads(build.manifest_of(record).read_text())
+    build.publish("unseen points", {record: record.read_text()}, [build.read(char).record], manifest["checks"],
+                  manifest["extraction"])
+
+
+def test_library_leaves_out_an_arc_that_missed_an_unseen_point(copy):
+    _second_a_arc(copy)
+    _missed(copy / "unseen" / CORNER / f"{LIB_CELL}.json", ["A to Y when B"])
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", copy) == 0
+    text = (copy / LIBRARY).read_text()
+    assert 'when : "!B"' in text and 'when : "B"' not in text and 'related_pin : "B"' in text
+    assert "Left out for unseen points outside 5 % or 2 ps, or withheld: nand2_1 A to Y when B" in text
+
+
+def test_library_leaves_out_a_withheld_arc(copy):
+    _second_a_arc(copy)
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--withhold", "nand2_1/A to Y when !B",
+                    "--build", copy) == 0
+    text = (copy / LIBRARY).read_text()
+    assert 'when : "B"' in text and 'when : "!B"' not in text
+
+
+def test_library_refuses_a_pin_left_with_no_arc(copy, capsys):
+    _missed(copy / "unseen" / CORNER / f"{LIB_CELL}.json", ["A to Y when B"])
     assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--build", copy) == 1
-    assert f"{LIB_CELL} missed 1 unseen points at {CORNER}, first A to Y" in capsys.readouterr().err
+    assert f"{LIB_CELL} would keep no arc from A to Y at {CORNER} (missed 1 unseen points, first A to Y" in \
+        capsys.readouterr().err
+
+
+def test_library_refuses_a_withheld_arc_the_cell_lacks(copy, capsys):
+    assert axcorner("liberty", "--corner", CORNER, "--cells", LIB_CELL, "--withhold", "nand2_1/C to Y when A",
+                    "--build", copy) == 1
+    assert f"{LIB_CELL} has no arc C to Y when A" in capsys.readouterr().err
 
 
 def test_unextracted_build_names_the_file_and_stage(tmp_path, capsys):
-    assert axcorner("characterise", "--corner", CORNER, "--cells", CELL, "--build", tmp_path) == 1
+    assert axcorner("characterise", "--corner", CORNER, "--grids", "kit", "--cells", CELL, "--build", tmp_path) == 1
     error = capsys.readouterr().err
     assert f"{tmp_path}/reduce/{CELL}.spice is missing; rerun the reduction stage" in error
     assert "Traceback" not in error

@@ -1,6 +1,6 @@
 import pytest
 
-from axcorner import corners, unseen
+from axcorner import corners, logic, unseen
 from axcorner.unseen import Point, UnseenError
 
 SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.65, 1.5]
@@ -44,8 +44,10 @@ def test_draw_refuses_a_short_index_or_an_unknown_set(slews):
 
 
 def test_side_state_reads_back_from_when():
-    assert unseen._side("A1_N&!B1&B2") == (("A1_N", 1), ("B1", 0), ("B2", 1))
-    assert unseen._side("") == ()
+    assert logic.side_of("A1_N&!B1&B2") == (("A1_N", 1), ("B1", 0), ("B2", 1))
+    assert logic.side_of("") == ()
+    record = {"output": "Y", "pin": "B2", "when": "A1_N&!B1", "sense": "negative_unate"}
+    assert logic.arc_of(record).title == "B2 to Y when A1_N&!B1"
 
 
 def _point(table, full, reduced=None):

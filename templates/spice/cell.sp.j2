@@ -30,6 +30,11 @@ let stop = {{ point.t50 }} + {{ margin }} * ({{ point.estimate }})
 let stop = (stop + {{ point.t1 }} + abs(stop - {{ point.t1 }})) / 2
 {% endif %}
 let tmax = {{ point.step }}
+{% if point.slow %}
+if {{ point.slow }}
+let tmax = tmax / 2
+end
+{% endif %}
 let retried = 0
 tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]

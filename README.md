@@ -1,6 +1,6 @@
 # axcorner
 
-axcorner re-characterises sky130_fd_sc_hd combinational cells at operating corners that the kit does not ship, such as tt at 1.70 V and 105 C. Each cell layout is extracted with Magic (full RC), the parasitic network is reduced with TICER, every timing arc is simulated over the kit's index grid in ngspice, and the tables are written as NLDM Liberty that OpenSTA and Yosys read.
+axcorner re-characterises sky130_fd_sc_hd combinational cells at operating corners that the kit does not ship, such as tt at 1.70 V and 105 C. Each cell layout is extracted with Magic (full RC), the parasitic network is reduced with TICER, every timing arc is simulated in ngspice over the kit's index grid with points added where it is too coarse, and the tables are written as NLDM Liberty that OpenSTA and Yosys read.
 
 ## Design
 
@@ -11,6 +11,7 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 | extraction | `axcorner/extract.py`, `templates/magic/extract.tcl` | `build/extract/CELL.spice` (RC), `CELL.conly.spice` |
 | reduction | `axcorner/ticer.py` | `build/reduce/CELL.spice`, `CELL.json` |
 | characterisation | `axcorner/characterise.py` (stage), `logic.py`, `deck.py`, `measure.py`, `pincap.py`, `templates/spice/*.sp.j2` | `build/char/CORNER/CELL.json` |
+| unseen points | `axcorner/unseen.py`, `grid.py` | `build/unseen/CORNER/CELL.json` |
 | Liberty | `axcorner/liberty.py` | `build/lib/CORNER/axcorner_sky130_fd_sc_hd__CORNER.lib` |
 
 The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py` interprets the header and grids that it returns. Every template is rendered through one Jinja environment (`axcorner/templates.py`).
@@ -22,7 +23,8 @@ The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py
 | `axcorner corners` | lists every Liberty file of the kit with its process, voltages and temperature |
 | `axcorner extract` | Magic RC and C-only extraction, with the checks below |
 | `axcorner reduce [--band F_LO:F_HI] [--max-degree N]` | TICER reduction of the RC netlists |
-| `axcorner characterise --corner C [--netlist reduced\|full]` | truth tables, arcs, tables and pin capacitances |
+| `axcorner characterise --corner C [--netlist reduced\|full] [--grids FILE\|kit]` | truth tables, arcs, tables and pin capacitances |
+| `axcorner refine --corner C [--grids FILE]` | probes every grid interval and writes the refined grids of the corner into the grids file |
 | `axcorner liberty --corner C` | the Liberty of the characterised cells |
 | `axcorner run --corner C` | every stage at a new corner |
 | `axcorner validate --corner C` | every stage at a shipped corner |
@@ -67,7 +69,7 @@ The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Grou
 
 The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. The band study of `reports/reduction.md` (commit c8005ae) shows that the reduction of our cells stops growing at an upper frequency of 3 THz, where every free node is quick or above the degree cap, and that every band from 10 GHz to 100 THz keeps each cell within 0.001 ps of its full netlist. We keep 100 GHz, so that a node whose time constant matters at the fastest ramp is never eliminated, in larger cells and routing nets as well.
 
-We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), and `make library` compares every grid point and writes `reports/reduced-against-full.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), and `make library` compares every point of the kit's grid and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
 
 Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again and compares clkinv_8 at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
 
@@ -77,7 +79,7 @@ The truth table comes from ngspice operating points on the extracted netlist, on
 
 A cell's arcs are split into decks of at most 400 transients per corner and netlist, rendered from `templates/spice/cell.sp.j2`, so that the decks of a large cell run side by side. The input is a straight ramp, rail to rail in slew x derate / (upper - lower slew threshold), with the kit header's thresholds of each edge (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own.
 
-The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
+The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition, and half that where the ramp is more than four times the transition. Under such a slow input the output's edge is steepest around its 50 % crossing, and one twentieth of its 20 to 80 % time left mux2i_4's delay at 1.5 ns and 0.5 fF 0.4 ps late at tt_025C_1v80 against a step study that converged at 19.21 ps (`reports/step_study.py`). The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
 
 Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. Nodes that the measured output does not show may still be moving when it has settled, and their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises, and an internal node of xnor3_1 moves on after X has settled). The charge point therefore runs again to 4 and 8 times its stop, takes the charge of the longer run, and fails the cell when the two differ by more than 0.25 %. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 
@@ -87,11 +89,15 @@ Each input pin's `max_transition` is the largest slew of its own cell's grid, so
 
 A cell whose model misses a sign-off item at a corner is left out of that corner's library (`--withhold`, set for CI in `ci/sample.toml`) and stands in `signoff/pending` with its measured error.
 
+### Grids
+
+`make library` refines the kit's grid of every arc and edge (`axcorner refine`, `axcorner/refine.py`). Each slew interval is probed at its centre on every load of the grid, and each load interval at its centre on every slew, on the reduced netlist. A probe whose simulated delay or transition differs from the table's interpolated value by more than 2.5 % or 1 ps, whichever is larger, adds points at the thirds of its interval, rounded to four significant digits, so that no probe becomes a grid point. The second round characterises the refined grids and probes only what the first round did not: the new intervals on every grid line, and the old intervals on the new grid lines. Two rounds at most; what the second round still misses gets its thirds too, and is left to the unseen points. Probing the two axes apart names the axis whose interval is too wide, so a table grows only along it.
+
+The refined grids are written to `grids/sky130_fd_sc_hd.json`, each cell at each corner with the command and commit that refined it and its probe counts, and committed. Every other command reads that file (`--grids`, default `grids/sky130_fd_sc_hd.json`), and a cell or corner it does not hold fails with the command that refines it. `--grids kit` takes the kit's grids instead. A refined grid must hold every point of the kit's grid, so an output's `max_capacitance` and `max_transition` are the kit's. Each arc's rise tables share one grid and its fall tables another, and the Liberty writes a template for each shape. The pin charge is taken at the kit's third slew, which every refined grid holds. CI never refines. `make library` writes the refinement report to `reports/refinement.CORNER.md`.
+
 ### Unseen points
 
-Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name: one slew and one load off the grid, and one slew and one load in the last interval, each between 10 % and 90 % of its interval. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. Each cell's result is a stage output (`build/unseen/CORNER/CELL.json`) that `axcorner liberty` requires, so no library is written without it. A cell with a point outside the bound is left out of the library, named with its error, and the command exits 1. `--unseen all` draws 3 by 3 points, which hold the 2 by 2, and `make library` uses it. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
-
-The plan leaves out only the arc that misses. We leave out its whole cell for now, which `signoff/pending` lists.
+Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name and the kit's grid of its output: one slew and one load off the grid, and one slew and one load in the last interval, each between 10 % and 90 % of its interval. Drawing from the kit's intervals keeps the set where it is when a grid is refined. A point can then lie near a refined grid point, though never on one. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. Each cell's result is a stage output (`build/unseen/CORNER/CELL.json`) that `axcorner liberty` requires, so no library is written without it. An arc with a point outside the bound is left out of the library alone, named with its error in the output, in the run report and in the library's `comment`, and the command exits 1. When that arc is the last one from its pin to its output, the whole cell is left out instead, because STA would otherwise drop every path through that pin without a warning. `--withhold CELL/TITLE` leaves out an arc that is known to miss and is listed in `signoff/pending` (`own:arcs:CELL/CORNER/PIN-OUTPUT/WHEN/present`), such as `--withhold "o2bb2ai_1/B2 to Y when !A1_N&!A2_N&!B1"`, and the command then exits 0. A withheld arc that passes its unseen points fails the command, so that its row is removed. `--unseen all` draws 3 by 3 points, which hold the 2 by 2, and `make library` uses it and writes its report to `reports/unseen.CORNER.md`. The unseen points are drawn after the grids are refined and are never used to choose them. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
 
 ### Liberty sample
 
@@ -99,7 +105,7 @@ The plan leaves out only the arc that misses. We leave out its whole cell for no
 
 ### Not built yet
 
-Grid refinement, correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`, and so are fa_2 and xnor3_1.
+Correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`.
 
 ## Bad inputs
 
@@ -122,7 +128,8 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | `axcorner extract --jobs 0` | is not a whole number of at least 1 | 2 | command |
 | `axcorner extract --jobs -2` | is not a whole number of at least 1 | 2 | command |
 | `axcorner reduce --max-degree 0` | is not a whole number of at least 1 | 2 | command |
-| `axcorner characterise --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the reduction stage | 1 | command |
+| `axcorner characterise --corner tt_105C_1v70 --grids kit --cells clkinv_8` | is missing; rerun the reduction stage | 1 | command |
+| `axcorner characterise --corner tt_105C_1v70 --grids none.json --cells clkinv_8` | no grids file none.json | 1 | command |
 | `axcorner liberty --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the characterisation stage | 1 | command |
 | `axcorner reduce --build ""` | --build names no folder | 2 | test_empty_build_folder_is_refused |
 | a CI sample with a missing, garbled or mistyped key | the file and the key | 2 | test_bad_ci_sample_names_its_file |
@@ -144,11 +151,16 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | a library older than its extraction, then `make signoff` | was characterised from another extraction | 1 | test_library_older_than_its_extraction_stops_signoff |
 | a sign-off configuration whose libraries are missing, then `axcorner verify` | no library matches | 1 | test_verify_of_a_bad_configuration_fails |
 | `axcorner liberty` before `axcorner unseen` | is missing; rerun the unseen points stage | 1 | test_library_needs_the_unseen_points_of_every_cell |
-| `axcorner liberty` with a cell that missed an unseen point | missed 1 unseen points | 1 | test_library_refuses_a_cell_that_missed_an_unseen_point |
+| `axcorner liberty` with a missed unseen point on the only arc from a pin | would keep no arc from | 1 | test_library_refuses_a_pin_left_with_no_arc |
+| `axcorner liberty --cells nand2_1 --withhold nand2_1/` | an arc with no title | 2 | command |
+| `axcorner liberty --withhold` naming an arc that the cell lacks | has no arc | 1 | test_library_refuses_a_withheld_arc_the_cell_lacks |
 | a second writing command on one build folder | is held by process | 1 | test_second_writing_command_names_the_holder |
 | the same after `build/.lock` was deleted outside axcorner | is held by another process | 1 | test_lock_file_deleted_by_hand_still_keeps_a_second_writer_out |
 | a run whose input changes while it runs | an input changed while the run went on | 1 | test_input_changed_during_the_run_stores_nothing |
 | a stored run under a tightened parse limit | the limit's own message | 1 | test_stored_output_is_parsed_again_under_a_tighter_limit |
+| a grids file that is missing, not JSON, without the corner or the cell, or with a garbled grid | holds no grids, is not JSON or has a garbled grid | 1 | test_a_bad_grids_file_fails |
+| a grid without every point of the kit's, or out of order | does not hold the kit's | 1 | test_a_grid_without_the_kits_points_fails |
+| a grids file without an arc or an edge of a cell | no fall grid for | 1 | test_an_arc_the_grids_do_not_name_fails |
 | `nan` or `inf` for a threshold in the kit header | not a finite number | 1 | test_threshold_that_is_not_finite_fails |
 | `nan` or `inf` in the kit's operating conditions | not a finite number | 2 | test_hd_copy_with_conditions_not_finite_fails |
 | `nan`, `inf` or text in a table to be written | not a finite number | 1 | test_table_value_that_is_not_a_finite_number_fails |
@@ -164,7 +176,8 @@ We keep ten deliberate bugs in `tests/mutants/`, each a patch whose first lines 
 
 The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, which checks our truth tables against the kit's Verilog models), Python 3.11 with `venv`, `patch`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs to sign off its libraries. The two commands below do the rest of the set-up. Either creates `.venv` and installs the package into it when the environment or its install stamp (`.venv/installed`) is missing or older than `pyproject.toml`.
 
-    make library    # axcorner run at the default corner, tt_105C_1v70
+    make library    # refined grids, the library and its reports at the default corner, tt_105C_1v70
+                    # (make library CORNER=tt_025C_1v80 STAGE=validate at a shipped corner)
     make test       # the tests, the CI sample with its reduced-against-full comparison, the sign-off run and the pending list
 
 `make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone.
