@@ -8,8 +8,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (build, characterise, compare, corners, extract, jobs, kit, liberty, logic, measure, netlist, refine,
-               ticer, unseen)
+from . import (build, characterise, compare, corners, correlate, extract, jobs, kit, liberty, logic, measure, netlist,
+               refine, ticer, unseen)
 
 DEFAULT_CORNER = "tt_105C_1v70"
 DEFAULT_BAND = "1e7:1e11"
@@ -250,6 +250,20 @@ def _unseen(arguments, corner, points, validate):
     return 1 if misses else 0
 
 
+def _correlate(arguments, corner, validate):
+    missing, rows, results, ports = correlate.correlate(corner, arguments.build, validate, arguments.jobs)
+    text, misses = correlate.report(corner, missing, rows, results, ports,
+                                    f"axcorner correlate --corner {corner.name}")
+    build.write_file(Path(arguments.build) / "correlate" / corner.name / "report.md", text)
+    print(text + "".join(f"\n{miss}" for miss in misses))
+    return 1 if misses else 0
+
+
+def command_correlate(arguments):
+    corner, _ = _corner(arguments.corner)
+    return _correlate(arguments, corner, corners.shipped(corner) is not None)
+
+
 def _kept(arguments):
     return _withheld(arguments, _cells(arguments))[1] if getattr(arguments, "withhold", None) else _cells(arguments)
 
@@ -291,6 +305,9 @@ def command_ci(arguments):
         if status:
             return status
         status = _compare(arguments, corner, "sample")
+        if status:
+            return status
+        status = _correlate(arguments, corner, corners.shipped(corner) is not None)
         if status:
             return status
     return 0
@@ -341,6 +358,8 @@ def parser():
                                help="ci: 2 by 2 points an arc and edge (default); all: 3 by 3")
     unseen_points.add_argument("--withhold", default=None, help="comma-separated cells left out of the library")
     library = add("liberty", command_liberty, "write the Liberty of characterised cells", corner=True)
+    add("correlate", command_correlate, "map a design onto the written library, compare report_dcalc with the "
+        "tables and time the worst paths in ngspice", corner=True, cells=False)
     run = add("run", command_run, "every stage at a corner the kit does not ship", corner=True)
     validate = add("validate", command_validate, "every stage at a shipped corner, for the kit comparison",
                    corner=True)
@@ -428,7 +447,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            compare.CompareError, unseen.UnseenError, refine.RefineError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
+            compare.CompareError, unseen.UnseenError, refine.RefineError, correlate.CorrelateError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

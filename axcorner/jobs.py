@@ -43,6 +43,10 @@ def tool_version(tool):
         command = ["ngspice", "--version"]
     elif tool == "magic":
         command = ["magic", "--version"]
+    elif tool == "yosys":
+        command = ["yosys", "-V"]
+    elif tool == "sta":
+        command = ["sta", "-version"]
     else:
         raise JobError(f"unknown tool {tool}")
     try:

@@ -31,6 +31,7 @@ The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py
 | `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner, compared reduced against full on the sample's points |
 | `axcorner unseen --corner C [--points ci\|all]` | the unseen points of every arc against the characterised tables |
 | `axcorner compare --corner C [--points sample\|smallest-load\|all]` | the reduced against the full netlist of each cell at the same points |
+| `axcorner correlate --corner C` | maps `synth/correlate.v` onto the written library, compares report_dcalc with the tables and times the worst paths in ngspice |
 | `axcorner verify [signoff/axcorner.toml] [--run COMMAND]` | checks that each library of a sign-off configuration comes from the netlists it names |
 
 Every stage takes `--cells`, `--build` and `--jobs` (default: the number of cores). Each ngspice or Magic run has its own folder and one thread. The run folder keeps the tool's raw output, keyed on the deck text, the bytes of every file the run reads (netlist and models) and the tool's version, so a change upstream reruns exactly the jobs it touches. The output is parsed and checked again on every use, so a tightened limit applies to stored runs too. The key is computed again after each run, and a run whose inputs changed meanwhile stores nothing and fails.
@@ -99,13 +100,29 @@ The refined grids are written to `grids/sky130_fd_sc_hd.json`, each cell at each
 
 Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name and the kit's grid of its output: one slew and one load off the grid, and one slew and one load in the last interval, each between 10 % and 90 % of its interval. Drawing from the kit's intervals keeps the set where it is when a grid is refined. A point can then lie near a refined grid point, though never on one. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. Each cell's result is a stage output (`build/unseen/CORNER/CELL.json`) that `axcorner liberty` requires, so no library is written without it. An arc with a point outside the bound is left out of the library alone, named with its error in the output, in the run report and in the library's `comment`, and the command exits 1. When that arc is the last one from its pin to its output, the whole cell is left out instead, because STA would otherwise drop every path through that pin without a warning. `--withhold CELL/TITLE` leaves out an arc that is known to miss and is listed in `signoff/pending` (`own:arcs:CELL/CORNER/PIN-OUTPUT/WHEN/present`), such as `--withhold "o2bb2ai_1/B2 to Y when !A1_N&!A2_N&!B1"`, and the command then exits 0. A withheld arc that passes its unseen points fails the command, so that its row is removed. `--unseen all` draws 3 by 3 points, which hold the 2 by 2, and `make library` uses it and writes its report to `reports/unseen.CORNER.md`. The unseen points are drawn after the grids are refined and are never used to choose them. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
 
+### Correlation
+
+`axcorner correlate --corner C` (`axcorner/correlate.py`) checks a written library the way a user's flow reads it. `synth/correlate.v` holds a 4-bit ripple adder of fa_2 instances whose carry out drives a buf_1, a bank of four mux2i_4, an xnor3_1 parity tree and random logic behind them. Yosys maps it onto the library with `abc -liberty` (`templates/yosys/map.ys.j2`). ABC's default script fails on this cell set, so the script runs ABC's `map`, and fa_2, which ABC warns about as a cell with two outputs, is kept from ABC and stays as written. A warning or an error in Yosys's log fails the mapping, and the output names every cell kind of the library that the mapped netlist leaves out.
+
+OpenSTA then reads the library and the mapped netlist (`sta/correlate.tcl`). The ports sit on a virtual clock with the third slew (53.1 ps) and the third load (3.47 fF) of nand2_1's kit grid. `report_dcalc` runs on every arc of every instance, and its delay and slew must agree with our own interpolation of the written table (`axcorner/grid.py`) at the same slew and load within 0.5 % or 0.1 ps. report_dcalc does not name an arc's `when`, so the timing group is the one whose delay table holds the four entries that OpenSTA prints around the point.
+
+`write_path_spice` writes the three worst paths, with the reduced netlists as the subcircuits and a model file that loads the kit's combined models at the corner. VPB and VNB are tied by the voltage sources that OpenSTA gives each `pg_pin`. We then make three changes to each deck before ngspice runs it:
+
+- The load that `set_load` puts on an output port is added to each net of the path that reaches one, because the deck leaves it out.
+- Each gate's side inputs are set from the `when` of the arc that OpenSTA timed, which is the arc whose report_dcalc delay equals the gate's delay on the path. write_path_spice sets them from the cell's function alone, and on fa_2's CIN falling to SUM rising it set A and B low, where SUM follows CIN and never rises.
+- The run takes a 1 ps maximum step and measures from the 50 % point at the path's start to the last 50 % point of its end in the path's direction. The end must settle within 1 % of its rail.
+
+ngspice's time must lie within 10 % of OpenSTA's arrival on each path. This is an accuracy gate, so a miss fails the command and CI. CI runs the correlation at both corners after their libraries, and `make correlation` writes both corners' reports to `reports/correlation.md`.
+
+OpenSTA's subcircuit reader takes the last word of every line that starts with x inside a needed subcircuit as another subcircuit to find. A transistor line with parameters breaks it, so the file we give it holds each cell's `.subckt` line with an `.include` of the device lines.
+
 ### Liberty sample
 
 `lib/` holds the libraries of both CI corners as the CI sample writes them, and each names its command in its `comment`. The sign-off run's rebuilt check (`[[rebuilt]]` in `signoff/axcorner.toml`) holds them to the libraries that the run has just rebuilt, within 1 % or 0.5 ps. After a change that moves a table, copy the rebuilt libraries from `build/validate/tt_025C_1v80/` and `build/lib/tt_105C_1v70/` into `lib/` and commit them.
 
 ### Not built yet
 
-Correlation through OpenSTA and Yosys, SPEF nets and the ff and ss corners are listed in `signoff/pending`.
+SPEF nets and the ff and ss corners are listed in `signoff/pending`.
 
 ## Bad inputs
 
