@@ -495,3 +495,73 @@ an unexpected miss stopping ``axcorner ci``.
      - low
      - They use a folder of their own.
      - ``tests/test_cli.py``
+
+Review of the correlation stage
+-------------------------------
+
+The correlation stage was reviewed against the issue's requirements with the code and one development
+run (a library from an earlier characterisation, its mapped netlist, OpenSTA's output and the path
+decks). The reviewer reran one path deck in ngspice (1.6088 ns against OpenSTA's 1.6176 ns) and found
+nine faults. Cases that held: the port loads added to the decks match the capacitance that OpenSTA
+counted at all 17 gates of the three paths within 0.013 fF, VPB and VNB are tied at every gate, the 50 %
+thresholds and the start crossing hold for both edges, the three paths have distinct ends, all 368
+report_dcalc arcs agree with our interpolation, and the cache keys of the three jobs cover every file
+each reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 27 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The CI sample held no buf_1, which the design instantiates, so every correlation would stop in
+       Yosys.
+     - high
+     - buf_1 is one of the library's cells, in the CI sample and the sign-off configuration.
+     - ``make test``
+   * - K2
+     - A library without a cell that the design instantiates failed with "yosys exited 1" only.
+     - medium
+     - The stage names the missing cells before Yosys runs.
+     - ``test_the_design_instantiates_the_cells_that_abc_does_not_choose``
+   * - K3
+     - A second cell with two outputs (fa_1 beside fa_2) made ABC warn, which fails the mapping.
+     - medium
+     - Every cell of the library with more than one output is kept from ABC.
+     - ``templates/yosys/map.ys.j2``
+   * - K4
+     - A checkout path holding "error" failed every mapping, because the log check matched any line.
+     - low
+     - Only Yosys's and ABC's own warning and error lines count.
+     - ``test_a_folder_named_error_is_no_warning``, ``test_a_warning_in_the_yosys_log_fails``
+   * - K5
+     - The side state took the first arc within 0.5 % of the gate's delay. fa_2's A to COUT arcs differ
+       by 0.03 %, so the wrong when could be set.
+     - low
+     - The closest delay wins, then the closest slew.
+     - ``test_sensitise_sets_the_side_inputs_of_the_timed_when``
+   * - K6
+     - Two of o2bb2ai_1's groups hold the same four delay entries around some points, and differ in
+       transition, so the first group was taken.
+     - low
+     - The transition table's four entries must match as well.
+     - ``test_entries_that_no_group_holds_fail``
+   * - K7
+     - An end that dips and recovers passed as a timed rise.
+     - low
+     - The end must start within 1 % of the other rail.
+     - ``test_a_missing_or_unsettled_path_time_fails``
+   * - K8
+     - A report_dcalc section missing from OpenSTA's output passed unnoticed.
+     - low
+     - OpenSTA prints its count of sections, and the two counts must agree.
+     - ``test_a_count_of_sections_other_than_openstas_fails``
+   * - K9
+     - The worst-path function had a test and no caller.
+     - low
+     - The report names the path with the largest error through it.
+     - ``test_the_worst_path_is_picked_in_either_order``
