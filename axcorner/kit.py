@@ -15,6 +15,7 @@ CELLS = [
     "sky130_fd_sc_hd__nand2_1",
     "sky130_fd_sc_hd__fa_2",
     "sky130_fd_sc_hd__xnor3_1",
+    "sky130_fd_sc_hd__buf_1",
 ]
 
 

@@ -119,6 +119,7 @@ def test_library_cells_pins(kit_cells):
         "nand2_1": (["A", "B"], ["Y"]),
         "fa_2": (["A", "B", "CIN"], ["COUT", "SUM"]),
         "xnor3_1": (["A", "B", "C"], ["X"]),
+        "buf_1": (["A"], ["X"]),
     }
 
 
