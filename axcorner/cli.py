@@ -117,7 +117,7 @@ def command_refine(arguments):
     grids, start, rounds = refine.refine(cells, corner, arguments.build, arguments.jobs, validate=validate)
     command = f"axcorner refine --corner {corner.name}" + (f" --cells {arguments.cells}" if arguments.cells else "")
     extraction = {cell: build.read(build.netlist(arguments.build, cell, "reduced")).extraction for cell in cells}
-    text = refine.report(rounds, start, grids, corner, f"{command} at commit {_commit()}")
+    text = refine.report(rounds, start, grids, corner, command, _commit())
     build.write_file(Path(arguments.build) / "refine" / f"report.{corner.name}.md", text)
     path = Path(arguments.grids)
     previous = None

@@ -285,9 +285,9 @@ def read(path, corner, names):
     return found
 
 
-def report(rounds, start, grids, corner, command):
+def report(rounds, start, grids, corner, command, commit):
     """Markdown: each round's probes, misses and worst probe, and the final grid sizes."""
-    lines = [f"# Grid refinement at {corner.name}", "", f"Written by `{command}`. Every slew interval is probed at "
+    lines = [f"# Grid refinement at {corner.name}", "", f"Written by `{command}` at commit {commit}. Every slew interval is probed at "
              "its centre on every load of the grid and every load interval at its centre on every slew, on the "
              f"reduced netlist. A probe misses when its table value is off by more than {TARGET_PCT:g} % or "
              f"{TARGET_PS:g} ps; its interval then gets points at its thirds. {ROUNDS} rounds at most.", "",
