@@ -47,12 +47,12 @@ def timing_job(name, folder, text, sweeps, path, corner, header, pdk=None):
                     points=sum(len(sweep.points) for sweep in sweeps))
 
 
-def deck_groups(sizes):
+def deck_groups(sizes, limit=DECK_POINTS):
     """Runs of consecutive arcs, as arc indices, whose transients (sizes, an arc's each) stay within
-    DECK_POINTS a deck."""
+    limit a deck."""
     groups, size = [], 0
     for index, points in enumerate(sizes):
-        if not groups or size + points > DECK_POINTS:
+        if not groups or size + points > limit:
             groups.append([])
             size = 0
         groups[-1].append(index)

@@ -146,7 +146,8 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
             if only_own and (index, edge) not in own:
                 continue
             slews, loads, expected = own.get((index, edge), (*grids[arc.output], None))
-            charge_slew = grids[arc.output][0][2]
+            # the kit's third slew, which every refined grid keeps
+            charge_slew = grids[arc.output][0][2] if index in charge_arcs else None
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
             _, low, high = thresholds(header, "rise" if rising_input else "fall")
             sweep = Sweep(arc=index, title=f"{arc.title}, output {edge}", pin=arc.pin, output=arc.output,
@@ -160,7 +161,6 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
                     point = Point(id=count, arc=index, edge=edge, row=row, column=column, slew=slew, load=load,
                                   ramp=slew * 1e-9 * derate / (high - low))
                     count += 1
-                    # the kit's third slew, which every refined grid keeps
                     point.charge = index in charge_arcs and slew == charge_slew and column == 0
                     before = previous.get((arc.output, edge))
                     _estimate(point, grid, before[2] if before and before[:2] == (slews, loads) else None,

@@ -1,12 +1,15 @@
 import json
 import random
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import build, characterise, compare, deck, grid, header as kit_header, jobs, kit, logic, measure
 
 SEED = 2
 SETS = {"ci": 2, "all": 3}          # slews and loads drawn per arc and edge: 2 x 2 or 3 x 3 points
 SHARE = (0.1, 0.9)                  # of its interval, so a point keeps clear of the grid
+# Each unseen point may double its stop as a sweep's first point does, so a large cell's points are
+# split into decks of at most this many, which run side by side.
+DECK_POINTS = 48
 
 
 class UnseenError(Exception):
@@ -94,20 +97,31 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
                                  for load in loads] for slew in slews]
                     own[(index, edge)] = (slews, loads, expected)
             smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
-            text, sweeps = deck.render(name, cell.subckt, cell.path, kind, corner, arcs,
-                                       {output: cell.grids[output] for output in cell.outputs}, header, set(), pdk,
-                                       smallest, own)
-            runs.append(characterise.timing_job(f"unseen {kit.short_name(name)} {corner.name} {kind}",
-                                                target / "run" / f"{name}.{kind}", text, sweeps, cell.path, corner,
-                                                header, pdk))
-            plans.append((name, kind, arcs, sweeps))
+            sizes = [sum(len(own[(index, edge)][0]) * len(own[(index, edge)][1]) for edge in ("rise", "fall"))
+                     for index in range(len(arcs))]
+            for part, members in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
+                text, sweeps = deck.render(name, cell.subckt, cell.path, kind, corner, [arcs[i] for i in members],
+                                           {output: cell.grids[output] for output in cell.outputs}, header, set(),
+                                           pdk, smallest, {(local, edge): own[(index, edge)]
+                                                           for local, index in enumerate(members)
+                                                           for edge in ("rise", "fall")})
+                runs.append(characterise.timing_job(f"unseen {kit.short_name(name)} {corner.name} {kind} {part}",
+                                                    target / "run" / f"{name}.{kind}.{part}", text, sweeps,
+                                                    cell.path, corner, header, pdk))
+                plans.append((name, kind, members, sweeps))
     results = jobs.run(runs, count)
 
-    simulated = {(name, kind): (arcs, sweeps, result[0]) for (name, kind, arcs, sweeps), result in zip(plans, results)}
+    # each deck's sweeps and tables name their arcs by place in the deck, and go back to the cell's
+    simulated = {}
+    for (name, kind, members, sweeps), result in zip(plans, results):
+        tables, placed = simulated.setdefault((name, kind), ({}, []))
+        tables.update({members[local]: value for local, value in result[0].items()})
+        placed += [replace(sweep, arc=members[sweep.arc]) for sweep in sweeps]
     found = {}
     for name in names:
-        arcs, sweeps, full = simulated[(name, "full")]
-        reduced = simulated[(name, "reduced")][2]
+        arcs = [logic.arc_of(arc) for arc in written[name]["arcs"]]
+        full, sweeps = simulated[(name, "full")]
+        reduced = simulated[(name, "reduced")][0]
         found[name] = _points(written[name], arcs, sweeps, reduced, full)
         worst = max(found[name], key=lambda item: item.ratio)
         record = {"cell": name, "corner": corner.name, "points": points, "seed": SEED,

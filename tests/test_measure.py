@@ -133,13 +133,18 @@ def test_rc_inverter_timing_matches_closed_form(runs):
     assert halves == 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
     charged = sum(point.charge for sweep in sweeps for point in sweep.points)
     assert stats["transients"] == 2 * len(SLEWS) * len(LOADS) + stats["retries"] + halves + 2 * charged
+    assert_closed_form(tables[0], kit_header, SLEWS, LOADS, values)
+
+
+def assert_closed_form(tables, kit_header, slews, loads, values, what=""):
+    """Each delay and transition of the RC inverter within 0.5 % or 0.2 ps of its closed form."""
     for edge in ("rise", "fall"):
-        for row, slew in enumerate(SLEWS):
-            for column, load in enumerate(LOADS):
+        for row, slew in enumerate(slews):
+            for column, load in enumerate(loads):
                 delay, transition = expected_timing(kit_header, edge, slew, load, values["R1"], values["C1"])
-                where = f"{edge}, slew {slew} ns, load {load} pF"
-                assert tables[0][f"cell_{edge}"][row][column] == pytest.approx(delay, rel=0.005, abs=2e-4), where
-                assert tables[0][f"{edge}_transition"][row][column] == pytest.approx(
+                where = f"{what}{edge}, slew {slew} ns, load {load} pF"
+                assert tables[f"cell_{edge}"][row][column] == pytest.approx(delay, rel=0.005, abs=2e-4), where
+                assert tables[f"{edge}_transition"][row][column] == pytest.approx(
                     transition, rel=0.005, abs=2e-4), where
 
 
@@ -549,6 +554,13 @@ def test_a_refined_grid_keeps_the_charge_at_the_kits_third_slew():
     found = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), {0}, 1.8, own=own)
     for sweep in found:
         assert {(point.row, point.column, point.slew) for point in sweep.points if point.charge} == {(4, 0, 0.1)}
+
+
+def test_a_grid_of_two_slews_renders_without_a_charge_point():
+    # the reduced-against-full comparison's sample: the first and last slew only
+    found = deck.sweeps([INVERTING], {"Y": ([SLEWS[0], SLEWS[-1]], LOADS[:1])}, header.read_header(), set(), 1.8)
+    assert [len(sweep.points) for sweep in found] == [2, 2]
+    assert not any(point.charge for sweep in found for point in sweep.points)
 
 
 def test_a_sweep_of_another_grid_lends_no_need():

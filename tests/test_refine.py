@@ -192,8 +192,8 @@ def test_probes_on_the_rc_inverter_match_its_closed_form(tmp_path):
     import subprocess
 
     from axcorner import deck, header, jobs, measure
-    from test_measure import CASES, INVERTING, LOADS as GRID_LOADS, SLEWS as GRID_SLEWS, element_values, \
-        expected_timing, subckt_of
+    from test_measure import CASES, INVERTING, LOADS as GRID_LOADS, SLEWS as GRID_SLEWS, assert_closed_form, \
+        element_values, subckt_of
 
     kit_header = header.read_header()
     values = element_values(CASES / "rc_inverter.spice")
@@ -212,11 +212,4 @@ def test_probes_on_the_rc_inverter_match_its_closed_form(tmp_path):
         stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=120, stdin=subprocess.DEVNULL).stdout
         tables, _, _ = measure.measure(sweeps, stdout, kit_header, CORNER.vdd)
-        for edge in ("rise", "fall"):
-            for row, slew in enumerate(probe_slews):
-                for column, load in enumerate(probe_loads):
-                    delay, transition = expected_timing(kit_header, edge, slew, load, values["R1"], values["C1"])
-                    where = f"{name}, {edge}, slew {slew} ns, load {load} pF"
-                    assert tables[0][f"cell_{edge}"][row][column] == pytest.approx(delay, rel=0.005, abs=2e-4), where
-                    assert tables[0][f"{edge}_transition"][row][column] == pytest.approx(
-                        transition, rel=0.005, abs=2e-4), where
+        assert_closed_form(tables[0], kit_header, probe_slews, probe_loads, values, f"{name}, ")
