@@ -11,6 +11,7 @@ POINTS = ("sample", "smallest-load", "all")
 CAPACITANCE_TOLERANCE = 1e-6
 CAPACITANCE_FLOOR = 1e-21           # farad
 QUANTITIES = (("delay", "cell_{edge}"), ("transition", "{edge}_transition"))
+DECK_POINTS = 32                # transients a deck holds at most, so that a large cell's decks run side by side
 
 
 class CompareError(Exception):
@@ -118,12 +119,17 @@ def compare(names, corner, folder, points="sample", count=None, pdk=None):
             smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
             parts = zip(*(subgrids(*cell.grids[output], points) for output in cell.outputs))
             for part, grids in enumerate(parts):
-                text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, arcs,
-                                           dict(zip(cell.outputs, grids)), header, set(), pdk, smallest)
-                runs.append(characterise.timing_job(
-                    f"compare {kit.short_name(cell.name)} {corner.name} {kind} {part + 1}",
-                    target / "run" / f"{cell.name}.{kind}.{part + 1}", text, sweeps, cell.path, corner, header, pdk))
-                plans.append((kind, cell.name, part, arcs, sweeps))
+                grids = dict(zip(cell.outputs, grids))
+                sizes = [2 * len(grids[arc.output][0]) * len(grids[arc.output][1]) for arc in arcs]
+                for group, members in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
+                    chosen = [arcs[index] for index in members]
+                    text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, chosen, grids,
+                                               header, set(), pdk, smallest)
+                    runs.append(characterise.timing_job(
+                        f"compare {kit.short_name(cell.name)} {corner.name} {kind} {part + 1}.{group}",
+                        target / "run" / f"{cell.name}.{kind}.{part + 1}.{group}", text, sweeps, cell.path, corner,
+                        header, pdk))
+                    plans.append((kind, cell.name, (part, group), chosen, sweeps))
     results = jobs.run(runs, count)
 
     measured = {(kind, name, part): (arcs, sweeps, result[0])

@@ -15,6 +15,9 @@ RETRIES = 1                     # doublings of the stop before a point fails the
 # A sweep's first point has no neighbour of its own arc, and another arc's first need can be several times
 # shorter, so it may double up to 6.4 ns.
 FIRST_RETRIES = 5
+# A neighbour's need scaled by more than this index ratio overshoots (a sample's grid corners lie 300 loads
+# apart), so the estimate stops there and the point may double its stop as a first point does.
+RATIO_CAP = 4
 CHARGE_WINDOWS = (4, 8)          # the charge point's two longer runs, in multiples of its stop
 
 
@@ -104,7 +107,9 @@ def _estimate(point, grid, previous, slews, loads):
     if pair:
         point.estimate = _larger(f"$need_{near}", f"$need_{near} + $need_{pair[0]} - $need_{pair[1]}")
     elif ratio:
-        point.estimate = f"$need_{near} * {ratio:.6f}"
+        point.estimate = f"$need_{near} * {min(ratio, RATIO_CAP):.6f}"
+        if ratio > RATIO_CAP:
+            point.retries = FIRST_RETRIES
     else:
         point.estimate = f"$need_{near}"
     point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
@@ -130,7 +135,9 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
     smallest gives it. own gives an arc and edge, as (arc index, edge), a grid of its own with the output
     transition (ns) expected at each point. The points of such a grid lie far apart, so each may double
     its stop as a first point does, and its step follows its own ramp and expected transition rather
-    than a neighbour's. With only_own, an arc and edge that own does not name is left out.
+    than a neighbour's. A fourth entry, where given, is each point's expected need (ns) from its 50 %
+    input crossing to its settled output, which replaces the neighbour's. With only_own, an arc and edge
+    that own does not name is left out.
     """
     own = own or {}
     smallest = smallest or {output: grids[output][1][0] for output in grids}
@@ -145,7 +152,7 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
         for edge in ("rise", "fall"):
             if only_own and (index, edge) not in own:
                 continue
-            slews, loads, expected = own.get((index, edge), (*grids[arc.output], None))
+            slews, loads, expected, *needs = own.get((index, edge), (*grids[arc.output], None))
             # the kit's third slew, which every refined grid keeps
             charge_slew = grids[arc.output][0][2] if index in charge_arcs else None
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
@@ -165,6 +172,8 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
                     before = previous.get((arc.output, edge))
                     _estimate(point, grid, before[2] if before and before[:2] == (slews, loads) else None,
                               slews, loads)
+                    if needs:
+                        point.estimate = _number(needs[0][row][column] * 1e-9)
                     if expected is not None:
                         point.retries = FIRST_RETRIES
                         transition = expected[row][column] * 1e-9

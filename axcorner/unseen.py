@@ -10,6 +10,9 @@ SHARE = (0.1, 0.9)                  # of its interval, so a point keeps clear of
 # Each unseen point may double its stop as a sweep's first point does, so a large cell's points are
 # split into decks of at most this many, which run side by side.
 DECK_POINTS = 48
+# The stop's estimate: the table's delay plus this many of its transitions, from the input's 50 % crossing
+# to an output settled within 1 % (an exponential tail takes 2.8 transitions from 50 % to 1 %).
+SETTLE_TRANSITIONS = 3
 
 
 class UnseenError(Exception):
@@ -92,10 +95,16 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
                     # drawn from the kit's intervals, so that refining a grid never moves the set
                     slews, loads = draw(name, arc.title, edge, kit_grid["index_1"], kit_grid["index_2"], points)
                     index_of = data["arcs"][index]["index"][edge]
-                    table = data["arcs"][index]["tables"][f"{edge}_transition"]
-                    expected = [[grid.interpolate(index_of["index_1"], index_of["index_2"], table, slew, load)
-                                 for load in loads] for slew in slews]
-                    own[(index, edge)] = (slews, loads, expected)
+                    tables = data["arcs"][index]["tables"]
+
+                    def table_at(kind):
+                        return [[grid.interpolate(index_of["index_1"], index_of["index_2"], tables[kind], slew,
+                                                  load) for load in loads] for slew in slews]
+
+                    expected, delays = table_at(f"{edge}_transition"), table_at(f"cell_{edge}")
+                    needs = [[delay + SETTLE_TRANSITIONS * transition for delay, transition in zip(*rows)]
+                             for rows in zip(delays, expected)]
+                    own[(index, edge)] = (slews, loads, expected, needs)
             smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
             sizes = [sum(len(own[(index, edge)][0]) * len(own[(index, edge)][1]) for edge in ("rise", "fall"))
                      for index in range(len(arcs))]

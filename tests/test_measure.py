@@ -563,6 +563,22 @@ def test_a_grid_of_two_slews_renders_without_a_charge_point():
     assert not any(point.charge for sweep in found for point in sweep.points)
 
 
+@pytest.mark.parametrize("far, factor, retries", [(0.0005 * 4.01, "4.000000", deck.FIRST_RETRIES),
+                                                  (0.0005 * 3.99, "3.990000", deck.RETRIES)])
+def test_a_far_neighbour_caps_the_scaled_need(far, factor, retries):
+    # the first sweep of a grid whose two loads lie far apart scales the need by four at most
+    point = deck.sweeps([INVERTING], {"Y": ([0.02], [0.0005, far])}, header.read_header(), set(), 1.8)[0].points[1]
+    assert point.estimate.endswith(f"* {factor}") and point.retries == retries
+
+
+def test_expected_needs_replace_the_neighbours():
+    own = {(0, "rise"): ([0.03, 0.3], [0.0007, 0.07], [[0.05, 0.2], [0.1, 0.3]], [[0.2, 0.8], [0.5, 1.2]])}
+    found = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own,
+                        only_own=True)[0]
+    assert [float(point.estimate) for point in found.points] == pytest.approx([0.2e-9, 0.8e-9, 0.5e-9, 1.2e-9])
+    assert all(point.retries == deck.FIRST_RETRIES for point in found.points)
+
+
 def test_a_sweep_of_another_grid_lends_no_need():
     # the second arc's rise grid differs from the first's, so its first point starts from the first guess
     # alone; its fall grid is the first arc's, whose need at the same point it takes

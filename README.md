@@ -16,6 +16,8 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 
 The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py` interprets the header and grids that it returns. Every template is rendered through one Jinja environment (`axcorner/templates.py`).
 
+The library holds clkinv_8, nand4b_2, o2bb2ai_1, mux2i_4, nand2_1, fa_2, xnor3_1 and buf_1 (`axcorner/kit.py`). buf_1 is there so that ABC finds a buffer when it maps a design onto the library.
+
 `axcorner run --corner tt_105C_1v70` (or `--corner tt:1.70:105`) runs every stage for the library's cells. It refuses a corner that the kit ships for sky130_fd_sc_hd (voltage within 5 mV, temperature within 0.5 C) and exits 2 naming the shipped file. `axcorner validate --corner tt_025C_1v80` is the only path for a shipped corner. It writes under `build/validate/`, so that the sign-off run can compare our tables with the kit's. A temperature outside -40 to 125 C, or a supply outside the 1.28 to 1.95 V of the kit's own corners, is accepted and reported as extrapolated on the terminal, in the library's `comment` and in the run report (`report.md` beside the library).
 
 | command | does |
@@ -70,7 +72,7 @@ The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Grou
 
 The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. The band study of `reports/reduction.md` (commit c8005ae) shows that the reduction of our cells stops growing at an upper frequency of 3 THz, where every free node is quick or above the degree cap, and that every band from 10 GHz to 100 THz keeps each cell within 0.001 ps of its full netlist. We keep 100 GHz, so that a node whose time constant matters at the fastest ramp is never eliminated, in larger cells and routing nets as well.
 
-We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), and `make library` compares every point of the kit's grid and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), in decks of at most 32 points that run side by side, and `make library` compares every point of the kit's grid and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
 
 Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again and compares clkinv_8 at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
 
@@ -80,7 +82,7 @@ The truth table comes from ngspice operating points on the extracted netlist, on
 
 A cell's arcs are split into decks of at most 400 transients per corner and netlist, rendered from `templates/spice/cell.sp.j2`, so that the decks of a large cell run side by side. The input is a straight ramp, rail to rail in slew x derate / (upper - lower slew threshold), with the kit header's thresholds of each edge (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own.
 
-The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition, and half that where the ramp is more than four times the transition. Under such a slow input the output's edge is steepest around its 50 % crossing, and one twentieth of its 20 to 80 % time left mux2i_4's delay at 1.5 ns and 0.5 fF 0.4 ps late at tt_025C_1v80 against a step study that converged at 19.21 ps (`reports/step_study.py`). The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
+The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition, and half that where the ramp is more than four times the transition. Under such a slow input the output's edge is steepest around its 50 % crossing, and one twentieth of its 20 to 80 % time left mux2i_4's delay at 1.5 ns and 0.5 fF 0.4 ps late at tt_025C_1v80 against a step study that converged at 19.21 ps (`reports/step_study.py`). The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the grid corners of a sample lie hundreds of loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns five points of its first arc (the grid's corners and middle) with half the step, and these must agree within 0.5 % or 0.2 ps.
 
 Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. Nodes that the measured output does not show may still be moving when it has settled, and their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises, and an internal node of xnor3_1 moves on after X has settled). The charge point therefore runs again to 4 and 8 times its stop, takes the charge of the longer run, and fails the cell when the two differ by more than 0.25 %. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 
@@ -98,7 +100,7 @@ The refined grids are written to `grids/sky130_fd_sc_hd.json`, each cell at each
 
 ### Unseen points
 
-Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name and the kit's grid of its output: one slew and one load off the grid, and one slew and one load in the last interval, each between 10 % and 90 % of its interval. Drawing from the kit's intervals keeps the set where it is when a grid is refined. A point can then lie near a refined grid point, though never on one. They are simulated on the full and on the reduced netlist and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. Each cell's result is a stage output (`build/unseen/CORNER/CELL.json`) that `axcorner liberty` requires, so no library is written without it. An arc with a point outside the bound is left out of the library alone, named with its error in the output, in the run report and in the library's `comment`, and the command exits 1. When that arc is the last one from its pin to its output, the whole cell is left out instead, because STA would otherwise drop every path through that pin without a warning. `--withhold CELL/TITLE` leaves out an arc that is known to miss and is listed in `signoff/pending` (`own:arcs:CELL/CORNER/PIN-OUTPUT/WHEN/present`), such as `--withhold "o2bb2ai_1/B2 to Y when !A1_N&!A2_N&!B1"`, and the command then exits 0. A withheld arc that passes its unseen points fails the command, so that its row is removed. `--unseen all` draws 3 by 3 points, which hold the 2 by 2, and `make library` uses it and writes its report to `reports/unseen.CORNER.md`. The unseen points are drawn after the grids are refined and are never used to choose them. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
+Every `axcorner run` and `validate` ends with the unseen points of every arc and edge, a fixed 2 by 2 grid drawn with seed 2 from the arc's name and the kit's grid of its output: one slew and one load off the grid, and one slew and one load in the last interval, each between 10 % and 90 % of its interval. Drawing from the kit's intervals keeps the set where it is when a grid is refined. A point can then lie near a refined grid point, though never on one. They are simulated on the full and on the reduced netlist, in decks of at most 48 points that run side by side, and compared with the characterised table, interpolated as OpenSTA does (`axcorner/grid.py`). The worst error must be within 5 % or 2 ps of the full netlist's value, whichever is larger. Each cell's result is a stage output (`build/unseen/CORNER/CELL.json`) that `axcorner liberty` requires, so no library is written without it. An arc with a point outside the bound is left out of the library alone, named with its error in the output, in the run report and in the library's `comment`, and the command exits 1. When that arc is the last one from its pin to its output, the whole cell is left out instead, because STA would otherwise drop every path through that pin without a warning. `--withhold CELL/TITLE` leaves out an arc that is known to miss and is listed in `signoff/pending` (`own:arcs:CELL/CORNER/PIN-OUTPUT/WHEN/present`), such as `--withhold "o2bb2ai_1/B2 to Y when !A1_N&!A2_N&!B1"`, and the command then exits 0. A withheld arc that passes its unseen points fails the command, so that its row is removed. `--unseen all` draws 3 by 3 points, which hold the 2 by 2, and `make library` uses it and writes its report to `reports/unseen.CORNER.md`. The unseen points are drawn after the grids are refined and are never used to choose them. The report (`build/unseen/CORNER/report.*.md`) gives the three shares of the error apart: reduced against full (reduction), table against reduced (interpolation), and the largest half-step excess of the characterisation (time step and measurement).
 
 ### Correlation
 
