@@ -51,13 +51,18 @@ def plot(found, target, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    figure, axes = pyplot.subplots(1, len(found), figsize=(4 * len(found), 3), sharey=False)
-    for axis, (cell, values) in zip(np.atleast_1d(axes), found.items()):
+    columns = min(4, len(found))
+    rows = -(-len(found) // columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(4 * columns, 3 * rows), sharey=False, squeeze=False)
+    for axis in axes.flat[len(found):]:
+        axis.set_visible(False)
+    for axis, (cell, values) in zip(axes.flat, found.items()):
         axis.hist(np.clip(values, -30, 30), bins=np.arange(-30, 31, 2.5))
         axis.set_title(cell)
         axis.set_xlabel("own against kit (%)")
         axis.axvline(0, color="black", linewidth=0.5)
-    np.atleast_1d(axes)[0].set_ylabel("entries")
+    for row in axes:
+        row[0].set_ylabel("entries")
     figure.suptitle(f"tt_025C_1v80, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
