@@ -1,4 +1,4 @@
-Written by reports/step_study.py at commit 0d5ab98-dirty.
+Written by reports/step_study.py at commit 88ccd9b.
 
 mux2i_4, A0 rising to Y falling with A1 high and S low, 1.5 ns slew, 0.5 fF, tt_025C_1v80, reduced netlist. The delay at each maximum step, and its difference from the smallest step's.
 
