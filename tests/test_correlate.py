@@ -267,7 +267,7 @@ def test_a_warning_in_the_yosys_log_fails(tmp_path, line):
 
 
 def test_a_folder_named_error_is_no_warning(tmp_path):
-    (tmp_path / "yosys.log").write_text("1. Executing Liberty frontend: /tmp/error_free/warnings.lib\n")
+    (tmp_path / "yosys.log").write_text("1. Executing Liberty frontend: error_free/warnings.lib\n")
     (tmp_path / "mapped.v").write_text("")
     assert correlate._mapped(tmp_path, "") == []
 

@@ -12,7 +12,9 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 | reduction | `axcorner/ticer.py` | `build/reduce/CELL.spice`, `CELL.json` |
 | characterisation | `axcorner/characterise.py` (stage), `logic.py`, `deck.py`, `measure.py`, `pincap.py`, `templates/spice/*.sp.j2` | `build/char/CORNER/CELL.json` |
 | unseen points | `axcorner/unseen.py`, `grid.py` | `build/unseen/CORNER/CELL.json` |
+| grid refinement (`make library` only) | `axcorner/refine.py` | `grids/sky130_fd_sc_hd.json`, `build/refine/` |
 | Liberty | `axcorner/liberty.py` | `build/lib/CORNER/axcorner_sky130_fd_sc_hd__CORNER.lib` |
+| correlation | `axcorner/correlate.py`, `sta/correlate.tcl`, `templates/yosys/map.ys.j2`, `synth/correlate.v` | `build/correlate/CORNER/` |
 
 The kit's Liberty files are read by `axcorner/liberty_reader.py`, and `header.py` interprets the header and grids that it returns. Every template is rendered through one Jinja environment (`axcorner/templates.py`).
 
