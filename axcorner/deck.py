@@ -15,8 +15,9 @@ RETRIES = 1                     # doublings of the stop before a point fails the
 # A sweep's first point has no neighbour of its own arc, and another arc's first need can be several times
 # shorter, so it may double up to 6.4 ns.
 FIRST_RETRIES = 5
-# A neighbour's need scaled by more than this index ratio overshoots (a sample's grid corners lie 300 loads
-# apart), so the estimate stops there and the point may double its stop as a first point does.
+# A neighbour's need scaled by more than this index ratio overshoots (a comparison sample's corners lie 150
+# slews apart, and a refinement probe's loads up to 127), so the estimate stops there and the point may
+# double its stop as a first point does.
 RATIO_CAP = 4
 CHARGE_WINDOWS = (4, 8)          # the charge point's two longer runs, in multiples of its stop
 

@@ -413,7 +413,7 @@ so their figures are left out below. Six faults were found.
      - With seven cells CI would take longer than the 45 minutes budgeted on 2 cores, by the reviewer's
        estimate from the probe's run times.
      - medium
-     - Not fixed. fa_2 and xnor3_1 stay out of CI, and the 2-core time is not measured yet.
+     - fa_2 and xnor3_1 are in CI. The CI time is measured, and the budget miss stands in ``signoff/pending``.
      - ``signoff/pending``
    * - U5
      - A withheld cell was still characterised, so its failure stopped the run.
@@ -565,3 +565,53 @@ each reads.
      - low
      - The report names the path with the largest error through it.
      - ``test_the_worst_path_is_picked_in_either_order``
+
+Review of the step and stop rules
+---------------------------------
+
+Four method changes departed from the plan's rules for decks: the step is halved under an input ramp
+more than four times the neighbouring transition, a neighbour's need is scaled by at most four times,
+an unseen point's stop comes from its table, and unseen and comparison decks are split. A reviewer
+worked them through with the runs in the build folder and one small deck. Cases that held: mux2i_4 at
+0.65 ns and 0.5 fF is within 0.011 ps of a 0.25 ps step, nand2_1 at 1.5 ns and 0.5 fF within 0.02 ps;
+no capped point fails after its retries; over 6622 points at tt_105C_1v70 the table's stop lies between
+0.91 and 1.64 times the settle time; split and whole decks agree within 0.001 ps in comparison and
+0.018 ps in unseen transitions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 27 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - Every split deck reruns its first arc's corners with half the step, so comparison and unseen
+       points carry about a fifth more transients (444 reruns for 2016 comparison points at
+       tt_025C_1v80, against 160 before the split).
+     - medium
+     - Not changed. The reruns are checked like any other, so they widen the half-step sample. Their
+       cost is part of the CI time that ``signoff/pending`` lists.
+     - ``own:build:ci-time``
+   * - T2
+     - The slow-ramp test uses the neighbour's transition. On xnor3_1 C to X when A&B, falling, at
+       0.122 ns and 0.5 fF the ramp is 4.21 times the point's own transition but 3.96 times the
+       neighbour's, so the step is not halved. The delay there is 190 ps, so the miss is far inside
+       0.95 ps.
+     - low
+     - Not changed. A rerun on the point's own transition is left for a case that matters.
+     - none
+   * - T3
+     - The half-step difference is about three quarters of the step error (0.32 ps against 0.41 ps at
+       11 ps in the step study), so a point that passes at 0.2 ps can be 0.25 to 0.35 ps off.
+     - low
+     - Not changed. This is the plan's rule as written.
+     - ``reports/step-study.md``
+   * - T4
+     - The reason given for the ratio cap named loads where the comparison sample's corners lie 150
+       slews apart, and the README said every deck reruns five points.
+     - low
+     - Both texts are corrected.
+     - none
