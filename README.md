@@ -201,4 +201,4 @@ The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog 
                     # (make library CORNER=tt_025C_1v80 STAGE=validate at a shipped corner)
     make test       # the tests, the CI sample with its reduced-against-full comparison, the sign-off run and the pending list
 
-`make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone. On a clean clone of commit 4ca44d3 it took 2782 s on 6 cores (`taskset -c 2-7`), and a clean clone of commit aa67aaa took 7539 s under `taskset -c 0,1`. Both are over the budget of 20 minutes on 8 cores and 45 on 2, which `signoff/pending` lists.
+`make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone. On a clean clone of commit 4ca44d3 it took 2004 s on all 8 cores and 2782 s on 6 cores (`taskset -c 2-7`), and a clean clone of commit aa67aaa took 7539 s under `taskset -c 0,1`. Both are over the budget of 20 minutes on 8 cores and 45 on 2, which `signoff/pending` lists.
