@@ -32,13 +32,16 @@ correlation: $(STAMP)
 	  cat build/correlate/$$corner/report.md >> reports/correlation.md; echo >> reports/correlation.md; \
 	done; exit $$status
 
-# every part runs, so the log shows them all; the target fails when any of them failed
+# Every part runs, so the log shows them all, and the target fails when any of them failed. The cost table
+# comes last, from the stored job records and the recorded commands.
+COSTS = $(PYTHON) -m axcorner.costs
 test: $(STAMP)
 	@status=0; \
-	$(MAKE) --no-print-directory pytest || status=1; \
-	$(MAKE) --no-print-directory sample || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(COSTS) record pytest -- $(MAKE) --no-print-directory pytest || status=1; \
+	$(COSTS) record sample -- $(MAKE) --no-print-directory sample || status=1; \
+	$(COSTS) record signoff -- $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
+	$(COSTS) table pytest sample signoff || status=1; \
 	exit $$status
 
 pytest: $(STAMP)
@@ -47,11 +50,13 @@ pytest: $(STAMP)
 sample: $(STAMP)
 	$(AXCORNER) ci ci/sample.toml --jobs $(JOBS)
 
-# the planted faults of signoff/axcorner.toml reduce again and compare one cell at the smallest load
+# The planted faults of signoff/axcorner.toml reduce again and compare one cell at the smallest load. The
+# comparison takes the reduced values from the characterisation, so the faulty netlist is characterised first.
 reduce: $(STAMP)
 	$(AXCORNER) reduce --jobs $(JOBS)
 
 compare-fault: $(STAMP)
+	$(AXCORNER) characterise --corner tt_025C_1v80 --cells clkinv_8 --jobs $(JOBS)
 	$(AXCORNER) compare --corner tt_025C_1v80 --points smallest-load --cells clkinv_8 --jobs $(JOBS)
 
 # the sign-off run reads build/extract directly, so each library must come from the present extraction

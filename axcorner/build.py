@@ -15,6 +15,7 @@ LOCK = ".lock"
 STAGES = {
     "extract": ("extraction", "axcorner extract"),
     "reduce": ("reduction", "axcorner reduce"),
+    "models": ("model subset", "axcorner models --process {process}"),
     "char": ("characterisation", "axcorner characterise --corner {corner}"),
     "unseen": ("unseen points", "axcorner unseen --corner {corner}"),
     "lib": ("liberty", "axcorner liberty --corner {corner}"),
@@ -72,6 +73,9 @@ def _stage_of(path):
     parts = Path(path).parts
     if len(parts) >= 2 and parts[-2] in ("extract", "reduce"):
         return STAGES[parts[-2]]
+    if len(parts) >= 2 and parts[-2] == "models":
+        stage, command = STAGES["models"]
+        return stage, command.format(process=Path(path).name.split(".")[0])
     if len(parts) >= 3 and parts[-3] in ("char", "unseen"):
         stage, command = STAGES[parts[-3]]
         return stage, command.format(corner=parts[-2])

@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import build, deck, header as kit_header, jobs, kit, logic, measure, netlist, pincap
+from . import build, deck, header as kit_header, jobs, kit, logic, measure, models, netlist, pincap
 
 NETLISTS = ("reduced", "full")
 DECK_POINTS = 400               # transients a timing deck holds at most, four arcs of a 7 by 7 grid
@@ -20,6 +20,7 @@ class Cell:
     outputs: list
     sources: list               # manifest entries of the files read
     extraction: str             # digest of the extraction it comes from
+    models: Path                # the model subset the decks load
     truth: dict = None
     arcs: list = field(default_factory=list)
     sweeps: list = field(default_factory=list)
@@ -28,21 +29,24 @@ class Cell:
     capacitance: dict = None    # input pin to {edge: pF}
 
 
-def prepare(name, folder, kind, pdk):
+def prepare(name, folder, kind, corner, pdk=None):
+    """A cell's netlist and grids; a netlist that names a device outside the model subset fails here."""
     path = build.netlist(folder, name, kind)
     checked = build.read(path)
     subckt = netlist.subckt(checked.text, name, str(path))
+    models.check(subckt, path)
+    subset = models.models(folder, corner.process, pdk)
     grids = {pin: (grid.slews, grid.loads) for pin, grid in kit_header.output_grids(name).outputs.items()}
     outputs = [port for port in subckt.ports if port in grids]
     inputs = [port for port in subckt.ports if port not in grids and port not in logic.SUPPLIES]
-    sources = [checked.record, build.kit_input(kit.header_liberty(pdk)), build.kit_input(kit.models(pdk).parent)]
-    return Cell(name, path, subckt, grids, inputs, outputs, sources, checked.extraction)
+    sources = [checked.record, build.kit_input(kit.header_liberty(pdk)), subset.record]
+    return Cell(name, path, subckt, grids, inputs, outputs, sources, checked.extraction, subset.path)
 
 
-def timing_job(name, folder, text, sweeps, path, corner, header, pdk=None):
+def timing_job(name, folder, text, sweeps, cell, corner, header):
     """The ngspice run of one timing deck, measured into tables, pin charges and statistics."""
     return jobs.Job(name=name, folder=folder, command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text},
-                    inputs=[path, kit.models(pdk).parent],
+                    inputs=[cell.path, cell.models],
                     parse=lambda run_folder, stdout: measure.measure(sweeps, stdout, header, corner.vdd),
                     points=sum(len(sweep.points) for sweep in sweeps))
 
@@ -133,7 +137,7 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
     header = kit_header.read_header()
     target = target or build.char_dir(folder, corner, validate)
     target.mkdir(parents=True, exist_ok=True)
-    cells = [prepare(name, folder, kind, pdk) for name in names]
+    cells = [prepare(name, folder, kind, corner, pdk) for name in names]
     failed = {}
 
     def keep(results, errors):
@@ -148,7 +152,7 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
 
     # truth tables and arcs
     found = keep(*jobs.run_each([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
-                                                 target / "run" / f"{cell.name}.logic", pdk,
+                                                 target / "run" / f"{cell.name}.logic", cell.models,
                                                  inputs=cell.inputs, outputs=cell.outputs) for cell in cells], count))
     cells = []
     for cell, result in found:
@@ -178,12 +182,11 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
                    for local, index in enumerate(group) for edge in ("rise", "fall")}
             text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, arcs,
                                        {name: cell.grids[name] for name in cell.outputs}, header,
-                                       {local for local, index in enumerate(group) if index in first.values()}, pdk,
+                                       {local for local, index in enumerate(group) if index in first.values()}, cell.models,
                                        own=own)
             cell.sweeps += sweeps
             runs.append(timing_job(f"char {kit.short_name(cell.name)} {corner.name} {kind} {part}",
-                                   target / "run" / f"{cell.name}.{part}", text, sweeps, cell.path, corner, header,
-                                   pdk))
+                                   target / "run" / f"{cell.name}.{part}", text, sweeps, cell, corner, header))
             owners.append((cell, group))
     results, errors = jobs.run_each(runs, count)
     for index, (cell, _) in enumerate(owners):
@@ -213,7 +216,7 @@ def characterise(names, corner, folder, kind="reduced", count=None, pdk=None, va
     # pin capacitance through a driver resistor
     found = keep(*jobs.run_each([pincap.job(cell.name, cell.subckt, cell.path, corner, cell.arcs, cell.capacitance,
                                             {name: f"{cell.grids[name][1][0]}p" for name in cell.outputs},
-                                            target / "run" / f"{cell.name}.pincap", kind, pdk) for cell in cells],
+                                            target / "run" / f"{cell.name}.pincap", kind, cell.models) for cell in cells],
                                 count))
 
     written = {}

@@ -8,8 +8,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (build, characterise, compare, corners, correlate, extract, jobs, kit, liberty, logic, measure, netlist,
-               refine, ticer, unseen)
+from . import (build, characterise, compare, corners, correlate, extract, jobs, kit, liberty, logic, measure, models,
+               netlist, refine, ticer, unseen)
 
 DEFAULT_CORNER = "tt_105C_1v70"
 DEFAULT_BAND = "1e7:1e11"
@@ -71,6 +71,13 @@ def command_extract(arguments):
     for cell, data in summary.items():
         print(f"{kit.short_name(cell)}: {data['devices']} devices, {data['resistors']} resistors, "
               f"{data['capacitors']} capacitors, {data['nodes']} nodes")
+    return 0
+
+
+def command_models(arguments):
+    if arguments.process not in corners.PROCESSES:
+        raise ValueError(f"--process is one of {', '.join(corners.PROCESSES)}, not {arguments.process}")
+    print(models.write(arguments.build, arguments.process).path)
     return 0
 
 
@@ -228,7 +235,8 @@ def command_validate(arguments):
 
 
 def _compare(arguments, corner, points):
-    found = compare.compare(_cells(arguments), corner, arguments.build, points, arguments.jobs)
+    found = compare.compare(_cells(arguments), corner, arguments.build, points, arguments.jobs,
+                            validate=corners.shipped(corner) is not None)
     text, misses = compare.report(found, corner, points, f"axcorner compare --corner {corner.name} --points {points}")
     build.write_file(build.compare_dir(arguments.build, corner) / f"report.{points}.md", text)
     print(text + "".join(f"\n{miss}" for miss in misses))
@@ -291,6 +299,10 @@ def command_ci(arguments):
     sample = _toml(arguments.sample)
     cells = _strings(sample.get("cells"), f"{arguments.sample}: cells")
     names = _strings(sample.get("corners"), f"{arguments.sample}: corners")
+    compared = _strings(sample.get("compare"), f"{arguments.sample}: compare")
+    if not set(compared) <= set(names):
+        raise ValueError(f"{arguments.sample}: compare names {', '.join(sorted(set(compared) - set(names)))}, "
+                         "which corners does not")
     withheld = sample.get("withheld", {})
     if not isinstance(withheld, dict):
         raise ValueError(f"{arguments.sample}: withheld must be a table of corners")
@@ -304,9 +316,10 @@ def command_ci(arguments):
         status = (command_validate if corners.shipped(corner) is not None else command_run)(arguments)
         if status:
             return status
-        status = _compare(arguments, corner, "sample")
-        if status:
-            return status
+        if name in compared:
+            status = _compare(arguments, corner, "sample")
+            if status:
+                return status
         status = _correlate(arguments, corner, corners.shipped(corner) is not None)
         if status:
             return status
@@ -345,6 +358,9 @@ def parser():
                             help="diffusion and its contacts as ideal conductors (default) or with the kit's "
                                  "resistance, which the device models already carry")
     reduce = add("reduce", command_reduce, "reduce the extracted netlists with TICER")
+    subset = add("models", command_models, "write the model subset of one process corner, which every deck loads",
+                 cells=False)
+    subset.add_argument("--process", default="tt", help="process corner of the kit's combined models (default tt)")
     characterisation = add("characterise", command_characterise, "simulate every arc", corner=True)
     characterisation.add_argument("--netlist", choices=characterise.NETLISTS, default="reduced")
     refinement = add("refine", command_refine, "probe every grid interval and add points where the table misses; "
@@ -447,7 +463,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     except (build.StageError, build.LockError, extract.ExtractError, measure.MeasureError, liberty.LibertyError,
-            compare.CompareError, unseen.UnseenError, refine.RefineError, correlate.CorrelateError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, OSError) as error:
+            compare.CompareError, unseen.UnseenError, refine.RefineError, correlate.CorrelateError, jobs.JobError, netlist.NetlistError, logic.LogicError, ticer.ReduceError, models.ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

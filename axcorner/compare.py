@@ -90,57 +90,90 @@ def differences(cell, arcs, sweeps, reduced, full):
     return found
 
 
-def compare(names, corner, folder, points="sample", count=None, pdk=None):
-    """Characterises the reduced and the full netlist of each cell at the same points.
+def _reduced_tables(cell, data, arcs, grids):
+    """The characterised tables of the reduced netlist at the compared points, as measure() gives them.
 
+    Every compared point is a point of the kit's grid, which every refined grid holds.
+    """
+    found = {}
+    for index, arc in enumerate(arcs):
+        slews, loads = grids[arc.output]
+        for edge in ("rise", "fall"):
+            own = data["arcs"][index]["index"][edge]
+            try:
+                rows = [own["index_1"].index(slew) for slew in slews]
+                columns = [own["index_2"].index(load) for load in loads]
+            except ValueError:
+                raise CompareError(f"{cell}: the characterised {arc.title} has no {edge} point on the kit's grid "
+                                   f"{slews} ns by {loads} pF") from None
+            for name in (f"cell_{edge}", f"{edge}_transition"):
+                table = data["arcs"][index]["tables"][name]
+                found.setdefault(index, {})[name] = [[table[row][column] for column in columns] for row in rows]
+    return found
+
+
+def compare(names, corner, folder, points="sample", count=None, pdk=None, validate=False):
+    """The full netlist of each cell at the points, against the reduced netlist's characterised tables.
+
+    The characterisation already holds every point of the kit's grid on the reduced netlist, under the
+    same deck rules, so only the full netlist runs. Its step and stop come from the reduced tables.
     Returns {cell: {"nodes": (full, reduced), "differences": [Difference]}}. The truth tables of the
     two netlists must agree.
     """
     header = kit_header.read_header()
     target = build.compare_dir(folder, corner)
-    cells = {kind: [characterise.prepare(name, folder, kind, pdk) for name in names] for kind in ("reduced", "full")}
+    char = build.char_dir(folder, corner, validate)
+    written = {name: build.read(char / f"{name}.json").json() for name in names}
+    cells = {kind: [characterise.prepare(name, folder, kind, corner, pdk) for name in names] for kind in ("reduced", "full")}
 
     truths = jobs.run([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
-                                       target / "run" / f"{cell.name}.{kind}.logic", pdk,
-                                       inputs=cell.inputs, outputs=cell.outputs)
-                       for kind in cells for cell in cells[kind]], count)
-    tables = {}
-    for (kind, cell), truth in zip([(kind, cell) for kind in cells for cell in cells[kind]], truths):
-        tables[(kind, cell.name)] = logic.table(truth, cell.inputs, cell.outputs)
-    for name in names:
-        if tables[("reduced", name)] != tables[("full", name)]:
-            raise CompareError(f"{name}: the reduced and the full netlist have different truth tables")
+                                       target / "run" / f"{cell.name}.full.logic", cell.models,
+                                       inputs=cell.inputs, outputs=cell.outputs) for cell in cells["full"]], count)
+    for cell, truth in zip(cells["full"], truths):
+        table = logic.table(truth, cell.inputs, cell.outputs)
+        data = written[cell.name]
+        functions = {output: logic.function(cell.inputs, table[output]) for output in cell.outputs}
+        ours = [(arc.output, arc.pin, arc.when, arc.sense) for arc in logic.arcs(cell.inputs, cell.outputs, table)]
+        theirs = [(arc["output"], arc["pin"], arc["when"], arc["sense"]) for arc in data["arcs"]]
+        if functions != {output: data["outputs"][output]["function"] for output in cell.outputs} or ours != theirs:
+            raise CompareError(f"{cell.name}: the reduced and the full netlist have different truth tables")
 
     runs, plans = [], []
-    for kind in cells:
-        for cell in cells[kind]:
-            truth = tables[(kind, cell.name)]
-            arcs = logic.arcs(cell.inputs, cell.outputs, truth)
-            smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
-            parts = zip(*(subgrids(*cell.grids[output], points) for output in cell.outputs))
-            for part, grids in enumerate(parts):
-                grids = dict(zip(cell.outputs, grids))
-                sizes = [2 * len(grids[arc.output][0]) * len(grids[arc.output][1]) for arc in arcs]
-                for group, members in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
-                    chosen = [arcs[index] for index in members]
-                    text, sweeps = deck.render(cell.name, cell.subckt, cell.path, kind, corner, chosen, grids,
-                                               header, set(), pdk, smallest)
-                    runs.append(characterise.timing_job(
-                        f"compare {kit.short_name(cell.name)} {corner.name} {kind} {part + 1}.{group}",
-                        target / "run" / f"{cell.name}.{kind}.{part + 1}.{group}", text, sweeps, cell.path, corner,
-                        header, pdk))
-                    plans.append((kind, cell.name, (part, group), chosen, sweeps))
+    for cell in cells["full"]:
+        data = written[cell.name]
+        arcs = [logic.arc_of(arc) for arc in data["arcs"]]
+        smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
+        parts = zip(*(subgrids(*cell.grids[output], points) for output in cell.outputs))
+        for part, grids in enumerate(parts):
+            grids = dict(zip(cell.outputs, grids))
+            reduced = _reduced_tables(cell.name, data, arcs, grids)
+            own = {}
+            for index, arc in enumerate(arcs):
+                for edge in ("rise", "fall"):
+                    delays, transitions = reduced[index][f"cell_{edge}"], reduced[index][f"{edge}_transition"]
+                    needs = [[delay + deck.SETTLE_TRANSITIONS * transition for delay, transition in zip(*rows)]
+                             for rows in zip(delays, transitions)]
+                    own[(index, edge)] = (*grids[arc.output], transitions, needs)
+            sizes = [2 * len(grids[arc.output][0]) * len(grids[arc.output][1]) for arc in arcs]
+            for group, members in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
+                chosen = [arcs[index] for index in members]
+                text, sweeps = deck.render(cell.name, cell.subckt, cell.path, "full", corner, chosen, grids, header,
+                                           set(), cell.models, smallest,
+                                           {(local, edge): own[(index, edge)] for local, index in enumerate(members)
+                                            for edge in ("rise", "fall")})
+                runs.append(characterise.timing_job(
+                    f"compare {kit.short_name(cell.name)} {corner.name} full {part + 1}.{group}",
+                    target / "run" / f"{cell.name}.full.{part + 1}.{group}", text, sweeps, cell, corner, header))
+                plans.append((cell.name, chosen, sweeps, {local: reduced[index] for local, index in enumerate(members)}))
     results = jobs.run(runs, count)
 
-    measured = {(kind, name, part): (arcs, sweeps, result[0])
-                for (kind, name, part, arcs, sweeps), result in zip(plans, results)}
     found = {}
     for cell in cells["full"]:
         reduced_cell = next(item for item in cells["reduced"] if item.name == cell.name)
         listed = []
-        for (kind, name, part), (arcs, sweeps, full) in measured.items():
-            if kind == "full" and name == cell.name:
-                listed += differences(name, arcs, sweeps, measured[("reduced", name, part)][2], full)
+        for (name, arcs, sweeps, reduced), result in zip(plans, results):
+            if name == cell.name:
+                listed += differences(name, arcs, sweeps, reduced, result[0])
         stats = build.read(build.netlist(folder, cell.name, "reduced").with_suffix(".json")).json()
         found[cell.name] = {
             "nodes": (_nodes(cell.subckt), _nodes(reduced_cell.subckt)), "differences": listed,

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, grid, header as kit_header, jobs, kit, liberty, liberty_reader, templates
+from . import build, grid, header as kit_header, jobs, kit, liberty, liberty_reader, models as models_stage, netlist, templates
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "synth" / "correlate.v"
@@ -367,6 +367,7 @@ def _subckts(cells, folder, target):
     lines, sources = [], []
     for cell in cells:
         checked = build.read(build.netlist(folder, cell, "reduced"))
+        models_stage.check(netlist.subckt(checked.text, cell, str(checked.path)), checked.path)
         text = checked.text.splitlines()
         first = next(number for number, line in enumerate(text) if line.lower().startswith(".subckt"))
         last = next(number for number, line in enumerate(text) if line.lower().startswith(".ends"))
@@ -409,7 +410,8 @@ def correlate(corner, folder, validate, count=None, pdk=None):
 
     # OpenSTA
     subckts, bodies = _subckts(cells, folder, target)
-    models = f'.lib "{kit.models(pdk)}" {corner.process}\n.temp {corner.temp}\n'
+    subset = models_stage.models(folder, corner.process, pdk)
+    models = f'.include "{subset.path.resolve()}"\n.temp {corner.temp}\n'
     mapped = target / "map" / "mapped.v"
     settings = {"liberty": path.resolve(), "netlist": mapped.resolve(), "top": TOP, "slew": slew, "load": load,
                 "paths": PATHS, "subckts": "cells.spice", "models": "models.sp", "power": "VPWR",
@@ -437,7 +439,7 @@ def correlate(corner, folder, validate, count=None, pdk=None):
                              command=["ngspice", "-b", "path.sp"],
                              files={"path.sp": text, "models.sp": models,
                                     f"{name}.subckt": (sta_folder / f"{name}.subckt").read_text()},
-                             inputs=[*bodies, kit.models(pdk).parent],
+                             inputs=[*bodies, subset.path],
                              parse=lambda folder, stdout, final=final, index=item.index:
                                  path_time(stdout, corner.vdd, final, index)))
     times = jobs.run(runs, count)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, logic, templates
+from . import logic, templates
 
 START = 10e-12                  # input edge start, after the operating point
 STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or the output transition
@@ -20,6 +20,9 @@ FIRST_RETRIES = 5
 # double its stop as a first point does.
 RATIO_CAP = 4
 CHARGE_WINDOWS = (4, 8)          # the charge point's two longer runs, in multiples of its stop
+# A need taken from a table: its delay plus this many of its transitions, from the input's 50 % crossing
+# to an output settled within 1 % (an exponential tail takes 2.8 transitions from 50 % to 1 %).
+SETTLE_TRANSITIONS = 3
 
 
 @dataclass
@@ -191,14 +194,14 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
     return found
 
 
-def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, pdk=None, smallest=None, own=None,
+def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, models, smallest=None, own=None,
            only_own=False):
     inputs = [port for port in subckt.ports if port not in logic.SUPPLIES and port not in grids]
     vdd = corner.vdd
     smallest = smallest or {output: grids[output][1][0] for output in grids}
     found = sweeps(arcs, grids, header, charge_arcs, vdd, smallest, own, only_own)
     context = {
-        "cell": cell, "corner": corner, "kind": kind, "models": str(kit.models(pdk)),
+        "cell": cell, "corner": corner, "kind": kind, "models": str(Path(models).resolve()),
         "netlist": str(Path(path).resolve()), "inputs": inputs,
         "outputs": {output: f"{smallest[output]}p" for output in grids},
         "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],

@@ -137,6 +137,7 @@ def _run_one(job):
         (job.folder / name).write_text(text)
     if job.tool == "ngspice":
         (job.folder / ".spiceinit").write_text(SPICEINIT)
+    started = time.time()
     start = time.monotonic()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(job.folder / "run.log", "w") as log:
@@ -149,7 +150,7 @@ def _run_one(job):
     if key(job, fresh=True) != wanted:
         raise JobError(f"{job.name}: an input changed while the run went on, so nothing was stored")
     result = _parse(job, done.stdout)
-    record = {"key": wanted, "seconds": seconds, "stdout": done.stdout,
+    record = {"key": wanted, "name": job.name, "started": started, "seconds": seconds, "stdout": done.stdout,
               "stdout_sha256": hashlib.sha256(done.stdout.encode()).hexdigest(), "files": _output_digests(job)}
     handle, name = tempfile.mkstemp(dir=job.folder, prefix=".result.", suffix=".part")
     with os.fdopen(handle, "w") as stream:

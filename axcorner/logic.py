@@ -50,10 +50,10 @@ def wiring(subckt):
     return [SUPPLIES.get(port, port) for port in subckt.ports]
 
 
-def render(cell, subckt, path, corner, inputs, outputs, pdk=None):
+def render(cell, subckt, path, corner, inputs, outputs, models):
     return templates.render(
         "spice/logic.sp.j2",
-        cell=cell, corner=corner, models=str(kit.models(pdk)), netlist=str(Path(path).resolve()),
+        cell=cell, corner=corner, models=str(Path(models).resolve()), netlist=str(Path(path).resolve()),
         inputs=inputs, outputs=outputs, vectors=vectors(inputs), ports=wiring(subckt))
 
 
@@ -87,14 +87,14 @@ def levels(stdout, inputs, outputs, vdd):
     return found
 
 
-def logic_job(cell, subckt, path, corner, folder, pdk=None, *, inputs, outputs):
+def logic_job(cell, subckt, path, corner, folder, models, *, inputs, outputs):
 
     def parse(run_folder, stdout):
         return {str(index): state for index, state in levels(stdout, inputs, outputs, corner.vdd).items()}
 
     return jobs.Job(name=f"logic {kit.short_name(cell)} {corner.name}", folder=folder,
-                    command=["ngspice", "-b", "logic.sp"], files={"logic.sp": render(cell, subckt, path, corner, inputs, outputs, pdk)},
-                    inputs=[path, kit.models(pdk).parent], parse=parse, points=2 ** len(inputs))
+                    command=["ngspice", "-b", "logic.sp"], files={"logic.sp": render(cell, subckt, path, corner, inputs, outputs, models)},
+                    inputs=[path, models], parse=parse, points=2 ** len(inputs))
 
 
 def table(result, inputs, outputs):

@@ -13,7 +13,7 @@ EDGE = 1e-12                    # driver step, rail to rail
 SPAN = 20                       # time constants simulated after the step
 
 
-def render(cell, subckt, path, corner, arcs, capacitance, loads, pdk=None):
+def render(cell, subckt, path, corner, arcs, capacitance, loads, models):
     """Each input, in its first side state, charged through a resistor beside an ideal capacitor of its value."""
     cases = []
     for pin in capacitance:
@@ -31,7 +31,7 @@ def render(cell, subckt, path, corner, arcs, capacitance, loads, pdk=None):
             })
     return templates.render(
         "spice/pincap.sp.j2",
-        cell=cell, corner=corner, models=str(kit.models(pdk)), netlist=str(Path(path).resolve()),
+        cell=cell, corner=corner, models=str(Path(models).resolve()), netlist=str(Path(path).resolve()),
         inputs=list(capacitance), cases=cases, start=f"{deck.START:.6e}", short="1e-3", loads=loads,
         ports=logic.wiring(subckt))
 
@@ -73,10 +73,10 @@ def check(stdout, capacitance, vdd, tolerance=TOLERANCE):
     return found
 
 
-def job(cell, subckt, path, corner, arcs, capacitance, loads, folder, kind, pdk=None):
+def job(cell, subckt, path, corner, arcs, capacitance, loads, folder, kind, models):
     return jobs.Job(name=f"pincap {kit.short_name(cell)} {corner.name} {kind}", folder=folder,
                     command=["ngspice", "-b", "pincap.sp"],
-                    files={"pincap.sp": render(cell, subckt, path, corner, arcs, capacitance, loads, pdk)},
-                    inputs=[path, kit.models(pdk).parent],
+                    files={"pincap.sp": render(cell, subckt, path, corner, arcs, capacitance, loads, models)},
+                    inputs=[path, models],
                     parse=lambda run_folder, stdout: check(stdout, capacitance, corner.vdd),
                     points=2 * len(capacitance))

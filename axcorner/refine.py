@@ -130,7 +130,7 @@ def _probe_jobs(name, data, wanted, corner, folder, target, header, pdk):
 
     wanted maps (arc title, edge) to the grid of the round before, or None in the first round.
     """
-    cell = characterise.prepare(name, folder, "reduced", pdk)
+    cell = characterise.prepare(name, folder, "reduced", corner, pdk)
     arcs = [logic.arc_of(arc) for arc in data["arcs"]]
     rectangles = {}
     for index, arc in enumerate(arcs):
@@ -151,14 +151,14 @@ def _probe_jobs(name, data, wanted, corner, folder, target, header, pdk):
         for part, group in enumerate(characterise.deck_groups(sizes), 1):
             members = [chosen[local] for local in group]
             text, sweeps = deck.render(name, cell.subckt, cell.path, "reduced", corner, [arcs[i] for i in members],
-                                       {output: cell.grids[output] for output in cell.outputs}, header, set(), pdk,
+                                       {output: cell.grids[output] for output in cell.outputs}, header, set(), cell.models,
                                        {output: cell.grids[output][1][0] for output in cell.outputs},
                                        {(local, edge): own[(index, edge)] for local, index in enumerate(members)
                                         for edge in EDGES if (index, edge) in own}, only_own=True)
             # a sweep names its arc by its place in this deck; the plan maps it back
             runs.append(characterise.timing_job(f"probe {kit.short_name(name)} {corner.name} {label} {part}",
-                                                target / "run" / f"{name}.{label}.{part}", text, sweeps, cell.path,
-                                                corner, header, pdk))
+                                                target / "run" / f"{name}.{label}.{part}", text, sweeps, cell,
+                                                corner, header))
             plans.append((axis, members, sweeps))
     return runs, plans, arcs
 

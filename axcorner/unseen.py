@@ -10,9 +10,6 @@ SHARE = (0.1, 0.9)                  # of its interval, so a point keeps clear of
 # Each unseen point may double its stop as a sweep's first point does, so a large cell's points are
 # split into decks of at most this many, which run side by side.
 DECK_POINTS = 48
-# The stop's estimate: the table's delay plus this many of its transitions, from the input's 50 % crossing
-# to an output settled within 1 % (an exponential tail takes 2.8 transitions from 50 % to 1 %).
-SETTLE_TRANSITIONS = 3
 
 
 class UnseenError(Exception):
@@ -86,7 +83,7 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
         data = checked[name].json()
         written[name] = data
         for kind in ("reduced", "full"):
-            cell = characterise.prepare(name, folder, kind, pdk)
+            cell = characterise.prepare(name, folder, kind, corner, pdk)
             arcs = [logic.arc_of(arc) for arc in data["arcs"]]
             own = {}
             for index, arc in enumerate(arcs):
@@ -102,7 +99,7 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
                                                   load) for load in loads] for slew in slews]
 
                     expected, delays = table_at(f"{edge}_transition"), table_at(f"cell_{edge}")
-                    needs = [[delay + SETTLE_TRANSITIONS * transition for delay, transition in zip(*rows)]
+                    needs = [[delay + deck.SETTLE_TRANSITIONS * transition for delay, transition in zip(*rows)]
                              for rows in zip(delays, expected)]
                     own[(index, edge)] = (slews, loads, expected, needs)
             smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
@@ -111,12 +108,12 @@ def unseen(names, corner, folder, points="ci", count=None, pdk=None, validate=Fa
             for part, members in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
                 text, sweeps = deck.render(name, cell.subckt, cell.path, kind, corner, [arcs[i] for i in members],
                                            {output: cell.grids[output] for output in cell.outputs}, header, set(),
-                                           pdk, smallest, {(local, edge): own[(index, edge)]
+                                           cell.models, smallest, {(local, edge): own[(index, edge)]
                                                            for local, index in enumerate(members)
                                                            for edge in ("rise", "fall")})
                 runs.append(characterise.timing_job(f"unseen {kit.short_name(name)} {corner.name} {kind} {part}",
                                                     target / "run" / f"{name}.{kind}.{part}", text, sweeps,
-                                                    cell.path, corner, header, pdk))
+                                                    cell, corner, header))
                 plans.append((name, kind, members, sweeps))
     results = jobs.run(runs, count)
 

@@ -8,14 +8,14 @@ import tempfile
 import time
 from pathlib import Path
 
-from axcorner import build, cli, corners, jobs, kit
+from axcorner import build, cli, corners, jobs, kit, models
 
 LOAD_RUNS = 3
 
 
-def load_seconds(netlist, corner):
+def load_seconds(netlist, corner, loading):
     """Wall time of a deck that loads the models and the netlist, runs one operating point and quits."""
-    deck = (f"* model loading\n.lib \"{kit.models()}\" {corner.process}\n.include \"{Path(netlist).resolve()}\"\n"
+    deck = (f"* model loading\n{loading}\n.include \"{Path(netlist).resolve()}\"\n"
             f".temp {corner.temp}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
     times = []
     with tempfile.TemporaryDirectory() as folder:
@@ -40,6 +40,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build/costs")
     parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--loading", action="store_true", help="only the loading of the whole library and the subset")
     arguments = parser.parse_args()
     corner = corners.parse(arguments.corner)
     shipped = corners.shipped(corner) is not None
@@ -47,6 +48,17 @@ def main():
     count = str(len(kit.CELLS))
     if cli.main(["extract", "--build", str(root), "--jobs", count]) or cli.main(["reduce", "--build", str(root)]):
         return 1
+    whole = f'.lib "{kit.models()}" {corner.process}'
+    subset = f'.include "{models.models(root, corner.process).path.resolve()}"'
+    if arguments.loading:
+        print(f"Loading at {corner.name}, the mean of {LOAD_RUNS} runs each, reduced netlists.\n")
+        print("| cell | whole library s | subset s |")
+        print("|---|---|---|")
+        for cell in kit.CELLS:
+            netlist = build.netlist(root, cell, "reduced")
+            print(f"| {kit.short_name(cell)} | {load_seconds(netlist, corner, whole):.2f} | "
+                  f"{load_seconds(netlist, corner, subset):.2f} |")
+        return 0
     rows = []
     for netlist in ("reduced", "full"):
         if cli.main(["characterise", "--corner", corner.name, "--netlist", netlist, "--build", str(root),
@@ -54,7 +66,7 @@ def main():
             return 1
         for cell in kit.CELLS:
             seconds, transients = deck_seconds(root, corner, cell, validate=shipped)
-            loading = load_seconds(build.netlist(root, cell, netlist), corner)
+            loading = load_seconds(build.netlist(root, cell, netlist), corner, subset)
             rows.append((kit.short_name(cell), netlist, seconds, transients, loading,
                          (seconds - loading) / transients))
         # the full run would otherwise take the reduced run's results

@@ -149,9 +149,12 @@ def test_interrupt_says_so(capsys, monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ('cells = ["clkinv_8"]\n', "sample.toml: corners must be a list of strings"),
-    ('cells = "clkinv_8"\ncorners = ["tt_105C_1v70"]\n', "sample.toml: cells must be a list of strings"),
-    ('cells = ["clkinv_8"]\ncorners = [105]\n', "sample.toml: corners must be a list of strings"),
-    ('cells = ["clkinv_8"]\ncorners = ["tt_105C_1v70"]\n[withheld]\ntt_105C_1v70 = "clkinv_8"\n',
+    ('cells = "clkinv_8"\ncorners = ["tt_105C_1v70"]\ncompare = []\n', "sample.toml: cells must be a list of strings"),
+    ('cells = ["clkinv_8"]\ncorners = [105]\ncompare = []\n', "sample.toml: corners must be a list of strings"),
+    ('cells = ["clkinv_8"]\ncorners = ["tt_105C_1v70"]\n', "sample.toml: compare must be a list of strings"),
+    ('cells = ["clkinv_8"]\ncorners = ["tt_105C_1v70"]\ncompare = ["tt_025C_1v80"]\n',
+     "sample.toml: compare names tt_025C_1v80, which corners does not"),
+    ('cells = ["clkinv_8"]\ncorners = ["tt_105C_1v70"]\ncompare = []\n[withheld]\ntt_105C_1v70 = "clkinv_8"\n',
      "sample.toml: withheld.tt_105C_1v70 must be a list of strings"),
     ('cells = ["clkinv_8"\n', "sample.toml: "),
 ])

@@ -87,6 +87,36 @@ def test_missing_or_garbled_value_fails(damage):
         compare.differences("cell", [ARC], sweeps, reduced, full)
 
 
+# REDUCED VALUES FROM THE CHARACTERISATION
+
+def _record(slews, loads):
+    """A characterised arc on a refined grid whose every entry differs: 100 * row + column, and 0.5 more for
+    a transition."""
+    tables = {}
+    for edge in ("rise", "fall"):
+        tables[f"cell_{edge}"] = [[100.0 * row + column for column in range(len(loads))] for row in range(len(slews))]
+        tables[f"{edge}_transition"] = [[100.0 * row + column + 0.5 for column in range(len(loads))]
+                                        for row in range(len(slews))]
+    index = {"index_1": slews, "index_2": loads}
+    return {"arcs": [{"index": {"rise": index, "fall": index}, "tables": tables}]}
+
+
+def test_reduced_values_come_from_the_refined_table_at_the_kit_points():
+    refined = _record([0.01, 0.04, 0.1, 0.5, 1.5], [0.0005, 0.003, 0.01, 0.2])
+    found = compare._reduced_tables("cell", refined, [ARC], {"Y": ([0.01, 1.5], [0.0005, 0.2])})
+    assert found[0]["cell_rise"] == [[0.0, 3.0], [400.0, 403.0]]
+    assert found[0]["fall_transition"] == [[0.5, 3.5], [400.5, 403.5]]
+    sample = compare.subgrids(SLEWS, LOADS, "smallest-load")[0]
+    found = compare._reduced_tables("cell", _record(SLEWS, LOADS), [ARC], {"Y": sample})
+    assert found[0]["cell_fall"] == [[0.0], [100.0], [200.0]]
+
+
+def test_kit_point_missing_from_the_characterisation_fails():
+    refined = _record([0.01, 0.04, 1.5], [0.0005, 0.2])
+    with pytest.raises(compare.CompareError, match="no rise point on the kit's grid"):
+        compare._reduced_tables("cell", refined, [ARC], {"Y": ([0.01, 0.1, 1.5], [0.0005])})
+
+
 # NET CAPACITANCE
 
 def _cell(text):

@@ -7,6 +7,7 @@ import pytest
 from axcorner import corners, header, jobs, kit, logic, netlist
 from axcorner.logic import LogicError
 from boolean import evaluate
+import kit_models
 
 CORNER = "tt_025C_1v80"
 
@@ -104,7 +105,8 @@ def spice_tables(kit_cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("logic")
     corner = corners.parse(CORNER)
     names = list(kit_cells)
-    work = [logic.logic_job(cell, subckt, path, corner, folder / name, inputs=inputs, outputs=outputs)
+    work = [logic.logic_job(cell, subckt, path, corner, folder / name, kit_models.subset(), inputs=inputs,
+                              outputs=outputs)
             for name, (cell, path, subckt, inputs, outputs) in kit_cells.items()]
     results = jobs.run(work, count=2)
     return {name: logic.table(result, kit_cells[name][3], kit_cells[name][4]) for name, result in zip(names, results)}
@@ -135,15 +137,16 @@ def test_spice_truth_tables_match_verilog(spice_tables, verilog_tables, kit_cell
 
 def test_logic_deck_corner(kit_cells, tmp_path):
     cell, path, subckt, inputs, outputs = kit_cells["o2bb2ai_1"]
-    job = logic.logic_job(cell, subckt, path, corners.parse(CORNER), tmp_path, inputs=inputs, outputs=outputs)
+    job = logic.logic_job(cell, subckt, path, corners.parse(CORNER), tmp_path, kit_models.subset(), inputs=inputs,
+                          outputs=outputs)
     deck = job.files["logic.sp"]
-    assert f'.lib "{kit.models()}" tt' in deck
+    assert f'.include "{kit_models.subset()}"' in deck
     assert ".temp 25.0" in deck
     assert "vsupply vdd 0 1.8" in deck
     assert f"x1 {' '.join(logic.wiring(subckt))} {cell}" in deck
     assert deck.count("\nop\n") == 16
     assert job.points == 16
-    assert job.inputs == [path, kit.models().parent]
+    assert job.inputs == [path, kit_models.subset()]
 
 
 # FUNCTION STRINGS

@@ -10,6 +10,7 @@ import pytest
 
 from axcorner import corners, deck, header, jobs, logic, measure, netlist
 from axcorner.measure import MeasureError
+import kit_models
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -99,7 +100,7 @@ def runs(tmp_path_factory):
         shutil.copy(CASES / path.name, path)
         subckt = subckt_of(path)
         text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corner, [INVERTING],
-                                   {"Y": (SLEWS, LOADS)}, kit_header, {0})
+                                   {"Y": (SLEWS, LOADS)}, kit_header, {0}, kit_models.subset())
         (folder / "cell.sp").write_text(text)
         (folder / ".spiceinit").write_text(jobs.SPICEINIT)
         process = subprocess.Popen(["ngspice", "-b", "cell.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -609,7 +610,7 @@ def _run_inverter(folder, loads):
     shutil.copy(CASES / path.name, path)
     subckt = subckt_of(path)
     text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corner, [INVERTING],
-                               {"Y": ([0.02, 0.05, 0.1], loads)}, kit_header, set())
+                               {"Y": ([0.02, 0.05, 0.1], loads)}, kit_header, set(), kit_models.subset())
     (folder / "cell.sp").write_text(text)
     (folder / ".spiceinit").write_text(jobs.SPICEINIT)
     stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True,

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from axcorner import corners, jobs, logic, measure, netlist, pincap
+import kit_models
 
 CASES = Path(__file__).parent / "cases"
 CORNER = corners.parse("tt_025C_1v80")
@@ -86,7 +87,7 @@ def test_linear_pin_in_ngspice(tmp_path):
     cin = values["Cin"] * 1e12
     subckt = netlist.Subckt(CELL, PORTS)
     capacitance = {"A": {"rise": cin, "fall": cin}}
-    text = pincap.render(CELL, subckt, source, CORNER, [ARC], capacitance, {"Y": "0.5f"})
+    text = pincap.render(CELL, subckt, source, CORNER, [ARC], capacitance, {"Y": "0.5f"}, kit_models.subset())
     job = jobs.Job(name="pincap rc_inverter", folder=tmp_path / "run", command=["ngspice", "-b", "pincap.sp"],
                    files={"pincap.sp": text}, inputs=[source],
                    parse=lambda folder, stdout: pincap.check(stdout, capacitance, VDD))

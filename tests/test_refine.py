@@ -4,6 +4,7 @@ import math
 import pytest
 
 from axcorner import characterise, corners, logic, refine
+import kit_models
 
 CORNER = corners.parse("tt_105C_1v70")
 SLEWS = [0.01, 0.1, 1.0]
@@ -204,7 +205,8 @@ def test_probes_on_the_rc_inverter_match_its_closed_form(tmp_path):
         own = {(0, edge): (probe_slews, probe_loads, [[0.05] * len(probe_loads) for _ in probe_slews])
                for edge in ("rise", "fall")}
         text, sweeps = deck.render(subckt.name, subckt, path, "reduced", CORNER, [INVERTING],
-                                   {"Y": (GRID_SLEWS, GRID_LOADS)}, kit_header, set(), own=own, only_own=True)
+                                   {"Y": (GRID_SLEWS, GRID_LOADS)}, kit_header, set(), kit_models.subset(), own=own,
+                                   only_own=True)
         folder = tmp_path / name
         folder.mkdir()
         (folder / "cell.sp").write_text(text)

@@ -142,6 +142,24 @@ def test_new_band_stops_liberty_at_characterisation(copy, capsys):
     assert f"rerun the characterisation stage (axcorner characterise --corner {CORNER})" in error
 
 
+def test_new_band_stops_compare_at_characterisation(copy, capsys):
+    assert axcorner("reduce", "--cells", CELL, "--build", copy, "--band", "1e9:1e11") == 0
+    assert axcorner("compare", "--corner", CORNER, "--cells", CELL, "--build", copy) == 1
+    error = capsys.readouterr().err
+    assert f"char/{CORNER}/{CELL}.json is stale: its input" in error
+    assert not (copy / "compare" / CORNER / "run").exists()
+
+
+def test_compare_runs_the_full_netlist_alone(copy, capsys):
+    assert axcorner("compare", "--corner", CORNER, "--points", "smallest-load", "--cells", LIB_CELL, "--build",
+                    copy) == 0
+    runs = sorted(path.name for path in (copy / "compare" / CORNER / "run").iterdir())
+    assert runs and all(name.startswith(f"{LIB_CELL}.full.") for name in runs)
+    report = (copy / "compare" / CORNER / "report.smallest-load.md").read_text()
+    # two arcs, two edges and seven slews at the smallest load
+    assert f"| nand2_1 | " in report and " | 28 | " in report
+
+
 def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeypatch, capsys):
     config = tmp_path / "signoff.toml"
     config.write_text(f'[[corner]]\nname = "{CORNER}"\nlib = ["{copy / LIBRARY}"]\n'
@@ -231,14 +249,14 @@ def test_output_without_a_good_manifest_stops(copy, damage, capsys):
 
 
 @pytest.mark.parametrize("relative, words, stale", [
-    (SCHEMATIC, ["reduce"], "extract"),
-    (MODELS, ["liberty", "--corner", CORNER], f"char/{CORNER}"),
+    (SCHEMATIC, ["reduce"], f"extract/{CELL}.spice is stale"),
+    (MODELS, ["liberty", "--corner", CORNER], "models/tt.spice is stale"),
 ])
 def test_edited_kit_file_makes_its_stage_stale(copy, tmp_path, monkeypatch, capsys, relative, words, stale):
     monkeypatch.setenv("PDK_ROOT", str(_kit_copy(tmp_path, relative, lambda text: text + "* edited\n")))
     assert axcorner(*words, "--cells", CELL, "--build", copy) == 1
     error = capsys.readouterr().err
-    assert f"{stale}/{CELL}." in error and "is stale: its input" in error and "has changed since" in error
+    assert stale in error and "is stale: its input" in error and "has changed since" in error
 
 
 def test_moved_kit_with_the_same_files_is_accepted(copy, tmp_path, monkeypatch):

@@ -1,5 +1,5 @@
 * axcorner characterisation: {{ cell }} at {{ corner.name }}, {{ kind }} netlist
-.lib "{{ models }}" {{ corner.process }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 

@@ -1,5 +1,5 @@
 * axcorner truth table: {{ cell }} at {{ corner.name }}
-.lib "{{ models }}" {{ corner.process }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 

@@ -1,5 +1,5 @@
 * axcorner pin capacitance, second simulation: {{ cell }} at {{ corner.name }}
-.lib "{{ models }}" {{ corner.process }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 

@@ -10,6 +10,7 @@ A run is a chain of stages. Each stage reads and writes files under `build/`, so
 |---|---|---|
 | extraction | `axcorner/extract.py`, `templates/magic/extract.tcl` | `build/extract/CELL.spice` (RC), `CELL.conly.spice` |
 | reduction | `axcorner/ticer.py` | `build/reduce/CELL.spice`, `CELL.json` |
+| model subset | `axcorner/models.py` | `build/models/PROCESS.spice` |
 | characterisation | `axcorner/characterise.py` (stage), `logic.py`, `deck.py`, `measure.py`, `pincap.py`, `templates/spice/*.sp.j2` | `build/char/CORNER/CELL.json` |
 | unseen points | `axcorner/unseen.py`, `grid.py` | `build/unseen/CORNER/CELL.json` |
 | grid refinement (`make library` only) | `axcorner/refine.py` | `grids/sky130_fd_sc_hd.json`, `build/refine/` |
@@ -27,14 +28,15 @@ The library holds clkinv_8, nand4b_2, o2bb2ai_1, mux2i_4, nand2_1, fa_2, xnor3_1
 | `axcorner corners` | lists every Liberty file of the kit with its process, voltages and temperature |
 | `axcorner extract` | Magic RC and C-only extraction, with the checks below |
 | `axcorner reduce [--band F_LO:F_HI] [--max-degree N]` | TICER reduction of the RC netlists |
+| `axcorner models [--process P]` | the model subset of one process corner (every simulating command writes it when it is missing or stale) |
 | `axcorner characterise --corner C [--netlist reduced\|full] [--grids FILE\|kit]` | truth tables, arcs, tables and pin capacitances |
 | `axcorner refine --corner C [--grids FILE]` | probes every grid interval and writes the refined grids of the corner into the grids file |
 | `axcorner liberty --corner C` | the Liberty of the characterised cells |
 | `axcorner run --corner C` | every stage at a new corner |
 | `axcorner validate --corner C` | every stage at a shipped corner |
-| `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner, compared reduced against full on the sample's points |
+| `axcorner ci [ci/sample.toml]` | the CI sample: every listed cell at every listed corner, compared reduced against full on the sample's points at the corners its `compare` list names |
 | `axcorner unseen --corner C [--points ci\|all]` | the unseen points of every arc against the characterised tables |
-| `axcorner compare --corner C [--points sample\|smallest-load\|all]` | the reduced against the full netlist of each cell at the same points |
+| `axcorner compare --corner C [--points sample\|smallest-load\|all]` | the full netlist of each cell at the points, against the reduced netlist's characterised tables |
 | `axcorner correlate --corner C` | maps `synth/correlate.v` onto the written library, compares report_dcalc with the tables and times the worst paths in ngspice |
 | `axcorner verify [signoff/axcorner.toml] [--run COMMAND]` | checks that each library of a sign-off configuration comes from the netlists it names |
 
@@ -74,9 +76,15 @@ The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Grou
 
 The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. The band study of `reports/reduction.md` (commit c8005ae) shows that the reduction of our cells stops growing at an upper frequency of 3 THz, where every free node is quick or above the degree cap, and that every band from 10 GHz to 100 THz keeps each cell within 0.001 ps of its full netlist. We keep 100 GHz, so that a node whose time constant matters at the fastest ramp is never eliminated, in larger cells and routing nets as well.
 
-We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), in decks of at most 32 points that run side by side, and `make library` compares every point of the kit's grid and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+We check the reduction in two ways. `axcorner compare` simulates the full netlist of each cell at points of the kit's grid and compares each delay and transition with the reduced netlist's characterised table at the same point. It reports the worst difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Every refined grid holds the kit's grid, so the characterisation already has the reduced value of every compared point under the same deck rules, and the reduced netlist does not run again. The full netlist's decks take each point's step and stop from the reduced table, as the unseen points do, so that points far apart on the grid need no neighbour. The comparison reads the characterisation through its manifest, so after a new reduction it stops until the cells are characterised again. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_105C_1v70 only, the corner that `compare` in `ci/sample.toml` names, in decks of at most 32 points that run side by side. `make library` compares every point of the kit's grid at its corner and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
 
-Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again and compares clkinv_8 at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
+Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again, characterises clkinv_8 at tt_025C_1v80 and compares it at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
+
+### Models
+
+Every deck of ours loads a subset of the kit's combined models that `axcorner/models.py` writes once per process corner to `build/models/PROCESS.spice`. It expands the `.lib PROCESS` section of `libs.tech/combined/sky130.lib.spice` with every file that the section includes, keeps every line outside a subcircuit, and keeps the subcircuits of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` (and of any subcircuit they call) with the rest dropped. The kept lines are the kit's, byte for byte, so the models are the same and only the loading is shorter: 0.10 to 0.20 s a deck against 7.3 to 9.4 s for the whole library, for the reduced netlists of the eight cells at tt_025C_1v80, under a load average of 7 to 18 on 8 cores (`python reports/costs.py --loading`). `tests/test_models.py` runs one nand2_1 deck on the whole library and on the subset and requires the same printed lines.
+
+The subset has a manifest like a stage output, with the digest of every kit file it read, and every job's key covers its bytes. A command that simulates writes it again when it is missing or when a kit file has changed. A netlist that instantiates any other device fails before a deck runs, naming the device and the file. The sign-off run loads the whole library by itself.
 
 ### Characterisation
 
@@ -110,7 +118,7 @@ Every `axcorner run` and `validate` ends with the unseen points of every arc and
 
 OpenSTA then reads the library and the mapped netlist (`sta/correlate.tcl`). The ports sit on a virtual clock with the third slew (53.1 ps) and the third load (3.47 fF) of nand2_1's kit grid. `report_dcalc` runs on every arc of every instance, and its delay and slew must agree with our own interpolation of the written table (`axcorner/grid.py`) at the same slew and load within 0.5 % or 0.1 ps. report_dcalc does not name an arc's `when`, so the timing group is the one whose delay table holds the four entries that OpenSTA prints around the point.
 
-`write_path_spice` writes the three worst paths, with the reduced netlists as the subcircuits and a model file that loads the kit's combined models at the corner. VPB and VNB are tied by the voltage sources that OpenSTA gives each `pg_pin`. We then make three changes to each deck before ngspice runs it:
+`write_path_spice` writes the three worst paths, with the reduced netlists as the subcircuits and a model file that loads the model subset of the corner's process. VPB and VNB are tied by the voltage sources that OpenSTA gives each `pg_pin`. We then make three changes to each deck before ngspice runs it:
 
 - The load that `set_load` puts on an output port is added to each net of the path that reaches one, because the deck leaves it out.
 - Each gate's side inputs are set from the `when` of the arc that OpenSTA timed, which is the arc whose report_dcalc delay equals the gate's delay on the path. write_path_spice sets them from the cell's function alone, and on fa_2's CIN falling to SUM rising it set A and B low, where SUM follows CIN and never rises.
@@ -149,6 +157,8 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 | `axcorner extract --jobs 0` | is not a whole number of at least 1 | 2 | command |
 | `axcorner extract --jobs -2` | is not a whole number of at least 1 | 2 | command |
 | `axcorner reduce --max-degree 0` | is not a whole number of at least 1 | 2 | command |
+| `axcorner models --process xx` | --process is one of | 2 | command |
+| a reduced netlist that instantiates sky130_fd_pr__pfet_01v8_lvt, then `axcorner characterise` | instantiates sky130_fd_pr__pfet_01v8_lvt, which the model subset | 1 | test_reduced_netlist_with_another_device_stops_before_any_deck_runs |
 | `axcorner characterise --corner tt_105C_1v70 --grids kit --cells clkinv_8` | is missing; rerun the reduction stage | 1 | command |
 | `axcorner characterise --corner tt_105C_1v70 --grids none.json --cells clkinv_8` | no grids file none.json | 1 | command |
 | `axcorner liberty --corner tt_105C_1v70 --cells clkinv_8` | is missing; rerun the characterisation stage | 1 | command |
