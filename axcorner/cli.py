@@ -12,7 +12,7 @@ from . import (build, characterise, compare, corners, correlate, extract, jobs, 
                refine, ticer, unseen)
 
 DEFAULT_CORNER = "tt_105C_1v70"
-DEFAULT_BAND = "1e7:1e11"
+DEFAULT_BAND = "1e7:1e13"
 DEFAULT_MAX_DEGREE = 8
 DEFAULT_GRIDS = "grids/sky130_fd_sc_hd.json"
 

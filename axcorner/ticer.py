@@ -7,10 +7,9 @@ from itertools import combinations
 
 from . import build as build_paths, netlist
 
-# Quick elimination keeps only the first order in s*tau, so at 2*pi*f*tau = 0.1 the transfer
-# admittance through an eliminated node is 0.5 % off in magnitude at f.
-QUICK_LIMIT = 0.1               # 2*pi*F_HI*tau below this is quick
-SLOW_LIMIT = 10.0               # 2*pi*F_LO*tau above this is slow
+# A band edge f stands for the time constant 4/f. The conversion is loose at the top: a node just quick
+# at F_HI has 2*pi*F_HI*tau close to 8*pi, so F_HI must lie far above the content of the signals.
+EDGE_TAU = 4.0                  # tau * f at a band edge
 
 
 @dataclass
@@ -33,16 +32,20 @@ def parse_band(text):
 
 
 def _check_band(band):
-    low, high = band
-    if not 0 < low < high < math.inf:
+    try:
+        low, high = band
+        ordered = 0 < low < high < math.inf
+    except (TypeError, ValueError):
+        raise ValueError(f"band {band!r} is not (F_LO, F_HI) in Hz") from None
+    if not ordered:
         raise ValueError(f"band {low:g}:{high:g} Hz needs 0 < F_LO < F_HI")
 
 
 def _classify(tau, band):
     low, high = band
-    if 2 * math.pi * high * tau < QUICK_LIMIT:
+    if tau < EDGE_TAU / high:
         return "quick"
-    if 2 * math.pi * low * tau > SLOW_LIMIT:
+    if tau > EDGE_TAU / low:
         return "slow"
     return "normal"
 

@@ -85,7 +85,7 @@ def test_quick_faults_against_the_hand_calculation(tmp_path, fault, total):
 def test_slow_fault_against_the_hand_calculation(tmp_path):
     # slow_star: 1 fF and 3 fF to a node held by 1 Mohm
     folder = _copy(tmp_path, "slow_rule_gamma")
-    pairs = _reduced(folder, "slow_star", (1e9, 1e12))
+    pairs = _reduced(folder, "slow_star", (1e10, 1e12))
     assert pairs["1-2"][1] == pytest.approx(1e-15 * 3e-15 * 1e6, rel=1e-9)
     done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                            "tests/test_ticer.py::test_slow_node_star_is_the_series_capacitance"],

@@ -124,7 +124,7 @@ def test_wide_band_keeps_elements():
     original = case("wide")
     names, G, C = matrices(original)
     taus = [C[k, k] / G[k, k] for k in range(len(names)) if 0 < C[k, k] and 0 < G[k, k]]
-    band = (0.01 / (2 * math.pi * max(taus)), 100 / (2 * math.pi * min(taus)))
+    band = (ticer.EDGE_TAU / (1.01 * max(taus)), 1.01 * ticer.EDGE_TAU / min(taus))
     result = ticer.reduce(original, band)
     reduced = reparse(result)
 
@@ -190,10 +190,17 @@ def test_garbled_netlist_names_its_line(tmp_path, name, word):
         ticer.reduce(read_subckt(source), (1e7, 1e11))
 
 
-@pytest.mark.parametrize("text", ["1e11:1e7", "1e9:1e9", "0:1e9", "1e7", "1e7:fast", "1e7:inf"])
+@pytest.mark.parametrize("text", ["1e11:1e7", "1e9:1e9", "0:1e9", "-1e7:1e9", "1e7", "1e7:fast", "1e7:inf",
+                                  "nan:1e9", "1e7:1e9:1e11", "", ":", "1e7:", ":1e9"])
 def test_garbled_band_fails(text):
     with pytest.raises(ValueError):
         ticer.parse_band(text)
+
+
+@pytest.mark.parametrize("band", [None, (), (1e9,), (1e7, 1e9, 1e11), ("1e7", "1e9"), (1e7, None)])
+def test_missing_or_garbled_band_fails_in_reduce(band):
+    with pytest.raises(ValueError, match="band"):
+        ticer.reduce(case("t_equal"), band)
 
 
 def test_unknown_fixed_node_fails():
@@ -210,45 +217,72 @@ def t_equal_tau(subckt):
 
 def test_pole_inside_band_is_kept():
     original = case("t_equal")
-    band = (1e8, 1e10)
-    assert band[0] < 1 / (2 * math.pi * t_equal_tau(original)) < band[1]
+    band = (1e9, 1e11)
+    assert band[0] < ticer.EDGE_TAU / t_equal_tau(original) < band[1]
     result = ticer.reduce(original, band)
     assert "n" in nodes_of(reparse(result))
     assert result.stats["normal"] == 1
 
 
-@pytest.mark.parametrize("omega_tau, eliminated", [(0.099, True), (0.101, False)])
-def test_quick_limit(omega_tau, eliminated):
+def test_t_network_loses_its_pole_under_a_band_to_10_ghz():
+    # The conversion's known limit: tau = 100 ps is under 4 / 10 GHz, so the node goes, and with it the
+    # pole at 1 / (2 pi tau) = 1.6 GHz. The reduced transfer is flat, sqrt(2) times the true one there.
     original = case("t_equal")
-    high = omega_tau / (2 * math.pi * t_equal_tau(original))
+    tau = t_equal_tau(original)
+    result = ticer.reduce(original, (1e8, 1e10))
+    reduced = reparse(result)
+    assert (result.stats["quick"], result.stats["normal"]) == (1, 0)
+    assert "n" not in nodes_of(reduced)
+
+    pole = 1 / (2 * math.pi * tau)
+    before = port_admittance(original, ["1", "2"], pole)[0, 1]
+    after = port_admittance(reduced, ["1", "2"], pole)[0, 1]
+    assert abs(after) / abs(before) == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert math.degrees(np.angle(after / before)) == pytest.approx(45, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge_ratio, eliminated", [(0.99, True), (1.01, False)])
+def test_quick_limit(edge_ratio, eliminated):
+    # tau just below or just above 4 / F_HI
+    original = case("t_equal")
+    tau = t_equal_tau(original)
+    high = ticer.EDGE_TAU / (tau / edge_ratio)
     result = ticer.reduce(original, (high / 1e3, high))
     reduced = reparse(result)
     assert ("n" not in nodes_of(reduced)) == eliminated
+    assert result.stats["quick" if eliminated else "normal"] == 1
     if not eliminated:
         assert [element.line for element in reduced.elements] == [element.line for element in original.elements]
         return
 
-    before = port_admittance(original, ["1", "2"], high)[0, 1]
-    after = port_admittance(reduced, ["1", "2"], high)[0, 1]
-    assert abs(abs(after) / abs(before) - 1) < 0.01
+    # |y21| is 0.5 % high where 2 pi f tau = 0.1, and at F_HI high by the whole lost pole,
+    # with 2 pi F_HI tau = 0.99 x 8 pi
+    for frequency, ratio in [(0.1 / (2 * math.pi * tau), 0.005), (high, abs(1 + 2j * math.pi * high * tau) - 1)]:
+        before = port_admittance(original, ["1", "2"], frequency)[0, 1]
+        after = port_admittance(reduced, ["1", "2"], frequency)[0, 1]
+        assert abs(after) / abs(before) - 1 == pytest.approx(ratio, rel=0.01)
 
 
-@pytest.mark.parametrize("omega_tau, eliminated", [(10.1, True), (9.9, False)])
-def test_slow_limit(omega_tau, eliminated):
+@pytest.mark.parametrize("edge_ratio, eliminated", [(1.01, True), (0.99, False)])
+def test_slow_limit(edge_ratio, eliminated):
+    # tau just above or just below 4 / F_LO
     original = case("slow_star")
     capacitors = values(original, "C")
     tau = (capacitors["C1"] + capacitors["C2"]) * values(original, "R")["R1"]
-    low = omega_tau / (2 * math.pi * tau)
+    low = ticer.EDGE_TAU / (tau / edge_ratio)
     result = ticer.reduce(original, (low, low * 1e3))
     reduced = reparse(result)
     assert ("n" not in nodes_of(reduced)) == eliminated
+    assert result.stats["slow" if eliminated else "normal"] == 1
     if not eliminated:
         assert [element.line for element in reduced.elements] == [element.line for element in original.elements]
         return
 
+    # the conductance lost to ground leaves |y21| high by |1 + 1 / (j 2 pi F_LO tau)|, 0.08 % here
     before = port_admittance(original, ["1", "2"], low)[0, 1]
     after = port_admittance(reduced, ["1", "2"], low)[0, 1]
-    assert abs(abs(after) / abs(before) - 1) < 0.01
+    assert abs(after) / abs(before) - 1 == pytest.approx(abs(1 + 1 / (2j * math.pi * low * tau)) - 1, rel=0.01)
+    assert abs(after) / abs(before) - 1 < 0.001
 
 
 # TOTAL CAPACITANCE
@@ -308,7 +342,7 @@ def test_slow_node_star_is_the_series_capacitance(tmp_path):
     original = case("slow_star")
     capacitors = values(original, "C")
     series = capacitors["C1"] * capacitors["C2"] / (capacitors["C1"] + capacitors["C2"])
-    result = ticer.reduce(original, (1e9, 1e12))
+    result = ticer.reduce(original, (1e10, 1e12))
     reduced = reparse(result)
     assert result.stats["slow"] == 1
     assert between(reduced, "C", "1", "2") == pytest.approx(series, rel=1e-12)
