@@ -1,9 +1,11 @@
-"""Writes reports/reduction.md: the coupled-ladder study and the band study of the reducer.
+"""Writes reports/reduction.md: the coupled ladder, T networks at the fastest ramp, the band study of the
+reducer on the cells and its planted faults.
 
 Run from the project root: python reports/reduction.py [--build build/reduction] [--jobs N]
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -23,10 +25,23 @@ DRIVER = 100.0                      # ohm, at the near end of both lines
 FAR_LOAD = 10e-15                   # F, at the far end of both lines
 RAMP = 0.2e-12                      # s, 0 to 1 V
 STOP = 20e-9
-LADDER_BANDS = [(1e6, high) for high in (1e12, 1e11, 1e10, 6e9, 3e9, 2e9, 1e9, 3e8)]
-CELL_BANDS = [(1e7, high) for high in (1e14, 1e13, 3e12, 1e12, 1e11, 1e10)]
-CORNER = "tt_025C_1v80"
+LADDER_BANDS = [(1e6, high) for high in (1e14, 1e13, 3e12, 1e12, 6e11, 3e11, 1e11, 3e10)]
 OUTPUTS = ("a0", "a20", "b0", "b20")
+
+FASTEST_RAMP = 0.01e-9 / 0.6        # s, the grid's 10 ps slew (20 to 80 %) rail to rail
+LEG = 1000.0                        # ohm, each leg of the T networks
+TAUS = (0.1e-12, 0.2e-12, 0.4e-12, 1e-12, 2e-12, 4e-12, 10e-12, 100e-12)
+LOAD_RATIOS = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0)     # load over the T's own capacitance
+LIMIT_BAND = (1e8, 1e10)
+LIMIT_TAU = 100e-12                 # 1 kohm, 1 kohm and 0.2 pF
+LIMIT_FREQUENCIES = (1 / (2 * math.pi * LIMIT_TAU), 1e10)
+
+CELL_LOW = 1e7
+CELL_HIGHS = (1e16, 1e15, 1e14, 1e13, 1e12, 1e11, 1e10)
+CELL_LOWS = (1e5, 1e7, 1e9, 1e11, 1e12)
+BAND_CORNER = "tt_105C_1v70"
+FAULT_CORNER = "tt_025C_1v80"       # the corner and cell of make compare-fault
+FAULT_CELL = "sky130_fd_sc_hd__clkinv_8"
 
 LINES_TCL = """drc off
 snap internal
@@ -152,26 +167,155 @@ def histogram(values, edges):
     return list(zip(labels, counts))
 
 
+# T NETWORKS AT THE FASTEST RAMP
+
+def tee(tau):
+    capacitance = 2 * tau / LEG
+    return f".subckt tee 1 2\nR1 1 n {LEG!r}\nR2 n 2 {LEG!r}\nC1 n 0 {capacitance!r}\n.ends\n", capacitance
+
+
+TEE_DECK = """* T network, {what}
+.include "tee.spice"
+Vin in 0 pwl(0 0 {ramp!r} 1)
+{loads}
+.control
+tran {step!r} {stop!r} 0 {step!r}
+{measures}
+quit
+.endc
+.end
+"""
+
+
+def _ngspice(folder, deck, files):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    found = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("AXT ")]
+    if done.returncode or not found:
+        raise SystemExit(f"ngspice failed in {folder}")
+    return found
+
+
+def tee_edges(folder, text, tau, loads):
+    """50 % delay and 20 to 80 % transition at each load, from an ideal ramp at port 1."""
+    capacitance = 2 * tau / LEG
+    step = min(FASTEST_RAMP, tau) / 50
+    stop = FASTEST_RAMP + 4 * LEG * (capacitance + 2 * max(loads))     # four Elmore delays of the largest load
+    lines, measures = [], []
+    for index, load in enumerate(loads, 1):
+        lines += [f"X{index} in out{index} tee", f"C{index} out{index} 0 {load!r}"]
+        measures += [f"meas tran delay{index} trig v(in) val=0.5 rise=1 targ v(out{index}) val=0.5 rise=1",
+                     f"meas tran low{index} when v(out{index})=0.2 rise=1",
+                     f"meas tran high{index} when v(out{index})=0.8 rise=1",
+                     f'echo "AXT {index} $&delay{index} $&low{index} $&high{index}"']
+    deck = TEE_DECK.format(what=folder.name, ramp=FASTEST_RAMP, step=step, stop=stop, loads="\n".join(lines),
+                           measures="\n".join(measures))
+    found = _ngspice(folder, deck, {"tee.spice": text})
+    if [row[0] for row in found] != [str(index) for index in range(1, len(loads) + 1)]:
+        raise SystemExit(f"ngspice printed {len(found)} of {len(loads)} loads in {folder}")
+    return [(float(delay), float(high) - float(low)) for _, delay, low, high in found]
+
+
+def tee_study(folder):
+    """Each T network as written and reduced at the band whose top is 1/tau, at every load."""
+    rows = []
+    for tau in TAUS:
+        text, capacitance = tee(tau)
+        result = ticer.reduce(netlist.subckt(text), (1e6, 1 / tau))
+        if result.stats["quick"] != 1:
+            raise SystemExit(f"the T network of tau {tau:g} s was not reduced")
+        loads = [ratio * capacitance for ratio in LOAD_RATIOS]
+        full = tee_edges(folder / f"{tau:g}" / "full", text, tau, loads)
+        reduced = tee_edges(folder / f"{tau:g}" / "reduced", result.text, tau, loads)
+        rows.append((tau, capacitance, list(zip(LOAD_RATIOS, full, reduced))))
+    return rows
+
+
+def target_ratio(difference, value):
+    return difference / max(compare.TARGET_PCT / 100 * value, compare.TARGET_PS * 1e-12)
+
+
+AC_DECK = """* T network, {what}, transfer admittance
+.include "tee.spice"
+V1 a 0 dc 0 ac 1
+X1 a b tee
+Vm b 0 dc 0
+.control
+{runs}
+quit
+.endc
+.end
+"""
+
+
+def limit_study(folder):
+    """The T network of 1 kohm, 1 kohm and 0.2 pF, as written and reduced at LIMIT_BAND: y21 in ngspice."""
+    text, _ = tee(LIMIT_TAU)
+    result = ticer.reduce(netlist.subckt(text), LIMIT_BAND)
+    default = ticer.reduce(netlist.subckt(text), ticer.parse_band(cli.DEFAULT_BAND))
+    runs = []
+    for index, frequency in enumerate(LIMIT_FREQUENCIES):
+        runs += [f"ac lin 1 {frequency!r} {frequency!r}", f"let m{index} = mag(i(vm))", f"let p{index} = ph(i(vm))",
+                 f'echo "AXT {index} $&m{index} $&p{index}"']
+    found = {}
+    for what, netlist_text in (("full", text), ("reduced", result.text)):
+        rows = _ngspice(folder / "limit" / what, AC_DECK.format(what=what, runs="\n".join(runs)),
+                        {"tee.spice": netlist_text})
+        if len(rows) != len(LIMIT_FREQUENCIES):
+            raise SystemExit(f"ngspice printed {len(rows)} of {len(LIMIT_FREQUENCIES)} frequencies")
+        found[what] = [(float(magnitude), float(phase)) for _, magnitude, phase in rows]
+    return result.stats, default.stats, found
+
+
 # BAND STUDY
 
+def _elements(build_folder, cell):
+    """The reduced netlist without its first line, which names the band."""
+    return build.netlist(build_folder, cell, "reduced").read_text().split("\n", 1)[1]
+
+
 def band_study(folder, jobs):
-    rows = []
+    """Every cell reduced at each F_HI and compared with its full netlist. A cell whose reduced elements
+    equal those of a band already compared takes that band's figures."""
     source = folder / "cells"
     if cli.main(["extract", "--build", str(source), "--jobs", str(jobs)]):
         raise SystemExit("extraction failed")
-    for band in CELL_BANDS:
-        target = folder / f"band_{band[1]:g}"
-        shutil.rmtree(target, ignore_errors=True)
-        shutil.copytree(source, target, ignore=shutil.ignore_patterns(".lock"))
-        text = f"{band[0]:g}:{band[1]:g}"
+    target = folder / "bands"
+    shutil.rmtree(target, ignore_errors=True)
+    shutil.copytree(source, target, ignore=shutil.ignore_patterns(".lock"))
+    corner = corners.parse(BAND_CORNER)
+
+    # one build folder, so that the full netlists' runs are stored once and found again
+    rows, compared = [], {}
+    for high in CELL_HIGHS:
+        text = f"{CELL_LOW:g}:{high:g}"
         if cli.main(["reduce", "--build", str(target), "--band", text]):
             raise SystemExit(f"reduction at {text} failed")
-        corner = corners.parse(CORNER)
-        found = compare.compare(kit.CELLS, corner, target, "sample", jobs)
-        for cell, data in found.items():
+        fresh = [cell for cell in kit.CELLS if (cell, _elements(target, cell)) not in compared]
+        found = compare.compare(fresh, corner, target, "sample", jobs) if fresh else {}
+        for cell in kit.CELLS:
+            key = (cell, _elements(target, cell))
+            if cell in found:
+                compared[key] = (high, found[cell])
             stats = build.read(build.netlist(target, cell, "reduced").with_suffix(".json")).json()
-            rows.append((band, cell, data, stats))
+            rows.append((high, cell, stats, *compared[key]))
     return rows
+
+
+def low_study(folder):
+    """Slow nodes of every cell at each F_LO under the default F_HI, from the reduction alone."""
+    high = ticer.parse_band(cli.DEFAULT_BAND)[1]
+    found = {}
+    for cell in kit.CELLS:
+        original = netlist.subckt(build.netlist(folder / "cells", cell, "full").read_text(), cell)
+        for low in CELL_LOWS:
+            found[(low, cell)] = ticer.reduce(original, (low, high)).stats
+    return high, found
 
 
 # PLANTED FAULTS
@@ -180,7 +324,7 @@ REDUCER_FAULTS = ("quick_rule", "ground_dropped", "no_redistribution")
 
 
 def fault_study(folder, jobs):
-    """Each reducer fault applied to a copy of the package, the cells reduced with it and compared."""
+    """Each reducer fault applied to a copy of the package, the cells reduced with it and one compared."""
     found = {}
     for name in REDUCER_FAULTS:
         copy = folder / f"fault_{name}"
@@ -190,33 +334,27 @@ def fault_study(folder, jobs):
         shutil.copytree(folder / "cells" / "extract", copy / "build" / "extract")
         subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
                        cwd=copy, check=True, capture_output=True)
+        command = [sys.executable, "-m", "axcorner.cli"]
         environment = dict(os.environ, PYTHONPATH=str(copy))
-        for words in (["reduce"], ["compare", "--corner", CORNER, "--points", "smallest-load", "--jobs", str(jobs)]):
-            done = subprocess.run([sys.executable, "-m", "axcorner.cli", *words], cwd=copy, env=environment,
-                                  capture_output=True, text=True)
-        found[name] = (copy / "build" / "compare" / CORNER / "report.smallest-load.md").read_text(), done.returncode
+        if subprocess.run([*command, "reduce"], cwd=copy, env=environment, capture_output=True).returncode:
+            raise SystemExit(f"reduction with the fault {name} failed")
+        done = subprocess.run([*command, "compare", "--corner", FAULT_CORNER, "--points", "smallest-load", "--cells",
+                               kit.short_name(FAULT_CELL), "--jobs", str(jobs)], cwd=copy, env=environment,
+                              capture_output=True, text=True)
+        report = (copy / "build" / "compare" / FAULT_CORNER / "report.smallest-load.md").read_text()
+        found[name] = report, done.returncode, done.stdout.count("outside tolerance")
     return found
 
 
 # REPORT
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", default="build/reduction")
-    parser.add_argument("--jobs", type=int, default=8)
-    arguments = parser.parse_args()
-    folder = Path(arguments.build)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
+def _ps(seconds):
+    return f"{seconds * 1e12:.3f}"
 
-    metal, before, ladder_rows = ladder_study(folder / "ladder")
+
+def ladder_section(metal, before, ladder_rows):
     sheet, width, spacing, coupling, ground, resistance = metal
-    cell_rows = band_study(folder, arguments.jobs)
-    faults = fault_study(folder, arguments.jobs)
-
     out = [
-        "# Reduction", "",
-        f"Generated by `python reports/reduction.py` at commit {commit}. Both studies below come from that run.", "",
         "## Coupled ladder", "",
         f"Two 1 cm metal 4 lines at minimum width ({width:g} um) and spacing ({spacing:g} um) are cut into "
         f"{SECTIONS} sections each. The sheet resistance ({sheet * 1000:g} mohm per square) comes from the kit's "
@@ -238,27 +376,161 @@ def main():
     out += ["", "Peak errors of every port and band:", "", "| peak error | count |", "|---|---|"]
     every = [value for _, _, _, errors in ladder_rows for value in errors.values()]
     out += [f"| {label} | {count} |" for label, count in histogram(every, [1e-4, 1e-3, 1e-2, 1e-1])]
+    return out + [""]
 
-    out += ["", "## Band study on the cells", "",
-            f"Each cell's extraction is reduced at every band and compared with the full netlist at {CORNER} on "
-            "the CI sample's points (the smallest-load row and the four grid corners of every arc and edge). "
-            "The worst difference is the one furthest past its bound of 5 % or 2 ps.", "",
-            "| band (Hz) | cell | nodes | quick | normal | capped | worst delay (ps, %) | worst transition (ps, %) |",
-            "|---|---|---|---|---|---|---|---|"]
-    for band, cell, data, stats in cell_rows:
-        delay = compare.worst([item for item in data["differences"] if item.quantity == "delay"])
-        transition = compare.worst([item for item in data["differences"] if item.quantity == "transition"])
+
+def tee_section(tee_rows):
+    out = [
+        "## T networks at the fastest ramp", "",
+        f"A T network of two {LEG / 1000:g} kohm legs and a capacitance C from the middle node to ground has the "
+        f"node time constant tau = C / (2 / {LEG:g} ohm). Port 1 is driven by an ideal 1 V ramp of "
+        f"{FASTEST_RAMP * 1e12:.1f} ps, the grid's fastest slew of 10 ps from 20 to 80 %, and port 2 carries a load "
+        f"of {', '.join(f'{ratio:g}' for ratio in LOAD_RATIOS)} times C. ngspice simulates each network as written "
+        "and as reduced at a band whose top is 1 / tau, so that its node is quick. The table gives, over the loads, "
+        "the largest difference of the 50 % delay and of the 20 to 80 % transition at port 2, each with its load "
+        f"and its ratio to the design target ({compare.TARGET_PCT:g} % or {compare.TARGET_PS:g} ps, whichever is "
+        "larger). A node is quick under F_HI when tau < 4 / F_HI.", "",
+        "| tau (ps) | quick when F_HI is below (Hz) | C (fF) | worst delay difference (ps, %, load / C) | target ratio "
+        "| worst transition difference (ps, %, load / C) | target ratio |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for tau, capacitance, loads in tee_rows:
+        cells = [f"{tau * 1e12:g}", f"{ticer.EDGE_TAU / tau:.3g}", f"{capacitance * 1e15:g}"]
+        for index in (0, 1):
+            ratio, full, reduced = max(loads, key=lambda item: target_ratio(abs(item[2][index] - item[1][index]),
+                                                                             item[1][index]))
+            difference = abs(reduced[index] - full[index])
+            cells += [f"{_ps(difference)}, {100 * difference / full[index]:.2f}, {ratio:g}",
+                      f"{target_ratio(difference, full[index]):.2f}"]
+        out.append("| " + " | ".join(cells) + " |")
+    return out + [""]
+
+
+def limit_section(limit, tee_rows):
+    stats, default, found = limit
+    out = [
+        "## Known limit of the conversion", "",
+        f"The T network of 1 kohm, 1 kohm and 0.2 pF has tau = {LIMIT_TAU * 1e12:g} ps and its pole at "
+        f"1 / (2 pi tau) = {LIMIT_FREQUENCIES[0] / 1e9:.2f} GHz. Under the band {LIMIT_BAND[0]:g}:{LIMIT_BAND[1]:g} "
+        f"Hz its node is below 4 / F_HI = {ticer.EDGE_TAU / LIMIT_BAND[1] * 1e12:g} ps, so it is quick "
+        f"({stats['quick']} quick, {stats['normal']} normal) and the pole is lost, although it lies inside the "
+        f"band. Under the default band {cli.DEFAULT_BAND} the node is kept ({default['quick']} quick, "
+        f"{default['normal']} normal). ngspice gives the transfer admittance y21 (port 2 shorted) of the network "
+        "as written and as reduced:", "",
+        "| frequency (GHz) | full y21 (mS, degrees) | reduced y21 (mS, degrees) | magnitude ratio | phase difference "
+        "(degrees) |",
+        "|---|---|---|---|---|",
+    ]
+    for frequency, (full_magnitude, full_phase), (magnitude, phase) in zip(LIMIT_FREQUENCIES, found["full"],
+                                                                           found["reduced"]):
+        out.append(f"| {frequency / 1e9:.2f} | {full_magnitude * 1e3:.4f}, {math.degrees(full_phase):.2f} | "
+                   f"{magnitude * 1e3:.4f}, {math.degrees(phase):.2f} | {magnitude / full_magnitude:.4f} | "
+                   f"{math.degrees(phase - full_phase):.2f} |")
+    loads = next(loads for tau, _, loads in tee_rows if tau == LIMIT_TAU)
+    out += ["", f"At the fastest ramp, from the {LIMIT_TAU * 1e12:g} ps row of the T networks above:", "",
+            "| load (pF) | full delay (ps) | reduced delay (ps) | reduced - full (ps, %) | full transition (ps) "
+            "| reduced transition (ps) | reduced - full (ps, %) |",
+            "|---|---|---|---|---|---|---|"]
+    capacitance = 2 * LIMIT_TAU / LEG
+    for ratio, full, reduced in loads:
+        cells = [f"{ratio * capacitance * 1e12:g}"]
+        for index in (0, 1):
+            difference = reduced[index] - full[index]
+            cells += [_ps(full[index]), _ps(reduced[index]),
+                      f"{_ps(difference)}, {100 * difference / full[index]:.2f}"]
+        out.append("| " + " | ".join(cells) + " |")
+    return out + [""]
+
+
+def band_section(cell_rows, lows):
+    high_default, low_stats = lows
+    out = [
+        "## Band study on the cells", "",
+        f"Each cell's extraction is reduced at F_LO = {CELL_LOW:g} Hz and every F_HI below, and compared with the "
+        f"full netlist at {BAND_CORNER} on the CI sample's points (the smallest-load row and the two other grid "
+        "corners of every arc and edge) by `axcorner compare`'s code. Where a cell's reduced elements equal those "
+        "of a band already compared, that band's figures are given and named in the last column. The worst "
+        f"difference is the one furthest past the design target ({compare.TARGET_PCT:g} % or "
+        f"{compare.TARGET_PS:g} ps, whichever is larger), and the ratio is its difference over that target.", "",
+        "| F_HI (Hz) | 4 / F_HI (ps) | nodes of every cell | worst delay ratio (cell) "
+        "| worst transition ratio (cell) |",
+        "|---|---|---|---|---|",
+    ]
+    for high in CELL_HIGHS:
+        rows = [row for row in cell_rows if row[0] == high]
+        nodes = sum(data["nodes"][1] for _, _, _, _, data in rows)
+        full = sum(data["nodes"][0] for _, _, _, _, data in rows)
+        cells = [f"{high:g}", f"{ticer.EDGE_TAU / high * 1e12:.3g}", f"{full} to {nodes}"]
+        for quantity in ("delay", "transition"):
+            worst = max(((compare.worst([item for item in data["differences"] if item.quantity == quantity],
+                                        compare.TARGET_PCT, compare.TARGET_PS), cell)
+                         for _, cell, _, _, data in rows),
+                        key=lambda pair: pair[0].ratio(compare.TARGET_PCT, compare.TARGET_PS))
+            cells.append(f"{worst[0].ratio(compare.TARGET_PCT, compare.TARGET_PS):.4f} ({kit.short_name(worst[1])})")
+        out.append("| " + " | ".join(cells) + " |")
+
+    out += ["", "Every cell at every F_HI:", "",
+            "| F_HI (Hz) | cell | nodes | quick | normal | capped | worst delay (ps, %) | worst transition (ps, %) "
+            "| figures of F_HI (Hz) |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for high, cell, stats, first, data in cell_rows:
+        worst = [compare.worst([item for item in data["differences"] if item.quantity == quantity],
+                               compare.TARGET_PCT, compare.TARGET_PS) for quantity in ("delay", "transition")]
         full, reduced = data["nodes"]
-        out.append(f"| {band[0]:g} to {band[1]:g} | {kit.short_name(cell)} | {full} to {reduced} | {stats['quick']} | "
-                   f"{stats['normal']} | {stats['capped']} | {delay.ps:.3f}, {delay.pct:.2f} | "
-                   f"{transition.ps:.3f}, {transition.pct:.2f} |")
-    out += ["", "## Planted faults", "",
-            "Each reducer fault of `tests/faults/` is applied to a copy of the package, the extractions above are "
-            f"reduced with it at the default band, and `axcorner compare --points smallest-load` compares them "
-            f"with the full netlists at {CORNER}. Each copy's report follows, with the command's exit status.", ""]
-    for name, (text, status) in faults.items():
+        out.append(f"| {high:g} | {kit.short_name(cell)} | {full} to {reduced} | {stats['quick']} | "
+                   f"{stats['normal']} | {stats['capped']} | {worst[0].ps:.3f}, {worst[0].pct:.3f} | "
+                   f"{worst[1].ps:.3f}, {worst[1].pct:.3f} | {first:g} |")
+
+    out += ["", f"F_LO decides only which nodes are slow. At F_HI = {high_default:g} Hz the cells' slow nodes and "
+            "node counts at each F_LO, from the reduction alone:", "",
+            "| F_LO (Hz) | slow above (ns) | " + " | ".join(kit.short_name(cell) for cell in kit.CELLS) + " |",
+            "|---|---|" + "---|" * len(kit.CELLS)]
+    for low in CELL_LOWS:
+        cells = [f"{low:g}", f"{ticer.EDGE_TAU / low * 1e9:.3g}"]
+        for cell in kit.CELLS:
+            stats = low_stats[(low, cell)]
+            cells.append(f"{stats['slow']} slow, {stats['nodes_after']['all']} nodes")
+        out.append("| " + " | ".join(cells) + " |")
+    return out + [""]
+
+
+def fault_section(faults):
+    out = ["## Planted faults", "",
+           "Each reducer fault of `tests/faults/` is applied to a copy of the package, the extractions above are "
+           f"reduced with it at the default band, and `axcorner compare --corner {FAULT_CORNER} --points "
+           f"smallest-load --cells {kit.short_name(FAULT_CELL)}` compares it with the full netlist, as "
+           "`make compare-fault` does in the sign-off run. Each copy's report follows, with the command's exit "
+           "status and its count of lines that say `outside tolerance`.", ""]
+    for name, (text, status, misses) in faults.items():
         table = [line for line in text.splitlines() if line.startswith("|")]
-        out += [f"### {name} (exit {status})", ""] + table + [""]
+        out += [f"### {name} (exit {status}, {misses} lines outside tolerance)", ""] + table + [""]
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build/reduction")
+    parser.add_argument("--jobs", type=int, default=8)
+    arguments = parser.parse_args()
+    folder = Path(arguments.build)
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+
+    metal, before, ladder_rows = ladder_study(folder / "ladder")
+    tee_rows = tee_study(folder / "tee")
+    limit = limit_study(folder / "tee")
+    cell_rows = band_study(folder, arguments.jobs)
+    lows = low_study(folder)
+    faults = fault_study(folder, arguments.jobs)
+
+    out = ["# Reduction", "",
+           f"Generated by `python reports/reduction.py --jobs {arguments.jobs}` at commit {commit}. Every study "
+           "below comes from that run.", ""]
+    out += ladder_section(metal, before, ladder_rows)
+    out += tee_section(tee_rows)
+    out += limit_section(limit, tee_rows)
+    out += band_section(cell_rows, lows)
+    out += fault_section(faults)
     (ROOT / "reports" / "reduction.md").write_text("\n".join(out).rstrip() + "\n")
     return 0
 
