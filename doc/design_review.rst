@@ -197,7 +197,7 @@ These cases were found by reading the plan and the specification. Each held for 
        admittance was 6.4 times the true one.
      - Quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10.
      - ``tests/test_ticer.py``: that T network keeps its node; at 2 pi F_HI tau = 0.099 the node goes and
-       |y21| at F_HI is within 1 %, at 0.101 it stays; the same pair on the slow side.
+       ``|y21|`` at F_HI is within 1 %, at 0.101 it stays; the same pair on the slow side.
 
 Stage integrity
 ---------------
@@ -615,3 +615,36 @@ no capped point fails after its retries; over 6622 points at tt_105C_1v70 the ta
      - low
      - Both texts are corrected.
      - none
+
+Band conversion
+---------------
+
+The reducer's band rule was held against the specification's conversion, f = 4/tau, and one fault was
+found. It withdraws the fix of case 4 of the second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - A node was quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10, so ``--band`` meant
+       another band than the specification's. Its quick limit on tau lay 251 times and its slow limit 2.5
+       times below the specification's. Under ``--band 1e8:1e10`` the T network of 1 kohm, 1 kohm and 0.2 pF (tau = 100 ps)
+       kept its node, which the specification eliminates, and under ``--band 5e8:5e11`` the slow-node
+       star (tau = 4 ns) lost its node, which the specification keeps. The default band of 10 MHz to
+       100 GHz had been chosen for the old rule.
+     - medium
+     - A node is quick when tau < 4/F_HI and slow when tau > 4/F_LO. The T network's lost pole is the
+       conversion's known limit, with its ngspice figures in the reduction report. The default band is
+       10 MHz to 10 THz, chosen from T networks at the fastest ramp and a band study on the cells, whose
+       reduced element lists are the same as before.
+     - ``tests/test_ticer.py``: ``test_quick_limit`` and ``test_slow_limit`` at 0.99 and 1.01 of 4/F,
+       ``test_t_network_loses_its_pole_under_a_band_to_10_ghz``, ``test_pole_inside_band_is_kept``,
+       ``test_garbled_band_fails`` and ``test_missing_or_garbled_band_fails_in_reduce``;
+       ``reports/reduction.md`` at commit aa7df00 and ``axcorner compare --corner tt_105C_1v70 --points
+       smallest-load`` at commit 9fc66f8.

@@ -70,11 +70,17 @@ A test compares one net per cell with a calculation from the layout's rectangles
 
 ### Reduction
 
-The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Ground is node 0 and `VNB`. Ports, device terminals and ground are fixed. A node is quick when 2 pi F_HI tau < 0.1 and slow when 2 pi F_LO tau > 10, with tau the node's capacitance over its conductance. The quick rule is a first-order expansion in s tau, so at the band's top a node that is eliminated changes the transfer admittance through it by at most 0.5 % in magnitude. Nodes are eliminated lowest degree first, and a node above the degree cap (default 8) stays. Every original element between two surviving nodes is copied as written, so a band wider than every time constant gives back the input's element list unchanged.
+The reducer follows "TICER: Realizable Reduction of Extracted RC Circuits". Ground is node 0 and `VNB`. Ports, device terminals and ground are fixed. The band is turned into time constants with the paper's f = 4/tau (section Nodal Time-Constants), so a node is quick when tau < 4/F_HI and slow when tau > 4/F_LO, with tau the node's capacitance over its conductance. Nodes are eliminated lowest degree first, and a node above the degree cap (default 8) stays. Every original element between two surviving nodes is copied as written, so a band wider than every time constant gives back the input's element list unchanged.
 
-The default band is 10 MHz to 100 GHz. The fastest input ramp of the kit grid (10 ps slew, 16.7 ps rail to rail) has its content below 100 GHz, and the slowest (1.5 ns) lies well above 10 MHz. The band study of `reports/reduction.md` (commit c8005ae) shows that the reduction of our cells stops growing at an upper frequency of 3 THz, where every free node is quick or above the degree cap, and that every band from 10 GHz to 100 THz keeps each cell within 0.001 ps of its full netlist. We keep 100 GHz, so that a node whose time constant matters at the fastest ramp is never eliminated, in larger cells and routing nets as well.
+The conversion is loose at the band's top. A node just quick at F_HI has 2 pi F_HI tau close to 8 pi, so a pole inside the band can be lost. A T network of 1 kohm, 1 kohm and 0.2 pF (tau = 100 ps) loses its 1.6 GHz pole under a band up to 10 GHz, and its reduced transfer admittance is then 1.41 times the true one at 1.6 GHz and 45 degrees ahead of it. Under the fastest ramp of the grid and loads of 0.02 to 6 pF, its 50 % delay moves by up to 31.5 ps (7.0 % at 0.06 pF) and its transition by up to 137 ps (13.9 % at 0.06 pF). `reports/reduction.md` keeps this case as the conversion's known limit.
 
-We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), in decks of at most 32 points that run side by side, and `make library` compares every point of the kit's grid and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+The default band is 10 MHz to 10 THz, so a node is quick below 0.4 ps and slow above 400 ns. F_HI is chosen from T networks driven by the fastest ramp of the grid (10 ps slew, 16.7 ps rail to rail). In `reports/reduction.md` a single eliminated node of tau = 0.4 ps moves a delay by at most 0.14 ps and a transition by at most 0.48 ps over loads of 0.1 to 30 times its own capacitance, which is 0.60 of the design target of 2 % or 0.8 ps. At 1 ps the transition moves by 1.04 ps, past the target, so 10 THz is the lowest decade of F_HI that keeps a node at the limit inside it.
+
+Every free node of the cells is quick up to F_HI = 100 THz (tau below 40 fs when it is eliminated), so every F_HI from 10 GHz to 100 THz eliminates each free node that the degree cap allows and gives the same netlists. In the band study at tt_105C_1v70 these stay within 0.010 ps of the full netlists on the CI sample's points, at most 0.007 of the design target (fa_2). F_LO does not matter for the cells, because none of their nodes is slow for any F_LO up to 1 THz, and 10 MHz puts the slow limit far above the longest stop of a deck (6.4 ns). At the default band, `axcorner compare --corner tt_105C_1v70 --points smallest-load --jobs 2` (commit 9fc66f8, `reports/reduced-against-full.smallest-load.tt_105C_1v70.md`) finds fa_2 furthest from its full netlist, at 0.010 ps (0.01 %). The run on every point would take about 90 minutes on 2 cores and was not made.
+
+The reduced element lists of the cells equal those of the band used before, 10 MHz to 100 GHz under the earlier rule of 2 pi F tau against 0.1 and 10, so the committed libraries and grids stand. Routing nets, with resistances of hundreds of ohms, come later, and the band will be studied on them then.
+
+We check the reduction in two ways. `axcorner compare` characterises the reduced and the full netlist of each cell at the same points and reports the worst delay and transition difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at both corners of `ci/sample.toml` (`axcorner ci`), in decks of at most 32 points that run side by side, and `make library` compares every point of the kit's grid and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the T networks at the fastest ramp, the conversion's known limit, the band study and the planted faults (`python reports/reduction.py`).
 
 Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again and compares clkinv_8 at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
 
