@@ -41,8 +41,11 @@ test: $(STAMP)
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
 
+# Tests named by node id run in one process, because starting a worker on every core takes longer than
+# such a run. Tests that share an expensive module fixture carry one xdist_group, kept on one worker.
+PYTEST_JOBS ?= $(if $(findstring ::,$(TESTS)),0,$(JOBS))
 pytest: $(STAMP)
-	$(PYTHON) -m pytest -q $(TESTS)
+	$(PYTHON) -m pytest -q -n $(PYTEST_JOBS) --dist loadgroup $(TESTS)
 
 sample: $(STAMP)
 	$(AXCORNER) ci ci/sample.toml --jobs $(JOBS)

@@ -11,6 +11,9 @@ from matrices import matrices
 
 CASES = Path(__file__).parent / "cases"
 
+# Most tests read one extraction of every cell, so the module runs on one worker rather than extract on each.
+pytestmark = pytest.mark.xdist_group("extraction")
+
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):

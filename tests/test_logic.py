@@ -10,6 +10,9 @@ from boolean import evaluate
 
 CORNER = "tt_025C_1v80"
 
+# The tests share the cells cut from the kit and their truth tables, so the module runs on one worker.
+pytestmark = pytest.mark.xdist_group("logic tables")
+
 
 def cell_pins(cell, subckt):
     outputs = list(header.output_grids(cell).outputs)

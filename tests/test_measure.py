@@ -1,7 +1,5 @@
-import os
 import re
 import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 
 from axcorner import corners, deck, header, jobs, logic, measure, netlist
 from axcorner.measure import MeasureError
+import spice_runs
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -17,7 +16,6 @@ INVERTING = logic.Arc("Y", "A", (), "negative_unate")
 # Five rows and columns keep the half-step point (3, 3) apart from the corners, and row 2 holds the charge point.
 SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4]                 # ns
 LOADS = [0.0005, 0.001, 0.002, 0.004, 0.008]        # pF
-RUN_SECONDS = 60
 
 
 def subckt_of(path):
@@ -85,6 +83,10 @@ def expected_timing(kit_header, edge, slew, load, resistance, capacitance):
 
 # DECKS
 
+# the tests that read the two decks below run on one worker
+RUNS = pytest.mark.xdist_group("rc inverter decks")
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Both fake cells through ngspice, two processes at once, with their sweeps and stdout."""
@@ -102,26 +104,12 @@ def runs(tmp_path_factory):
                                    {"Y": (SLEWS, LOADS)}, kit_header, {0})
         (folder / "cell.sp").write_text(text)
         (folder / ".spiceinit").write_text(jobs.SPICEINIT)
-        process = subprocess.Popen(["ngspice", "-b", "cell.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL, text=True,
-                                   env=dict(os.environ, OMP_NUM_THREADS="1"))
-        started[name] = (process, sweeps)
-
-    # a deck that runs on past its time is stopped and fails the test instead of filling memory
-    found = {}
-    for name, (process, sweeps) in started.items():
-        try:
-            stdout, _ = process.communicate(timeout=RUN_SECONDS)
-        except subprocess.TimeoutExpired:
-            for other, _ in started.values():
-                other.kill()
-                other.communicate()
-            pytest.fail(f"{name} deck ran past {RUN_SECONDS} s")
-        assert process.returncode == 0, f"{name} deck: ngspice exited {process.returncode}"
-        found[name] = (sweeps, stdout)
+        started[name] = (spice_runs.start(folder), sweeps)
+    found = {name: (sweeps, spice_runs.finish(process, f"{name} deck")) for name, (process, sweeps) in started.items()}
     return corner, kit_header, found
 
 
+@RUNS
 def test_rc_inverter_timing_matches_closed_form(runs):
     corner, kit_header, found = runs
     sweeps, stdout = found["rc_inverter"]
@@ -148,6 +136,7 @@ def assert_closed_form(tables, kit_header, slews, loads, values, what=""):
                     transition, rel=0.005, abs=2e-4), where
 
 
+@RUNS
 def test_rc_inverter_input_ramp(runs):
     corner, kit_header, found = runs
     sweeps, stdout = found["rc_inverter"]
@@ -157,6 +146,7 @@ def test_rc_inverter_input_ramp(runs):
             assert points[point.id]["tin"] == pytest.approx(deck.START + point.ramp / 2, abs=1e-14)
 
 
+@RUNS
 def test_rc_inverter_pin_capacitance(runs):
     corner, kit_header, found = runs
     sweeps, stdout = found["rc_inverter"]
@@ -168,6 +158,7 @@ def test_rc_inverter_pin_capacitance(runs):
         assert charges[("A", edge)] == pytest.approx(values["Cin"] * 1e12, rel=0.01)
 
 
+@RUNS
 def test_output_that_never_switches_fails(runs):
     corner, kit_header, found = runs
     sweeps, stdout = found["rc_stuck"]
@@ -612,9 +603,7 @@ def _run_inverter(folder, loads):
                                {"Y": ([0.02, 0.05, 0.1], loads)}, kit_header, set())
     (folder / "cell.sp").write_text(text)
     (folder / ".spiceinit").write_text(jobs.SPICEINIT)
-    stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=RUN_SECONDS, stdin=subprocess.DEVNULL).stdout
-    return corner, kit_header, sweeps, stdout
+    return corner, kit_header, sweeps, spice_runs.run(folder)
 
 
 def test_first_point_doubles_until_settled_and_others_fail_after_one(tmp_path):

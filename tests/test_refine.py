@@ -189,11 +189,11 @@ def test_an_arc_the_grids_do_not_name_fails():
 def test_probes_on_the_rc_inverter_match_its_closed_form(tmp_path):
     """Both rectangles of probes of a 5 by 5 grid, run as refine runs them, against a calculation apart."""
     import shutil
-    import subprocess
 
     from axcorner import deck, header, jobs, measure
     from test_measure import CASES, INVERTING, LOADS as GRID_LOADS, SLEWS as GRID_SLEWS, assert_closed_form, \
         element_values, subckt_of
+    import spice_runs
 
     kit_header = header.read_header()
     values = element_values(CASES / "rc_inverter.spice")
@@ -209,7 +209,5 @@ def test_probes_on_the_rc_inverter_match_its_closed_form(tmp_path):
         folder.mkdir()
         (folder / "cell.sp").write_text(text)
         (folder / ".spiceinit").write_text(jobs.SPICEINIT)
-        stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=120, stdin=subprocess.DEVNULL).stdout
-        tables, _, _ = measure.measure(sweeps, stdout, kit_header, CORNER.vdd)
+        tables, _, _ = measure.measure(sweeps, spice_runs.run(folder), kit_header, CORNER.vdd)
         assert_closed_form(tables[0], kit_header, probe_slews, probe_loads, values, f"{name}, ")

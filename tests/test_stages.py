@@ -18,6 +18,9 @@ CORNER = "tt_105C_1v70"
 C67 = ("C67 A Y 1.25589e-15", "C67 A Y 2.51178e-15")
 LIBRARY = f"lib/{CORNER}/axcorner_sky130_fd_sc_hd__{CORNER}.lib"
 
+# Most tests copy one chain of every stage, so the module runs on one worker rather than build it on each.
+pytestmark = pytest.mark.xdist_group("stage chain")
+
 
 def axcorner(*words):
     return cli.main([str(word) for word in words])

@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +7,7 @@ import pytest
 from axcorner import netlist, ticer
 from axcorner.netlist import NetlistError, parse, read_subckt
 from matrices import matrices
+import spice_runs
 
 CASES = Path(__file__).parent / "cases"
 
@@ -297,10 +297,9 @@ def star_admittance(folder, text, name, frequency):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "star.spice").write_text(text)
     (folder / "deck.sp").write_text(STAR_DECK.format(netlist=folder / "star.spice", name=name, frequency=frequency))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
-                          stdin=subprocess.DEVNULL)
-    found = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("AXY ")]
-    assert len(found) == 1, done.stdout + done.stderr
+    stdout = spice_runs.run(folder, "deck.sp")
+    found = [line.split()[1] for line in stdout.splitlines() if line.startswith("AXY ")]
+    assert len(found) == 1, stdout
     return float(found[0])
 
 
