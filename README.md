@@ -193,6 +193,8 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 
 `make pytest` spreads the tests over `JOBS` workers (default: every core) with pytest-xdist and `--dist loadgroup`. Tests that share an expensive module fixture carry one `xdist_group`, so that the fixture is built on one worker only. These are the chain of every stage in `tests/test_stages.py`, the extraction of every cell in `tests/test_extract.py`, the truth tables in `tests/test_logic.py` and the two inverter decks in `tests/test_measure.py`. Every other test goes to whichever worker is free. Tests named by node id, as in `make pytest TESTS=tests/test_ticer.py::test_slow_node_star_is_the_series_capacitance`, run in one process, where starting a worker on every core would take longer than the test. Each test writes only under its own temporary folder. The ngspice runs that the tests start themselves are stopped by a cap of 1 GiB on their address space and not by a time-out, because parallel workers stretch a run's wall time several times over.
 
+On commit 11730de, with about four ngspice runs of other work on the machine (a load average of 5 to 10 on its 8 cores, our own workers included), `make pytest` took 275 s in one process, 148 s on 8 workers and 213 s on 2 workers under `taskset -c 0,1`. The one-process run used 404 core-seconds, so the 2-core figure is close to its floor. On 8 workers the run waits on the stage chain of `tests/test_stages.py`, whose set-up alone took 142 to 149 s in two further runs, and `--dist loadfile` gave the same times as `loadgroup` within the spread that the load caused.
+
 We keep ten deliberate bugs in `tests/mutants/`, each a patch whose first lines say so. `tests/test_mutants.py` applies each one to a copy of the package and runs the tests named for it, which must fail, and runs the same tests on the unpatched copy, which must pass. The list is fixed.
 
 ## Set-up
