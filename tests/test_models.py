@@ -1,12 +1,12 @@
 import json
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from axcorner import build, characterise, cli, corners, deck, header, jobs, kit, logic, models, netlist
 import kit_models
+import spice_runs
 from test_logic import cell_pins, kit_subckt
 
 CORNER = "tt_025C_1v80"
@@ -167,8 +167,7 @@ def test_deck_on_the_subset_prints_what_the_whole_library_prints(tmp_path):
         folder.mkdir()
         (folder / "cell.sp").write_text(deck_text)
         (folder / ".spiceinit").write_text(jobs.SPICEINIT)
-        stdout = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, timeout=600).stdout
+        stdout = spice_runs.run(folder)
         printed[name] = [line for line in stdout.splitlines() if line.startswith(("AXPOINT", "AXHALF", "AXCHARGE"))]
     assert len(printed["subset"]) == 2 * (9 + 5 + 1)
     assert printed["subset"] == printed["whole"]
