@@ -48,7 +48,7 @@ def timing_job(name, folder, text, sweeps, cell, corner, header):
     return jobs.Job(name=name, folder=folder, command=["ngspice", "-b", "cell.sp"], files={"cell.sp": text},
                     inputs=[cell.path, cell.models],
                     parse=lambda run_folder, stdout: measure.measure(sweeps, stdout, header, corner.vdd),
-                    points=sum(len(sweep.points) for sweep in sweeps))
+                    points=sum(len(sweep.points) for sweep in sweeps), weight=len(cell.subckt.elements))
 
 
 def deck_groups(sizes, limit=DECK_POINTS):

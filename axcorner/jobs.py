@@ -35,6 +35,7 @@ class Job:
     points: int = 0
     outputs: list = field(default_factory=list)  # files the tool writes into the folder
     scratch: list = field(default_factory=list)  # folders the tool writes into, emptied before a run
+    weight: float = 1.0         # cost of a point, relative to other jobs of the same run
 
 
 @lru_cache(maxsize=None)
@@ -171,14 +172,23 @@ def run(jobs, count=None, stream=sys.stdout):
     return results
 
 
+def longest_first(jobs):
+    """Job indices by expected cost, points times weight, largest first and in given order among equals."""
+    return sorted(range(len(jobs)), key=lambda index: (-jobs[index].points * jobs[index].weight, index))
+
+
 def run_each(jobs, count=None, stream=sys.stdout):
-    """Runs the jobs and returns their results in order (None for a failed job) and {index: failure}."""
+    """Runs the jobs and returns their results in order (None for a failed job) and {index: failure}.
+
+    The costliest jobs start first, so that a long one does not start last and run on alone while the
+    other workers stand idle.
+    """
     results = [None] * len(jobs)
     failures = {}
     total = len(jobs)
     finished = 0
     with ThreadPoolExecutor(max_workers=workers(count)) as pool:
-        futures = {pool.submit(_run_one, job): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(_run_one, jobs[index]): index for index in longest_first(jobs)}
         for future in as_completed(futures):
             index = futures[future]
             job = jobs[index]

@@ -322,3 +322,34 @@ def test_unknown_tool_fails(divider):
     job.tool = "nosuchtool"
     with pytest.raises(JobError, match="unknown tool nosuchtool"):
         jobs.run([job], count=1, stream=io.StringIO())
+
+
+# ORDER
+
+def _costing(points, weight):
+    return jobs.Job(name="cost", folder=None, command=[], files={}, points=points, weight=weight)
+
+
+@pytest.mark.parametrize("costs, order", [
+    ([(10, 1.0), (3, 5.0)], [1, 0]),
+    ([(3, 5.0), (10, 1.0)], [0, 1]),
+    ([(4, 2.0), (8, 1.0), (1, 1.0)], [0, 1, 2]),
+    ([(1, 1.0), (8, 1.0), (4, 2.0)], [1, 2, 0]),
+])
+def test_costliest_job_starts_first_and_equals_keep_their_order(costs, order):
+    assert jobs.longest_first([_costing(*cost) for cost in costs]) == order
+
+
+def test_results_come_back_in_the_given_order(tmp_path):
+    made = []
+    for supply, points in ((2, 1), (8, 50)):
+        (tmp_path / str(supply)).mkdir()
+        divider = Divider(tmp_path / str(supply))
+        divider.supply = supply
+        job = divider.job()
+        job.points = points
+        made.append(job)
+    stream = io.StringIO()
+    assert jobs.run(made, count=1, stream=stream) == [pytest.approx(1.5), pytest.approx(6.0)]
+    # the costlier second job ran first on the one worker
+    assert stream.getvalue().index("50 points") < stream.getvalue().index("1 points")
