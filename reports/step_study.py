@@ -607,9 +607,10 @@ def report(entries, items, commit):
     lines += ["", "With each point's last move added to its error, the worst shares of the target would be "
               + ", ".join(f"{bounded[rule]:.2f} ({rule})" for rule in RULES) + "."]
     lines += ["", "## Cost per transient", "",
-              "Seconds of ngspice transient time a point, and time points a point, with the ratio to the present "
-              "rule's "
-              "seconds.", "",
+              "Seconds of ngspice transient time and time points a point (one transient, or more where it retried "
+              "or fell back), with the ratio to the present rule's seconds. The three slews weigh the first and the "
+              "last row more than a whole grid does, and a fast first row with a large load is where the present "
+              "rule spent most.", "",
               "| cell | corner | " + " | ".join(RULES) + " |", "|---|---|" + "---|" * len(RULES)]
     totals = {rule: [0.0, 0, 0] for rule in RULES}
     for entry in entries:
@@ -639,8 +640,9 @@ def report(entries, items, commit):
                     failures[failure] = failures.get(failure, 0) + 1
             if failures:
                 lines.append(f"Under the {rule} rule, {kit.short_name(entry.name)} at {entry.corner.name} failed at "
-                             + ", ".join(f"{count} points ({reason})" for reason, count in failures.items())
-                             + "; an unsettled point ends its deck, as in the product.")
+                             + " and ".join(f"{count} point{'s' if count > 1 else ''} ({reason})"
+                                            for reason, count in failures.items())
+                             + ". A point whose measurement failed ends its deck, as in the product.")
     lines += ["",
               "## Half-step reruns", "",
               "The largest excess of a half-step rerun over 0.5 % or 0.2 ps, as the deck's check takes it (zero or "
