@@ -642,7 +642,8 @@ def report(entries, items, commit):
                 lines.append(f"Under the {rule} rule, {kit.short_name(entry.name)} at {entry.corner.name} failed at "
                              + " and ".join(f"{count} point{'s' if count > 1 else ''} ({reason})"
                                             for reason, count in failures.items())
-                             + ". A point whose measurement failed ends its deck, as in the product.")
+                             + ". A deck ends at a point whose output has not settled, as in the product, so the later "
+                               "points of that deck never ran.")
     lines += ["",
               "## Half-step reruns", "",
               "The largest excess of a half-step rerun over 0.5 % or 0.2 ps, as the deck's check takes it (zero or "
