@@ -339,10 +339,10 @@ def cells(folder, header, count):
     for corner_name in CORNERS:
         corner = corners.parse(corner_name)
         grids = refine.read(GRIDS, corner, list(CELLS))
-        prepared = [characterise.prepare(name, folder, "reduced", None) for name in CELLS]
+        prepared = [characterise.prepare(name, folder, "reduced", corner) for name in CELLS]
         truths = jobs.run([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
-                                           STUDY / corner.name / f"{cell.name}.logic", inputs=cell.inputs,
-                                           outputs=cell.outputs) for cell in prepared], count)
+                                           STUDY / corner.name / f"{cell.name}.logic", cell.models,
+                                           inputs=cell.inputs, outputs=cell.outputs) for cell in prepared], count)
         for cell, truth in zip(prepared, truths):
             cell.truth = logic.table(truth, cell.inputs, cell.outputs)
             cell.arcs = logic.arcs(cell.inputs, cell.outputs, cell.truth)
@@ -361,13 +361,13 @@ def render(entry, header, members, own, only_own=False):
     grids = {output: cell.grids[output] for output in cell.outputs}
     smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
     text, sweeps = deck.render(cell.name, cell.subckt, cell.path, "reduced", entry.corner, arcs, grids, header,
-                               set(), None, smallest, own, only_own)
+                               set(), cell.models, smallest, own, only_own)
     views = [deck._view(sweep, entry.corner.vdd, header) for sweep in sweeps]
     return text, sweeps, views
 
 
 def job(entry, header, name, folder, text, sweeps):
-    found = characterise.timing_job(name, folder, text, sweeps, entry.cell.path, entry.corner, header)
+    found = characterise.timing_job(name, folder, text, sweeps, entry.cell, entry.corner, header)
     found.parse = lambda run_folder, stdout: parse(sweeps, stdout, header, entry.corner.vdd)
     return found
 

@@ -533,7 +533,7 @@ def test_deck_cuts_a_short_ramp_and_twice_as_finely_for_the_half_step(tmp_path):
     subckt = subckt_of(path)
     kit_header = header.read_header()
     text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corners.parse(CORNER), [INVERTING],
-                               {"Y": (SLEWS, LOADS)}, kit_header, set())
+                               {"Y": (SLEWS, LOADS)}, kit_header, set(), kit_models.subset())
     cuts = halves = 0
     for sweep in sweeps:
         view = deck._view(sweep, 1.8, kit_header)
