@@ -4,15 +4,10 @@ from pathlib import Path
 from . import logic, templates
 
 START = 10e-12                  # input edge start, after the operating point
-STEPS_PER_EDGE = 20             # maximum step: this share of the output transition
+STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or the output transition
 # Under an input ramp this many times longer than the output transition, the output's edge is steepest
 # around its 50 % crossing, and the step is halved again (mux2i_4 at 1.5 ns and 0.5 fF was 0.4 ps late).
 SLOW_RAMP = 4
-# An input ramp shorter than the output transition is cut into this many straight pieces rather than
-# holding the step to the ramp for the whole run. ngspice lands a time point on every corner of a PWL
-# source, restarts there at a tenth of the piece and at most doubles a step, so no step through the ramp
-# is longer than about half a piece.
-RAMP_PIECES = 8
 MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
 SETTLE = 0.01                   # share of the supply within which an output has settled
 FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
@@ -47,7 +42,6 @@ class Point:
     retries: int = RETRIES
     step: str = ""
     slow: str = ""              # deck condition under which the step is halved
-    short: str = ""             # deck condition under which the ramp is cut into pieces
 
     @property
     def t1(self):
@@ -73,6 +67,10 @@ def _number(value):
 
 def _larger(first, second):
     return f"(({first}) + ({second}) + abs(({first}) - ({second}))) / 2"
+
+
+def _smaller(first, second):
+    return f"(({first}) + ({second}) - abs(({first}) - ({second}))) / 2"
 
 
 def _estimate(point, grid, previous, slews, loads):
@@ -118,9 +116,8 @@ def _estimate(point, grid, previous, slews, loads):
             point.retries = FIRST_RETRIES
     else:
         point.estimate = f"$need_{near}"
-    point.step = f"$slew_{near} / {STEPS_PER_EDGE}"
+    point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
     point.slow = f"{_number(point.ramp)} > {SLOW_RAMP} * $slew_{near}"
-    point.short = f"{_number(point.ramp)} < $slew_{near}"
 
 
 def half_step_points(rows, columns):
@@ -141,7 +138,7 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
     An output that is not measured carries its smallest load, which is the first of its grid unless
     smallest gives it. own gives an arc and edge, as (arc index, edge), a grid of its own with the output
     transition (ns) expected at each point. The points of such a grid lie far apart, so each may double
-    its stop as a first point does, and its step follows its expected transition rather
+    its stop as a first point does, and its step follows its own ramp and expected transition rather
     than a neighbour's. A fourth entry, where given, is each point's expected need (ns) from its 50 %
     input crossing to its settled output, which replaces the neighbour's. With only_own, an arc and edge
     that own does not name is left out.
@@ -185,10 +182,8 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
                         point.retries = FIRST_RETRIES
                         transition = expected[row][column] * 1e-9
                         split = STEPS_PER_EDGE * (2 if point.ramp > SLOW_RAMP * transition else 1)
-                        point.step = f"{_number(transition)} / {split}"
+                        point.step = f"{_number(min(point.ramp, transition))} / {split}"
                         point.slow = ""
-                        point.short = f"{_number(point.ramp)} < {_number(transition)}" \
-                            if point.ramp < transition else ""
                     grid[-1].append(point)
                     sweep.points.append(point)
             if index == 0:
@@ -215,24 +210,17 @@ def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, m
     return templates.render("spice/cell.sp.j2", **context), found
 
 
-def pieces(point, v0, v1, count):
-    """The input's PWL values with its ramp cut into count straight pieces."""
-    corners = [(point.t0 + point.ramp * index / count, v0 + (v1 - v0) * index / count) for index in range(count + 1)]
-    return " ".join(["0", _number(v0)] + [f"{_number(time)} {_number(value)}" for time, value in corners])
-
-
 def _view(sweep, vdd, header):
     rising_output = sweep.edge == "rise"
     rising_input = sweep.in_edge == "rise"
     half, low, high = thresholds(header, sweep.edge)
-    v0, v1 = (0.0, vdd) if rising_input else (vdd, 0.0)
     return {
         "half": half * vdd, "low": low * vdd, "high": high * vdd,
         "in_half": getattr(header, f"input_threshold_pct_{sweep.in_edge}") / 100 * vdd,
         "title": sweep.title, "pin": sweep.pin, "output": sweep.output,
         "levels": {name: _number(level) for name, level in sweep.levels.items()},
         "loads": {name: _number(load) for name, load in sweep.loads.items()},
-        "v0": _number(v0), "v1": _number(v1),
+        "v0": _number(0.0 if rising_input else vdd), "v1": _number(vdd if rising_input else 0.0),
         "input_edge": sweep.in_edge, "output_edge": sweep.edge,
         "final": _number(vdd if rising_output else 0.0),
         "band": _number((1 - SETTLE) * vdd if rising_output else SETTLE * vdd),
@@ -243,7 +231,5 @@ def _view(sweep, vdd, header):
             "load": _number(point.load * 1e-12),
             "ramp": _number(point.ramp), "estimate": point.estimate,
             "step": point.step, "slow": point.slow, "charge": point.charge, "half": point.half, "retries": point.retries,
-            "short": point.short, "pieces": pieces(point, v0, v1, RAMP_PIECES),
-            "half_pieces": pieces(point, v0, v1, 2 * RAMP_PIECES),
         } for point in sweep.points],
     }

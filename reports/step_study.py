@@ -565,7 +565,9 @@ def report(entries, items, commit):
         f"{WINDOW_SPACING} output steps apart from {WINDOW[0]} transitions before the neighbour's 50 % crossing to "
         f"{WINDOW[1]} after; the present rule again, at the same stop and with no retry, where the 20 or 80 % "
         "crossing falls outside |", "",
-        "The present rule is the deck's rule before this study, and the product took up the segments rule after it.",
+        "The present rule is the deck's rule. Under the tolerance rule each half-step rerun sets trtol to an eighth "
+        "and leaves it so for the later points of its deck, so most of that rule's points ran at trtol 0.125 and its "
+        "column does not measure trtol 1.",
         "",
         "The half-step rerun halves the maximum step under every rule, and also the ramp's pieces (segments, window), "
         "the window's spacing (window) and trtol by 8 (tolerance).", "",

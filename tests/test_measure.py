@@ -493,67 +493,11 @@ def _value(expression, names):
 
 
 @pytest.mark.parametrize("neighbour", [0.2, 5.0])
-def test_step_follows_the_neighbours_transition_not_the_ramp(neighbour):
+def test_step_takes_the_shorter_of_ramp_and_neighbour_transition(neighbour):
     point = sweeps_of([INVERTING])[0].points[1]
     near = point.id - 1
     step = _value(point.step, {f"slew_{near}": neighbour * point.ramp})
-    assert step == pytest.approx(neighbour * point.ramp / deck.STEPS_PER_EDGE, rel=1e-6)
-
-
-@pytest.mark.parametrize("ratio, short", [(1.01, True), (0.99, False)])
-def test_ramp_is_cut_where_shorter_than_the_neighbours_transition(ratio, short):
-    point = sweeps_of([INVERTING])[0].points[1]
-    near = point.id - 1
-    assert _value(point.short, {f"slew_{near}": point.ramp * ratio}) is short
-
-
-def test_first_point_keeps_the_ramp_step_uncut():
-    point = sweeps_of([INVERTING])[0].points[0]
-    assert point.step == f"{deck._number(point.ramp)} / {deck.STEPS_PER_EDGE}"
-    assert not point.short and not point.slow
-
-
-@pytest.mark.parametrize("count", [deck.RAMP_PIECES, 2 * deck.RAMP_PIECES])
-@pytest.mark.parametrize("v0, v1", [(0.0, 1.8), (1.8, 0.0)])
-def test_pieces_follow_the_ramp(count, v0, v1):
-    point = sweeps_of([INVERTING])[0].points[1]
-    values = [float(word) for word in deck.pieces(point, v0, v1, count).split()]
-    times, levels = values[0::2], values[1::2]
-    assert (times[0], levels[0]) == (0.0, v0)
-    assert len(times) == count + 2
-    assert times[1] == pytest.approx(point.t0, rel=1e-6) and times[-1] == pytest.approx(point.t1, rel=1e-6)
-    assert levels[1] == v0 and levels[-1] == v1
-    for time, level in zip(times[1:], levels[1:]):
-        assert level == pytest.approx(v0 + (v1 - v0) * (time - point.t0) / point.ramp, abs=1e-5)
-
-
-def test_deck_cuts_a_short_ramp_and_twice_as_finely_for_the_half_step(tmp_path):
-    path = tmp_path / "rc_inverter.spice"
-    shutil.copy(CASES / path.name, path)
-    subckt = subckt_of(path)
-    kit_header = header.read_header()
-    text, sweeps = deck.render(subckt.name, subckt, path, "reduced", corners.parse(CORNER), [INVERTING],
-                               {"Y": (SLEWS, LOADS)}, kit_header, set(), kit_models.subset())
-    cuts = halves = 0
-    for sweep in sweeps:
-        view = deck._view(sweep, 1.8, kit_header)
-        for point, shown in zip(sweep.points, view["points"]):
-            cut = f"if {point.short}\nalter @v_A[pwl] = [ {shown['pieces']} ]\nend\n"
-            half = f"let tmax = tmax / 2\nif {point.short}\nalter @v_A[pwl] = [ {shown['half_pieces']} ]\nend\n"
-            assert (cut in text) is bool(point.short)
-            assert (half in text) is bool(point.short and point.half)
-            cuts += cut in text
-            halves += half in text
-    assert cuts == 2 * (len(SLEWS) * len(LOADS) - 1) and halves == 2 * 4
-
-
-def test_view_carries_the_pieces_of_each_point():
-    sweep = sweeps_of([INVERTING])[0]
-    view = deck._view(sweep, 1.8, header.read_header())
-    first = view["points"][1]
-    assert first["short"] == sweep.points[1].short
-    assert len(first["pieces"].split()) == 2 * (deck.RAMP_PIECES + 2)
-    assert len(first["half_pieces"].split()) == 2 * (2 * deck.RAMP_PIECES + 2)
+    assert step == pytest.approx(min(point.ramp, neighbour * point.ramp) / deck.STEPS_PER_EDGE, rel=1e-6)
 
 
 @pytest.mark.parametrize("ratio, slow", [(4.01, True), (3.99, False)])
@@ -563,29 +507,15 @@ def test_step_halves_under_a_ramp_four_times_the_neighbours_transition(ratio, sl
     assert _value(point.slow, {f"slew_{near}": point.ramp / ratio}) is slow
 
 
-def _own_point(ratio):
-    """The one point of an own grid whose expected transition is the ramp over ratio."""
+@pytest.mark.parametrize("ratio, split", [(4.01, 2 * deck.STEPS_PER_EDGE), (3.99, deck.STEPS_PER_EDGE)])
+def test_an_expected_transition_halves_the_step_the_same_way(ratio, split):
     ramp = 0.4 * 1e-9 * header.read_header().slew_derate_from_library / 0.6
     expected = [[ramp / ratio * 1e9]]
     own = {(0, "rise"): ([0.4], [0.001], expected)}
     point = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own,
                         only_own=True)[0].points[0]
     assert point.ramp == pytest.approx(ramp, rel=1e-3)
-    return point, ramp / ratio
-
-
-@pytest.mark.parametrize("ratio, split", [(4.01, 2 * deck.STEPS_PER_EDGE), (3.99, deck.STEPS_PER_EDGE)])
-def test_an_expected_transition_halves_the_step_the_same_way(ratio, split):
-    point, transition = _own_point(ratio)
-    assert point.step == f"{deck._number(transition)} / {split}" and not point.slow
-
-
-@pytest.mark.parametrize("ratio, short", [(0.99, True), (1.01, False)])
-def test_an_expected_transition_cuts_a_shorter_ramp_the_same_way(ratio, short):
-    point, _ = _own_point(ratio)
-    assert bool(point.short) is short
-    if short:
-        assert _value(point.short, {}) is True
+    assert point.step.endswith(f"/ {split}") and not point.slow
 
 
 def test_point_ids_unique():

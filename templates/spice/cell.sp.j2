@@ -35,11 +35,6 @@ if {{ point.slow }}
 let tmax = tmax / 2
 end
 {% endif %}
-{% if point.short %}
-if {{ point.short }}
-alter @v_{{ sweep.pin }}[pwl] = [ {{ point.pieces }} ]
-end
-{% endif %}
 let retried = 0
 tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
@@ -72,11 +67,6 @@ set need_{{ point.id }} = "$&need"
 set slew_{{ point.id }} = "$&slew"
 {% if point.half %}
 let tmax = tmax / 2
-{% if point.short %}
-if {{ point.short }}
-alter @v_{{ sweep.pin }}[pwl] = [ {{ point.half_pieces }} ]
-end
-{% endif %}
 tran $&tmax $&stop 0 $&tmax
 meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.input_edge }}=1
 meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.output_edge }}=last

@@ -98,7 +98,7 @@ The truth table comes from ngspice operating points on the extracted netlist, on
 
 A cell's arcs are split into decks of at most 400 transients per corner and netlist, rendered from `templates/spice/cell.sp.j2`, so that the decks of a large cell run side by side. The input is a straight ramp, rail to rail in slew x derate / (upper - lower slew threshold), with the kit header's thresholds of each edge (50 % for delay, 20 % and 80 % for transition). Delay is taken to the output's last 50 % crossing in the expected direction, and the output must start at the other rail and end within 1 % of its own.
 
-The maximum time step is one twentieth of the neighbouring point's output transition, and half that where the input ramp is more than four times the transition. Under such a slow input the output's edge is steepest around its 50 % crossing, and one twentieth of its 20 to 80 % time left mux2i_4's delay at 1.5 ns and 0.5 fF 0.4 ps late at tt_025C_1v80, in a one-point step study at commit 88ccd9b. An input ramp shorter than the transition is cut into eight straight pieces, so that the step follows the input only while it moves. ngspice lands a time point on every corner of a PWL source, restarts there at a tenth of the piece and at most doubles a step, so no step through the ramp is longer than about half a piece. A sweep's first point has no neighbour and steps at a twentieth of its ramp. A point of an own grid (unseen points, refinement probes) takes its expected transition in place of the neighbour's. The step study (`reports/step-study.md`, written by `reports/step_study.py`) measured this rule and three others against values converged by halving the step, on every arc and edge of fa_2, mux2i_4 and nand2_1 at both CI corners. Its worst error was 47 % of the time-step target, as the earlier rule's was, at 60 % of that rule's transient time. The earlier rule held the step to a twentieth of the shorter of the ramp and the transition for the whole run, so a fast input with a slow output ran thousands of steps. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the corners of a comparison sample lie 150 slews apart and some refinement probes 127 loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns the corners and the middle of its first arc's grid with half the step and a short ramp cut into twice as many pieces (five points, or fewer on a grid of two rows or columns), and these must agree within 0.5 % or 0.2 ps.
+The maximum time step is one twentieth of the shorter of the input ramp and the neighbouring point's output transition, and half that where the ramp is more than four times the transition. Under such a slow input the output's edge is steepest around its 50 % crossing, and one twentieth of its 20 to 80 % time left mux2i_4's delay at 1.5 ns and 0.5 fF 0.4 ps late at tt_025C_1v80 against a one-point step study at commit 88ccd9b that converged at 19.21 ps. The step study (`reports/step-study.md`, written by `reports/step_study.py` at commit b55a10d) measured the rule against values converged by halving the step, on every arc and edge of fa_2, mux2i_4 and nand2_1 at both CI corners, beside three cheaper rules. One of them, a step of a twentieth of the output's transition with a short input ramp cut into eight pieces, stayed within the time-step target there at 60 % of the transient time, and was adopted and then withdrawn: in the clean-clone CI run of commit 516d854 the half-step check of xnor3_1's unseen point A to X when !B&!C, rising, at 0.105 ns and 120 fF (tt_025C_1v80) failed by 1.26 ps. Its first stage switches with the fast input while the output moves slowly, so a step set by the output's transition (64 ps there) left the delay 7.6 ps apart from the half-step rerun's 1276.3 ps. The earlier rule holds the step to the ramp and so resolves the first stage. The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the corners of a comparison sample lie 150 slews apart and some refinement probes 127 loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns the corners and the middle of its first arc's grid with half the step (five points, or fewer on a grid of two rows or columns), and these must agree within 0.5 % or 0.2 ps.
 
 Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. Nodes that the measured output does not show may still be moving when it has settled, and their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises, and an internal node of xnor3_1 moves on after X has settled). The charge point therefore runs again to 4 and 8 times its stop, takes the charge of the longer run, and fails the cell when the two differ by more than 0.25 %. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 

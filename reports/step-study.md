@@ -13,7 +13,7 @@ The converged value of a point is the present rule's measurement with the step h
 | tolerance | the neighbour's transition over 10 | reltol 0.0001, trtol 1, chgtol 1e-18 |
 | window | the neighbour's transition | the short ramp in 8 pieces, and breakpoints 2.5 output steps apart from 2 transitions before the neighbour's 50 % crossing to 4 after; the present rule again, at the same stop and with no retry, where the 20 or 80 % crossing falls outside |
 
-The present rule is the deck's rule before this study, and the product took up the segments rule after it.
+The present rule is the deck's rule. Under the tolerance rule each half-step rerun sets trtol to an eighth and leaves it so for the later points of its deck, so most of that rule's points ran at trtol 0.125 and its column does not measure trtol 1.
 
 The half-step rerun halves the maximum step under every rule, and also the ramp's pieces (segments, window), the window's spacing (window) and trtol by 8 (tolerance).
 
