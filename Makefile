@@ -59,7 +59,7 @@ reduce: $(STAMP)
 	$(AXCORNER) reduce --jobs $(JOBS)
 
 compare-fault: $(STAMP)
-	$(AXCORNER) characterise --corner tt_025C_1v80 --cells clkinv_8 --jobs $(JOBS)
+	$(AXCORNER) characterise --corner tt_025C_1v80 --cells clkinv_8 --grids kit --jobs $(JOBS)
 	$(AXCORNER) compare --corner tt_025C_1v80 --points smallest-load --cells clkinv_8 --jobs $(JOBS)
 
 # the sign-off run reads build/extract directly, so each library must come from the present extraction

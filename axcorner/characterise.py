@@ -5,6 +5,7 @@ from pathlib import Path
 from . import build, deck, header as kit_header, jobs, kit, logic, measure, models, netlist, pincap
 
 NETLISTS = ("reduced", "full")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DECK_POINTS = 400               # transients a timing deck holds at most, four arcs of a 7 by 7 grid
 CHECKS = ("logic levels", "every point measured and settled", "half-step rerun",
           "pin capacitance through a driver resistor")
@@ -121,7 +122,9 @@ def _record(cell, corner, kind, stats, second):
         "arcs": [{"output": arc.output, "pin": arc.pin, "when": arc.when, "sense": arc.sense,
                   "index": {edge: {"index_1": cell.own[(index, edge)][0], "index_2": cell.own[(index, edge)][1]}
                             for edge in ("rise", "fall")},
-                  "tables": cell.tables[index]} for index, arc in enumerate(cell.arcs)],
+                  "tables": {name: value for name, value in cell.tables[index].items() if name in TABLES},
+                  "steps": {edge: {"tmax": cell.tables[index][f"tmax_{edge}"], "stop": cell.tables[index][f"stop_{edge}"]}
+                            for edge in ("rise", "fall")}} for index, arc in enumerate(cell.arcs)],
         "stats": stats,
     }
 

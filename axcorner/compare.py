@@ -90,40 +90,57 @@ def differences(cell, arcs, sweeps, reduced, full):
     return found
 
 
-def _reduced_tables(cell, data, arcs, grids):
-    """The characterised tables of the reduced netlist at the compared points, as measure() gives them.
+def grids_of(record, kit_grid, points):
+    """The (slews, loads) grids of one characterised arc and edge that together hold the compared points.
 
-    Every compared point is a point of the kit's grid, which every refined grid holds.
+    all takes the arc's own characterised grid, refined points included. The other sets are points of
+    the kit's grid, which every refined grid holds.
     """
+    if points == "all":
+        return [(record["index_1"], record["index_2"])]
+    return subgrids(*kit_grid, points)
+
+
+def reduced_at(cell, arc, record, edge, slews, loads):
+    """The reduced netlist's characterised delays and transitions at the points, with the maximum step and
+    stop that each point ran at, by row and column of the given grid."""
+    own = record["index"][edge]
+    try:
+        rows = [own["index_1"].index(slew) for slew in slews]
+        columns = [own["index_2"].index(load) for load in loads]
+    except ValueError:
+        raise CompareError(f"{cell}: the characterised {arc.title} has no {edge} point at every one of "
+                           f"{slews} ns by {loads} pF") from None
+    if "steps" not in record or edge not in record["steps"]:
+        raise CompareError(f"{cell}: the characterisation of {arc.title} holds no steps and stops; characterise "
+                           "it again")
     found = {}
-    for index, arc in enumerate(arcs):
-        slews, loads = grids[arc.output]
-        for edge in ("rise", "fall"):
-            own = data["arcs"][index]["index"][edge]
-            try:
-                rows = [own["index_1"].index(slew) for slew in slews]
-                columns = [own["index_2"].index(load) for load in loads]
-            except ValueError:
-                raise CompareError(f"{cell}: the characterised {arc.title} has no {edge} point on the kit's grid "
-                                   f"{slews} ns by {loads} pF") from None
-            for name in (f"cell_{edge}", f"{edge}_transition"):
-                table = data["arcs"][index]["tables"][name]
-                found.setdefault(index, {})[name] = [[table[row][column] for column in columns] for row in rows]
+    for name, table in ((f"cell_{edge}", record["tables"][f"cell_{edge}"]),
+                        (f"{edge}_transition", record["tables"][f"{edge}_transition"]),
+                        ("tmax", record["steps"][edge]["tmax"]), ("stop", record["steps"][edge]["stop"])):
+        found[name] = [[table[row][column] for column in columns] for row in rows]
     return found
 
 
 def compare(names, corner, folder, points="sample", count=None, pdk=None, validate=False):
-    """The full netlist of each cell at the points, against the reduced netlist's characterised tables.
+    """The full netlist of each cell at the points, against the reduced netlist's characterisation.
 
-    The characterisation already holds every point of the kit's grid on the reduced netlist, under the
-    same deck rules, so only the full netlist runs. Its step and stop come from the reduced tables.
-    Returns {cell: {"nodes": (full, reduced), "differences": [Difference]}}. The truth tables of the
-    two netlists must agree.
+    The characterisation already holds every grid point on the reduced netlist, so only the full
+    netlist runs, and each point runs at exactly the maximum step and stop that the characterisation
+    ran it at, so that the difference is the reduction's alone. Returns {cell: {"nodes": (full,
+    reduced), "differences": [Difference]}}. The truth tables of the two netlists must agree.
     """
     header = kit_header.read_header()
     target = build.compare_dir(folder, corner)
     char = build.char_dir(folder, corner, validate)
-    written = {name: build.read(char / f"{name}.json").json() for name in names}
+    written = {}
+    for name in names:
+        path = char / f"{name}.json"
+        written[name] = build.read(path).json()
+        made = (written[name].get("netlist"), written[name].get("corner", {}).get("name"))
+        if made != ("reduced", corner.name):
+            raise CompareError(f"{path} characterises the {made[0]} netlist at {made[1]}, not the reduced netlist "
+                               f"at {corner.name}")
     cells = {kind: [characterise.prepare(name, folder, kind, corner, pdk) for name in names] for kind in ("reduced", "full")}
 
     truths = jobs.run([logic.logic_job(cell.name, cell.subckt, cell.path, corner,
@@ -143,37 +160,43 @@ def compare(names, corner, folder, points="sample", count=None, pdk=None, valida
         data = written[cell.name]
         arcs = [logic.arc_of(arc) for arc in data["arcs"]]
         smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
-        parts = zip(*(subgrids(*cell.grids[output], points) for output in cell.outputs))
-        for part, grids in enumerate(parts):
-            grids = dict(zip(cell.outputs, grids))
-            reduced = _reduced_tables(cell.name, data, arcs, grids)
-            own = {}
-            for index, arc in enumerate(arcs):
-                for edge in ("rise", "fall"):
-                    delays, transitions = reduced[index][f"cell_{edge}"], reduced[index][f"{edge}_transition"]
+        own, reduced = {}, {}
+        for index, arc in enumerate(arcs):
+            for edge in ("rise", "fall"):
+                record = data["arcs"][index]
+                for part, (slews, loads) in enumerate(grids_of(record["index"][edge], cell.grids[arc.output],
+                                                               points)):
+                    found = reduced_at(cell.name, arc, record, edge, slews, loads)
+                    delays, transitions = found[f"cell_{edge}"], found[f"{edge}_transition"]
                     needs = [[delay + deck.SETTLE_TRANSITIONS * transition for delay, transition in zip(*rows)]
                              for rows in zip(delays, transitions)]
-                    own[(index, edge)] = (*grids[arc.output], transitions, needs)
-            sizes = [2 * len(grids[arc.output][0]) * len(grids[arc.output][1]) for arc in arcs]
+                    own.setdefault(part, {})[(index, edge)] = (slews, loads, transitions, needs,
+                                                               (found["tmax"], found["stop"]))
+                    reduced.setdefault(part, {}).setdefault(index, {}).update(
+                        {name: found[name] for name in (f"cell_{edge}", f"{edge}_transition")})
+        for part in sorted(own):
+            sizes = [sum(len(own[part][(index, edge)][0]) * len(own[part][(index, edge)][1])
+                         for edge in ("rise", "fall")) for index in range(len(arcs))]
             for group, members in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
                 chosen = [arcs[index] for index in members]
-                text, sweeps = deck.render(cell.name, cell.subckt, cell.path, "full", corner, chosen, grids, header,
-                                           set(), cell.models, smallest,
-                                           {(local, edge): own[(index, edge)] for local, index in enumerate(members)
-                                            for edge in ("rise", "fall")})
+                text, sweeps = deck.render(cell.name, cell.subckt, cell.path, "full", corner, chosen, cell.grids,
+                                           header, set(), cell.models, smallest,
+                                           {(local, edge): own[part][(index, edge)]
+                                            for local, index in enumerate(members) for edge in ("rise", "fall")})
                 runs.append(characterise.timing_job(
                     f"compare {kit.short_name(cell.name)} {corner.name} full {part + 1}.{group}",
                     target / "run" / f"{cell.name}.full.{part + 1}.{group}", text, sweeps, cell, corner, header))
-                plans.append((cell.name, chosen, sweeps, {local: reduced[index] for local, index in enumerate(members)}))
+                plans.append((cell.name, chosen, sweeps,
+                              {local: reduced[part][index] for local, index in enumerate(members)}))
     results = jobs.run(runs, count)
 
     found = {}
     for cell in cells["full"]:
         reduced_cell = next(item for item in cells["reduced"] if item.name == cell.name)
         listed = []
-        for (name, arcs, sweeps, reduced), result in zip(plans, results):
+        for (name, arcs, sweeps, reduced_tables), result in zip(plans, results):
             if name == cell.name:
-                listed += differences(name, arcs, sweeps, reduced, result[0])
+                listed += differences(name, arcs, sweeps, reduced_tables, result[0])
         stats = build.read(build.netlist(folder, cell.name, "reduced").with_suffix(".json")).json()
         found[cell.name] = {
             "nodes": (_nodes(cell.subckt), _nodes(reduced_cell.subckt)), "differences": listed,

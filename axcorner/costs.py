@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import resource
 import subprocess
@@ -59,29 +60,33 @@ def _read(path):
 
 def _number(data, key, path):
     value = data.get(key)
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not value >= 0:
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 <= value < math.inf:
         raise CostError(f"{path}: {key} is {value!r}, not a time")
     return float(value)
 
 
-def job_records(build_folder, since):
-    """(stage, started, seconds) of every job run since the given time, the sign-off tool's copies left out."""
-    found = []
+def job_records(build_folder, windows):
+    """(stage, started, wall seconds, CPU seconds) of every job that ran inside one of the (start, end)
+    windows, and the count of stored records that carry no times, which were stored by an earlier
+    axcorner. The sign-off tool's copies are left out."""
+    found, untimed = [], 0
     root = Path(build_folder)
     for path in sorted(root.rglob("result.json")):
         if "signoff" in path.relative_to(root).parts:
             continue
         data = _read(path)
-        if "started" not in data:
+        if "started" not in data or "cpu_seconds" not in data:
+            untimed += 1
             continue
-        started = _number(data, "started", path)
-        if started < since:
+        started, seconds = _number(data, "started", path), _number(data, "seconds", path)
+        cpu = _number(data, "cpu_seconds", path)
+        if not any(begin <= started and started + seconds <= end for begin, end in windows):
             continue
         name = data.get("name")
-        if not isinstance(name, str) or name.split()[0] not in STAGES:
+        if not isinstance(name, str) or not name.split() or name.split()[0] not in STAGES:
             raise CostError(f"{path}: a job named {name!r} belongs to no stage")
-        found.append((STAGES[name.split()[0]], started, _number(data, "seconds", path)))
-    return found
+        found.append((STAGES[name.split()[0]], started, seconds, cpu))
+    return found, untimed
 
 
 def covered(intervals):
@@ -100,10 +105,8 @@ def covered(intervals):
 # TABLE
 
 def table(build_folder, commands):
-    """Rows of (stage, jobs, core-seconds, wall seconds) for the named command records and the jobs they ran.
-
-    The first command record marks the start; jobs that started earlier belong to an earlier run.
-    """
+    """Rows of (stage, jobs, CPU seconds, wall seconds) for the named command records and the jobs that ran
+    inside them, the whole wall time, and the count of stored records without times."""
     recorded = {}
     for name in commands:
         path = folder(build_folder) / f"{name}.json"
@@ -112,16 +115,17 @@ def table(build_folder, commands):
         data = _read(path)
         recorded[name] = (_number(data, "started", path), _number(data, "seconds", path),
                           _number(data, "cpu_seconds", path))
-    since = min(started for started, _, _ in recorded.values())
-    jobs = job_records(build_folder, since)
+    windows = [(started, started + seconds) for started, seconds, _ in recorded.values()]
+    jobs, untimed = job_records(build_folder, windows)
     rows = {}
     for stage in dict.fromkeys(STAGES.values()):
-        mine = [(started, started + seconds) for name, started, seconds in jobs if name == stage]
+        mine = [(started, started + seconds, cpu) for name, started, seconds, cpu in jobs if name == stage]
         if mine:
-            rows[stage] = (len(mine), sum(end - start for start, end in mine), covered(mine))
+            rows[stage] = (len(mine), sum(cpu for _, _, cpu in mine), covered([(a, b) for a, b, _ in mine]))
     if "sample" in recorded:
         begun, seconds, _ = recorded["sample"]
-        inside = [(started, started + length) for _, started, length in jobs if begun <= started <= begun + seconds]
+        inside = [(started, started + length) for _, started, length, _ in jobs
+                  if begun <= started <= begun + seconds]
         rows["Python between runs"] = (None, None, seconds - covered(inside))
     for name, label in (("pytest", "pytest"), ("signoff", "sign-off run")):
         if name in recorded:
@@ -129,11 +133,11 @@ def table(build_folder, commands):
             rows[label] = (None, cpu, seconds)
     ordered = [(stage, *rows[stage]) for stage in ORDER if stage in rows]
     total = sum(seconds for _, seconds, _ in recorded.values())
-    return ordered, total
+    return ordered, total, untimed
 
 
 def markdown(rows, total):
-    lines = ["| stage | jobs | core-seconds | wall seconds |", "|---|---|---|---|"]
+    lines = ["| stage | jobs | CPU seconds | wall seconds |", "|---|---|---|---|"]
     for stage, count, core, wall in rows:
         lines.append(f"| {stage} | {'' if count is None else count} | {'' if core is None else f'{core:.0f}'} "
                      f"| {wall:.0f} |")
@@ -159,12 +163,15 @@ def main(argv=None):
             return 2
         return record(arguments.build, arguments.name, words)
     try:
-        rows, total = table(arguments.build, arguments.names)
+        rows, total, untimed = table(arguments.build, arguments.names)
     except CostError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"Costs of this run on {len(os.sched_getaffinity(0))} cores, from the stored job records:\n")
+    print(f"Costs of this run on {len(os.sched_getaffinity(0))} cores, from the stored job records. A job's CPU "
+          "seconds are its tool's own, and a stage's wall seconds the time in which any of its jobs ran.\n")
     print(markdown(rows, total))
+    if untimed:
+        print(f"{untimed} stored runs carry no times, because an earlier axcorner stored them, and are left out.")
     return 0
 
 

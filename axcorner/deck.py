@@ -42,6 +42,7 @@ class Point:
     retries: int = RETRIES
     step: str = ""
     slow: str = ""              # deck condition under which the step is halved
+    stop: str = ""              # a fixed stop, in place of the estimate
 
     @property
     def t1(self):
@@ -140,8 +141,9 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
     transition (ns) expected at each point. The points of such a grid lie far apart, so each may double
     its stop as a first point does, and its step follows its own ramp and expected transition rather
     than a neighbour's. A fourth entry, where given, is each point's expected need (ns) from its 50 %
-    input crossing to its settled output, which replaces the neighbour's. With only_own, an arc and edge
-    that own does not name is left out.
+    input crossing to its settled output, which replaces the neighbour's. A fifth, where given, is each
+    point's maximum step and stop (s) as another deck ran them, and the point runs at exactly those.
+    With only_own, an arc and edge that own does not name is left out.
     """
     own = own or {}
     smallest = smallest or {output: grids[output][1][0] for output in grids}
@@ -156,7 +158,8 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
         for edge in ("rise", "fall"):
             if only_own and (index, edge) not in own:
                 continue
-            slews, loads, expected, *needs = own.get((index, edge), (*grids[arc.output], None))
+            slews, loads, expected, *rest = own.get((index, edge), (*grids[arc.output], None))
+            needs, fixed = (rest + [None, None])[:2]
             # the kit's third slew, which every refined grid keeps
             charge_slew = grids[arc.output][0][2] if index in charge_arcs else None
             rising_input = (edge == "rise") == (arc.sense == "positive_unate")
@@ -177,13 +180,17 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
                     _estimate(point, grid, before[2] if before and before[:2] == (slews, loads) else None,
                               slews, loads)
                     if needs:
-                        point.estimate = _number(needs[0][row][column] * 1e-9)
+                        point.estimate = _number(needs[row][column] * 1e-9)
                     if expected is not None:
                         point.retries = FIRST_RETRIES
                         transition = expected[row][column] * 1e-9
                         split = STEPS_PER_EDGE * (2 if point.ramp > SLOW_RAMP * transition else 1)
                         point.step = f"{_number(min(point.ramp, transition))} / {split}"
                         point.slow = ""
+                    if fixed:
+                        point.retries = FIRST_RETRIES
+                        point.step = _number(fixed[0][row][column])
+                        point.stop = _number(fixed[1][row][column])
                     grid[-1].append(point)
                     sweep.points.append(point)
             if index == 0:
@@ -230,6 +237,7 @@ def _view(sweep, vdd, header):
                                                      else 1 - header.input_threshold_pct_fall / 100)),
             "load": _number(point.load * 1e-12),
             "ramp": _number(point.ramp), "estimate": point.estimate,
-            "step": point.step, "slow": point.slow, "charge": point.charge, "half": point.half, "retries": point.retries,
+            "step": point.step, "slow": point.slow, "stop": point.stop, "charge": point.charge, "half": point.half,
+            "retries": point.retries,
         } for point in sweep.points],
     }

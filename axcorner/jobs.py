@@ -122,6 +122,27 @@ def _parse(job, stdout):
     return job.parse(job.folder, stdout) if job.parse else stdout
 
 
+def _spawn(command, folder, log, env):
+    """A tool's stdout, exit status and CPU seconds, its own and those of the processes it waited for.
+
+    The CPU time is taken from the tool's own exit, because the wall time of a run stretches with
+    whatever else the machine is doing.
+    """
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=log, stdin=subprocess.DEVNULL,
+                               text=True, env=env)
+    try:
+        stdout = process.stdout.read()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return stdout, process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def _run_one(job):
     """Runs the tool unless its raw output is stored under the same key; the parse runs every time."""
     wanted = key(job)
@@ -142,17 +163,17 @@ def _run_one(job):
     start = time.monotonic()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(job.folder / "run.log", "w") as log:
-        done = subprocess.run(job.command, cwd=job.folder, stdout=subprocess.PIPE, stderr=log,
-                              stdin=subprocess.DEVNULL, text=True, env=env)
+        stdout, status, cpu = _spawn(job.command, job.folder, log, env)
     seconds = time.monotonic() - start
-    (job.folder / "stdout.txt").write_text(done.stdout)
-    if done.returncode != 0:
-        raise JobError(f"{job.name}: {job.command[0]} exited {done.returncode}, see {job.folder}/run.log")
+    (job.folder / "stdout.txt").write_text(stdout)
+    if status != 0:
+        raise JobError(f"{job.name}: {job.command[0]} exited {status}, see {job.folder}/run.log")
     if key(job, fresh=True) != wanted:
         raise JobError(f"{job.name}: an input changed while the run went on, so nothing was stored")
-    result = _parse(job, done.stdout)
-    record = {"key": wanted, "name": job.name, "started": started, "seconds": seconds, "stdout": done.stdout,
-              "stdout_sha256": hashlib.sha256(done.stdout.encode()).hexdigest(), "files": _output_digests(job)}
+    result = _parse(job, stdout)
+    record = {"key": wanted, "name": job.name, "started": started, "seconds": seconds, "cpu_seconds": cpu,
+              "stdout": stdout, "stdout_sha256": hashlib.sha256(stdout.encode()).hexdigest(),
+              "files": _output_digests(job)}
     handle, name = tempfile.mkstemp(dir=job.folder, prefix=".result.", suffix=".part")
     with os.fdopen(handle, "w") as stream:
         stream.write(json.dumps(record))

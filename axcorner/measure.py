@@ -2,7 +2,7 @@ import math
 
 from . import deck, netlist
 
-FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried")
+FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", "charge", "retried", "tmax")
 HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
 CHARGE_FIELDS = ("long", "longer")
 CHARGE_SETTLED = 0.0025          # the two longer runs' charges agree within this share
@@ -90,6 +90,8 @@ def measure(sweeps, stdout, header, vdd):
         columns = 1 + max(point.column for point in sweep.points)
         delays = [[None] * columns for _ in range(rows)]
         transitions = [[None] * columns for _ in range(rows)]
+        steps = [[None] * columns for _ in range(rows)]
+        stops = [[None] * columns for _ in range(rows)]
         for point in sweep.points:
             if point.id not in points:
                 raise MeasureError(f"{sweep.title}: point {point.id} missing from the output")
@@ -99,8 +101,13 @@ def measure(sweeps, stdout, header, vdd):
                 delay, transition = timing(values, sweep.edge, derate)
             except MeasureError as error:
                 raise MeasureError(f"{sweep.title}, slew {point.slew} ns, load {point.load} pF: {error}") from None
+            if not 0 < values["tmax"] < values["stop"]:
+                raise MeasureError(f"{sweep.title}, slew {point.slew} ns, load {point.load} pF: a maximum step of "
+                                   f"{values['tmax']:.4g} s with a stop of {values['stop']:.4g} s")
             delays[point.row][point.column] = delay * 1e9
             transitions[point.row][point.column] = transition * 1e9
+            steps[point.row][point.column] = values["tmax"]
+            stops[point.row][point.column] = values["stop"]
             retried = int(values["retried"])
             stats["transients"] += 1 + retried
             stats["retries"] += retried
@@ -135,4 +142,7 @@ def measure(sweeps, stdout, header, vdd):
         tables = arcs.setdefault(sweep.arc, {})
         tables[f"cell_{sweep.edge}"] = delays
         tables[f"{sweep.edge}_transition"] = transitions
+        # the step and stop each point ran at (s), so that another netlist can run at the same
+        tables[f"tmax_{sweep.edge}"] = steps
+        tables[f"stop_{sweep.edge}"] = stops
     return arcs, charges, stats

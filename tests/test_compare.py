@@ -90,31 +90,60 @@ def test_missing_or_garbled_value_fails(damage):
 # REDUCED VALUES FROM THE CHARACTERISATION
 
 def _record(slews, loads):
-    """A characterised arc on a refined grid whose every entry differs: 100 * row + column, and 0.5 more for
-    a transition."""
-    tables = {}
+    """A characterised arc on a refined grid whose every entry differs: 100 * row + column, 0.5 more for a
+    transition, and steps and stops in picoseconds and nanoseconds of the same pattern."""
+    def pattern(offset, scale=1.0):
+        return [[(100.0 * row + column + offset) * scale for column in range(len(loads))] for row in range(len(slews))]
+
+    tables, steps = {}, {}
     for edge in ("rise", "fall"):
-        tables[f"cell_{edge}"] = [[100.0 * row + column for column in range(len(loads))] for row in range(len(slews))]
-        tables[f"{edge}_transition"] = [[100.0 * row + column + 0.5 for column in range(len(loads))]
-                                        for row in range(len(slews))]
+        tables[f"cell_{edge}"] = pattern(0)
+        tables[f"{edge}_transition"] = pattern(0.5)
+        steps[edge] = {"tmax": pattern(1, 1e-12), "stop": pattern(2, 1e-9)}
     index = {"index_1": slews, "index_2": loads}
-    return {"arcs": [{"index": {"rise": index, "fall": index}, "tables": tables}]}
+    return {"index": {"rise": index, "fall": index}, "tables": tables, "steps": steps}
 
 
 def test_reduced_values_come_from_the_refined_table_at_the_kit_points():
     refined = _record([0.01, 0.04, 0.1, 0.5, 1.5], [0.0005, 0.003, 0.01, 0.2])
-    found = compare._reduced_tables("cell", refined, [ARC], {"Y": ([0.01, 1.5], [0.0005, 0.2])})
-    assert found[0]["cell_rise"] == [[0.0, 3.0], [400.0, 403.0]]
-    assert found[0]["fall_transition"] == [[0.5, 3.5], [400.5, 403.5]]
-    sample = compare.subgrids(SLEWS, LOADS, "smallest-load")[0]
-    found = compare._reduced_tables("cell", _record(SLEWS, LOADS), [ARC], {"Y": sample})
-    assert found[0]["cell_fall"] == [[0.0], [100.0], [200.0]]
+    found = compare.reduced_at("cell", ARC, refined, "rise", [0.01, 1.5], [0.0005, 0.2])
+    assert found["cell_rise"] == [[0.0, 3.0], [400.0, 403.0]]
+    assert found["rise_transition"] == [[0.5, 3.5], [400.5, 403.5]]
+    assert found["tmax"] == [[pytest.approx(1e-12), pytest.approx(4e-12)], [pytest.approx(401e-12),
+                                                                           pytest.approx(404e-12)]]
+    assert found["stop"][1][0] == pytest.approx(402e-9)
+    found = compare.reduced_at("cell", ARC, _record(SLEWS, LOADS), "fall", SLEWS, LOADS[:1])
+    assert found["cell_fall"] == [[0.0], [100.0], [200.0]]
 
 
 def test_kit_point_missing_from_the_characterisation_fails():
     refined = _record([0.01, 0.04, 1.5], [0.0005, 0.2])
-    with pytest.raises(compare.CompareError, match="no rise point on the kit's grid"):
-        compare._reduced_tables("cell", refined, [ARC], {"Y": ([0.01, 0.1, 1.5], [0.0005])})
+    with pytest.raises(compare.CompareError, match="no rise point at every one of"):
+        compare.reduced_at("cell", ARC, refined, "rise", [0.01, 0.1, 1.5], [0.0005])
+
+
+def test_characterisation_without_steps_fails():
+    record = _record(SLEWS, LOADS)
+    del record["steps"]
+    with pytest.raises(compare.CompareError, match="holds no steps and stops"):
+        compare.reduced_at("cell", ARC, record, "rise", SLEWS, LOADS[:1])
+
+
+def test_all_points_are_the_refined_grid_and_the_others_the_kits():
+    refined = {"index_1": [0.01, 0.04, 0.1, 1.5], "index_2": [0.0005, 0.003, 0.2]}
+    assert compare.grids_of(refined, (SLEWS, LOADS), "all") == [([0.01, 0.04, 0.1, 1.5], [0.0005, 0.003, 0.2])]
+    assert compare.grids_of(refined, (SLEWS, LOADS), "smallest-load") == [(SLEWS, LOADS[:1])]
+    assert compare.grids_of(refined, (SLEWS, LOADS), "sample") == compare.subgrids(SLEWS, LOADS, "sample")
+
+
+def test_fixed_steps_and_stops_are_rendered_exactly():
+    own = {(0, edge): (SLEWS, LOADS[:1], [[0.05]] * 3, [[0.2]] * 3,
+                       ([[1e-12], [2e-12], [3e-12]], [[1e-9], [2e-9], [3e-9]])) for edge in ("rise", "fall")}
+    sweeps = deck.sweeps([ARC], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own)
+    points = [point for sweep in sweeps for point in sweep.points]
+    assert [(point.step, point.stop) for point in points[:3]] == [
+        ("1.000000e-12", "1.000000e-09"), ("2.000000e-12", "2.000000e-09"), ("3.000000e-12", "3.000000e-09")]
+    assert all(point.slow == "" and point.retries == deck.FIRST_RETRIES for point in points)
 
 
 # NET CAPACITANCE

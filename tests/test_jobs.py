@@ -1,6 +1,7 @@
 import hashlib
 import io
 import json
+import sys
 
 import pytest
 
@@ -353,3 +354,14 @@ def test_results_come_back_in_the_given_order(tmp_path):
     assert jobs.run(made, count=1, stream=stream) == [pytest.approx(1.5), pytest.approx(6.0)]
     # the costlier second job ran first on the one worker
     assert stream.getvalue().index("50 points") < stream.getvalue().index("1 points")
+
+
+def test_record_keeps_the_cpu_time_of_the_tool(tmp_path, monkeypatch):
+    monkeypatch.setattr(jobs, "tool_version", lambda tool: "busy 1")
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nprint('done')"
+    job = jobs.Job(name="busy", folder=tmp_path / "run", command=[sys.executable, "-c", busy], files={},
+                   tool="yosys")
+    assert jobs.run([job], count=1, stream=io.StringIO()) == ["done\n"]
+    record = json.loads((tmp_path / "run" / "result.json").read_text())
+    assert record["cpu_seconds"] >= 0.3 and record["seconds"] >= 0.3
+    assert record["name"] == "busy" and record["started"] > 1.7e9

@@ -173,7 +173,8 @@ def test_output_that_never_switches_fails(runs):
 
 # PRINTED LINES
 
-POINT = "AXPOINT 7 2.66667E-11 4.42904E-11 2.98531E-11 6.49109E-11 1.32276E-10 2.22045E-16 1.7852 1.36667E-10 0 0"
+POINT = ("AXPOINT 7 2.66667E-11 4.42904E-11 2.98531E-11 6.49109E-11 1.32276E-10 2.22045E-16 1.7852 1.36667E-10 0 0 "
+         "8.33333E-13")
 HALF = "AXHALF 7 2.66667E-11 4.42873E-11 2.98572E-11 6.49027E-11"
 
 
@@ -217,8 +218,9 @@ def test_lines_wrong_field_count_fails(line):
         measure.lines(line)
 
 
-def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0, moving=0.0):
-    """AXPOINT and AXHALF lines whose delay and transition in ps encode edge, row and column.
+def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=lambda point: 0, moving=0.0,
+                 step=lambda point: (1 + point.row + 10 * point.column) * 1e-13):
+    """AXPOINT and AXHALF lines whose delay, transition and maximum step in ps encode edge, row and column.
 
     charge is one value for both input edges or a dict by input edge.
     """
@@ -237,7 +239,7 @@ def printed_deck(sweeps, vdd, skip=None, skip_half=None, charge=3e-15, retried=l
             times = " ".join(f"{value * 1e-12:.6e}" for value in (tin, tout, tlow, thigh))
             if point.id != skip:
                 found.append(f"AXPOINT {point.id} {times} {(end + 50) * 1e-12:.6e} {vfirst} {vlast} "
-                             f"{(end + 80) * 1e-12:.6e} {drawn} {retried(point)}")
+                             f"{(end + 80) * 1e-12:.6e} {drawn} {retried(point)} {step(point):.6e}")
             if point.charge:
                 found.append(f"AXCHARGE {point.id} {drawn * (1 - moving):.6e} {drawn:.6e}")
             if point.half and point.id != skip_half:
@@ -258,8 +260,32 @@ def test_measure_tables_from_printed_lines():
                 assert tables[0][f"cell_{edge}"][row][column] == pytest.approx(delay, rel=1e-6)
                 assert tables[0][f"{edge}_transition"][row][column] == pytest.approx(transition, rel=1e-6)
     assert charges == pytest.approx({("A", "rise"): 3e-15 / 1.8 * 1e12, ("A", "fall"): 3e-15 / 1.8 * 1e12})
+    # each point's step and stop as it ran, in seconds, for a comparison to run the full netlist alike
+    for edge in ("rise", "fall"):
+        assert tables[0][f"tmax_{edge}"][1][2] == pytest.approx(22e-13)
+        delay = 10 + 1 + 20 + (100 if edge == "rise" else 200)
+        transition = 5 + 2 + 40 + (300 if edge == "rise" else 400)
+        assert tables[0][f"stop_{edge}"][1][2] == pytest.approx((20 + delay + transition / 2 + 80) * 1e-12)
     assert stats["retries"] == 0
     assert len(stats["half_step"]) == 2 * len(deck.half_step_points(len(SLEWS), len(LOADS)))
+
+
+@pytest.mark.parametrize("step, fails", [(-1e-15, True), (0.0, True), (1e-15, False), (0.999e-9, False),
+                                         (1.001e-9, True)])
+def test_measure_step_past_its_stop_or_not_positive_fails(step, fails):
+    kit_header = header.read_header()
+    sweeps = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, kit_header, {0}, 1.8)
+    first = sweeps[0].points[0].id
+    text = printed_deck(sweeps, 1.8, step=lambda point: step if point.id == first else 1e-13)
+    line = next(line for line in text.splitlines() if line.startswith(f"AXPOINT {first} "))
+    words = line.split()
+    words[9] = "1.0e-09"                # the first point's stop
+    text = text.replace(line, " ".join(words))
+    if fails:
+        with pytest.raises(MeasureError, match="a maximum step of"):
+            measure.measure(sweeps, text, kit_header, 1.8)
+    else:
+        measure.measure(sweeps, text, kit_header, 1.8)
 
 
 @pytest.mark.parametrize("rise, fall", [(3e-15, 5e-15), (5e-15, 3e-15)])

@@ -153,6 +153,14 @@ def test_new_band_stops_compare_at_characterisation(copy, capsys):
     assert not (copy / "compare" / CORNER / "run").exists()
 
 
+def test_compare_refuses_a_characterisation_of_the_full_netlist(copy, capsys):
+    assert axcorner("characterise", "--corner", CORNER, "--grids", "kit", "--netlist", "full", "--cells", LIB_CELL,
+                    "--build", copy) == 0
+    assert axcorner("compare", "--corner", CORNER, "--points", "smallest-load", "--cells", LIB_CELL, "--build",
+                    copy) == 1
+    assert f"characterises the full netlist at {CORNER}, not the reduced netlist" in capsys.readouterr().err
+
+
 def test_compare_runs_the_full_netlist_alone(copy, capsys):
     assert axcorner("compare", "--corner", CORNER, "--points", "smallest-load", "--cells", LIB_CELL, "--build",
                     copy) == 0
@@ -161,6 +169,12 @@ def test_compare_runs_the_full_netlist_alone(copy, capsys):
     report = (copy / "compare" / CORNER / "report.smallest-load.md").read_text()
     # two arcs, two edges and seven slews at the smallest load
     assert f"| nand2_1 | " in report and " | 28 | " in report
+    # each point ran at the characterisation's own step and stop
+    record = json.loads((copy / "char" / CORNER / f"{LIB_CELL}.json").read_text())["arcs"][0]
+    text = next((copy / "compare" / CORNER / "run").glob(f"{LIB_CELL}.full.1.*")).joinpath("cell.sp").read_text()
+    for row in (0, 3, 6):
+        assert f"let tmax = {record['steps']['rise']['tmax'][row][0]:.6e}" in text
+        assert f"let stop = {record['steps']['rise']['stop'][row][0]:.6e}" in text
 
 
 def test_library_older_than_its_extraction_stops_signoff(copy, tmp_path, monkeypatch, capsys):

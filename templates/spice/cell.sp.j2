@@ -25,7 +25,11 @@ alter cload_{{ pin }} = {{ load }}
 {% for point in sweep.points %}
 alter @v_{{ sweep.pin }}[pwl] = [ 0 {{ sweep.v0 }} {{ point.t0 }} {{ sweep.v0 }} {{ point.t1 }} {{ sweep.v1 }} ]
 alter cload_{{ sweep.output }} = {{ point.load }}
+{% if point.stop %}
+let stop = {{ point.stop }}
+{% else %}
 let stop = {{ point.t50 }} + {{ margin }} * ({{ point.estimate }})
+{% endif %}
 {% if point.charge %}
 let stop = (stop + {{ point.t1 }} + abs(stop - {{ point.t1 }})) / 2
 {% endif %}
@@ -55,7 +59,7 @@ meas tran charge integ i(v_{{ sweep.pin }}) from=0 to=$&stop
 {% else %}
 let charge = 0
 {% endif %}
-echo "AXPOINT {{ point.id }} $&tin $&tout $&tlow $&thigh $&tsettle $&vfirst $&vlast $&stop $&charge $&retried"
+echo "AXPOINT {{ point.id }} $&tin $&tout $&tlow $&thigh $&tsettle $&vfirst $&vlast $&stop $&charge $&retried $&tmax"
 * An output still unsettled after its retries ends the deck, which this point fails anyway. Left running, the
 * later points find no need to estimate from and double a stale stop at every point.
 if abs(vlast - {{ sweep.final }}) > {{ settle }}

@@ -82,9 +82,9 @@ Every free node of the cells is quick up to F_HI = 100 THz (tau below 40 fs when
 
 The reduced element lists of the cells equal those of the band used before, 10 MHz to 100 GHz under the earlier rule of 2 pi F tau against 0.1 and 10, so the committed libraries and grids stand. Routing nets, with resistances of hundreds of ohms, come later, and the band will be studied on them then.
 
-We check the reduction in two ways. `axcorner compare` simulates the full netlist of each cell at points of the kit's grid and compares each delay and transition with the reduced netlist's characterised table at the same point. It reports the worst difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. Every refined grid holds the kit's grid, so the characterisation already has the reduced value of every compared point under the same deck rules, and the reduced netlist does not run again. The full netlist's decks take each point's step and stop from the reduced table, as the unseen points do, so that points far apart on the grid need no neighbour. The comparison reads the characterisation through its manifest, so after a new reduction it stops until the cells are characterised again. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_105C_1v70 only, the corner that `compare` in `ci/sample.toml` names, in decks of at most 32 points that run side by side. `make library` compares every point of the kit's grid at its corner and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+We check the reduction in two ways. `axcorner compare` simulates the full netlist of each cell at points of its characterised grid and compares each delay and transition with the reduced netlist's characterised table at the same point. It reports the worst difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. The characterisation already holds the reduced value of every grid point, so the reduced netlist does not run again. It also records the maximum step and the stop that each point ran at, and the full netlist runs each point at exactly those, so that the difference is the reduction's alone and not a difference of step. The comparison reads the characterisation through its manifest and refuses one of another netlist or corner, so after a new reduction it stops until the cells are characterised again. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_105C_1v70 only, the corner that `compare` in `ci/sample.toml` names, in decks of at most 32 points that run side by side. `make library` compares every point of each arc's characterised grid, refined points included, at its corner and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
 
-Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again, characterises clkinv_8 at tt_025C_1v80 and compares it at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
+Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again, characterises clkinv_8 at tt_025C_1v80 on the kit's grid and compares it at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
 
 ### Models
 
