@@ -4,10 +4,14 @@ from pathlib import Path
 from . import logic, templates
 
 START = 10e-12                  # input edge start, after the operating point
-STEPS_PER_EDGE = 20             # maximum step: this share of the input ramp or the output transition
-# Under an input ramp this many times longer than the output transition, the output's edge is steepest
-# around its 50 % crossing, and the step is halved again (mux2i_4 at 1.5 ns and 0.5 fF was 0.4 ps late).
-SLOW_RAMP = 4
+STEPS_PER_EDGE = 10             # maximum step: this share of the neighbouring output transition
+FIRST_STEPS = 20                # a sweep's first point, which has no neighbour: this share of its input ramp
+# ngspice's truncation-error control picks the step inside that bound, and resolves an inner stage that
+# switches faster than the output. Its default charge tolerance (1e-14 C) is several times the charge that a
+# cell switches, which leaves the control idle, so it is set far below that.
+OPTIONS = {"reltol": 1e-4, "trtol": 1, "chgtol": 1e-18}
+# A trapezoidal step goes as the square root of trtol, so the half-step rerun takes a quarter.
+HALF_TRTOL = OPTIONS["trtol"] / 4
 MARGIN = 1.1                    # stop: the input's 50 % crossing plus this times the estimated need
 SETTLE = 0.01                   # share of the supply within which an output has settled
 FIRST_GUESS = 200e-12           # need assumed for a sweep's first point
@@ -41,7 +45,6 @@ class Point:
     estimate: str = ""
     retries: int = RETRIES
     step: str = ""
-    slow: str = ""              # deck condition under which the step is halved
     stop: str = ""              # a fixed stop, in place of the estimate
 
     @property
@@ -68,10 +71,6 @@ def _number(value):
 
 def _larger(first, second):
     return f"(({first}) + ({second}) + abs(({first}) - ({second}))) / 2"
-
-
-def _smaller(first, second):
-    return f"(({first}) + ({second}) - abs(({first}) - ({second}))) / 2"
 
 
 def _estimate(point, grid, previous, slews, loads):
@@ -107,7 +106,7 @@ def _estimate(point, grid, previous, slews, loads):
     if row == 0 and column == 0:
         point.retries = FIRST_RETRIES
         point.estimate = _larger(_number(FIRST_GUESS), f"$need_{near}") if near is not None else _number(FIRST_GUESS)
-        point.step = f"{_number(point.ramp)} / {STEPS_PER_EDGE}"
+        point.step = f"{_number(point.ramp)} / {FIRST_STEPS}"
         return
     if pair:
         point.estimate = _larger(f"$need_{near}", f"$need_{near} + $need_{pair[0]} - $need_{pair[1]}")
@@ -117,8 +116,7 @@ def _estimate(point, grid, previous, slews, loads):
             point.retries = FIRST_RETRIES
     else:
         point.estimate = f"$need_{near}"
-    point.step = f"({_smaller(_number(point.ramp), f'$slew_{near}')}) / {STEPS_PER_EDGE}"
-    point.slow = f"{_number(point.ramp)} > {SLOW_RAMP} * $slew_{near}"
+    point.step = f"$slew_{near} / {STEPS_PER_EDGE}"
 
 
 def half_step_points(rows, columns):
@@ -139,8 +137,8 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
     An output that is not measured carries its smallest load, which is the first of its grid unless
     smallest gives it. own gives an arc and edge, as (arc index, edge), a grid of its own with the output
     transition (ns) expected at each point. The points of such a grid lie far apart, so each may double
-    its stop as a first point does, and its step follows its own ramp and expected transition rather
-    than a neighbour's. A fourth entry, where given, is each point's expected need (ns) from its 50 %
+    its stop as a first point does, and its step follows its expected transition rather than a
+    neighbour's. A fourth entry, where given, is each point's expected need (ns) from its 50 %
     input crossing to its settled output, which replaces the neighbour's. A fifth, where given, is each
     point's maximum step and stop (s) as another deck ran them, and the point runs at exactly those.
     With only_own, an arc and edge that own does not name is left out.
@@ -183,10 +181,7 @@ def sweeps(arcs, grids, header, charge_arcs, vdd, smallest=None, own=None, only_
                         point.estimate = _number(needs[row][column] * 1e-9)
                     if expected is not None:
                         point.retries = FIRST_RETRIES
-                        transition = expected[row][column] * 1e-9
-                        split = STEPS_PER_EDGE * (2 if point.ramp > SLOW_RAMP * transition else 1)
-                        point.step = f"{_number(min(point.ramp, transition))} / {split}"
-                        point.slow = ""
+                        point.step = f"{_number(expected[row][column] * 1e-9)} / {STEPS_PER_EDGE}"
                     if fixed:
                         point.retries = FIRST_RETRIES
                         point.step = _number(fixed[0][row][column])
@@ -213,6 +208,9 @@ def render(cell, subckt, path, kind, corner, arcs, grids, header, charge_arcs, m
         "outputs": {output: f"{smallest[output]}p" for output in grids},
         "ports": logic.wiring(subckt), "sweeps": [_view(sweep, vdd, header) for sweep in found],
         "margin": MARGIN, "settle": SETTLE * vdd, "charge_windows": CHARGE_WINDOWS,
+        "options": OPTIONS, "half_trtol": HALF_TRTOL,
+        # only what the measurements read, the inputs' currents for the pin charge
+        "saved": [f"v({pin})" for pin in inputs + list(grids)] + [f"i(v_{pin})" for pin in inputs],
     }
     return templates.render("spice/cell.sp.j2", **context), found
 
@@ -237,7 +235,7 @@ def _view(sweep, vdd, header):
                                                      else 1 - header.input_threshold_pct_fall / 100)),
             "load": _number(point.load * 1e-12),
             "ramp": _number(point.ramp), "estimate": point.estimate,
-            "step": point.step, "slow": point.slow, "stop": point.stop, "charge": point.charge, "half": point.half,
+            "step": point.step, "stop": point.stop, "charge": point.charge, "half": point.half,
             "retries": point.retries,
         } for point in sweep.points],
     }

@@ -10,25 +10,29 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from axcorner import characterise, corners, deck, jobs, kit, logic, measure, netlist, refine  # noqa: E402
+from axcorner import (characterise, corners, deck, grid, jobs, kit, liberty_reader, logic, measure,  # noqa: E402
+                      netlist, refine, unseen)
 from axcorner import header as kit_header  # noqa: E402
 
-CELLS = ("sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__mux2i_4", "sky130_fd_sc_hd__nand2_1")
+CELLS = ("sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__mux2i_4", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xnor3_1")
 CORNERS = ("tt_025C_1v80", "tt_105C_1v70")
 GRIDS = ROOT / "grids" / "sky130_fd_sc_hd.json"
-RULES = ("present", "segments", "tolerance", "window")
+LIBRARY = ROOT / "lib" / "axcorner_sky130_fd_sc_hd__{corner}.lib"
+RULES = ("present", "solver", "adopted", "looser")
+LOOSER_RELTOL = 3e-4
 DECK_POINTS = 150
 CONVERGED_PS = 0.01             # a further halving moves delay and transition by less than this
 HALVINGS = 3                    # of the present step at most, for the converged value
 # cells whose converged values are taken only at the grid's corners, its middle and its largest-slew row
-FEWER = ("sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__mux2i_4")
+FEWER = ("sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__mux2i_4", "sky130_fd_sc_hd__xnor3_1")
 TARGET_PCT = measure.HALF_STEP_PCT
 TARGET_PS = measure.HALF_STEP_PS
-SEGMENTS = 8                    # a short ramp's pieces under the segments and window rules
-TOLERANCES = {"reltol": 1e-4, "trtol": 1, "chgtol": 1e-18}
-TOLERANCE_STEPS = 10            # tolerance rule: maximum step, this share of the neighbour's transition
-WINDOW = (2, 4)                 # window rule: transitions before and after the neighbour's 50 % crossing
-WINDOW_SPACING = 2.5            # breakpoint spacing, in output steps
+# Points of unseen decks studied alone, each stepped from its table's transition as an unseen deck is:
+# cell, corner, arc, edge and the slew and load of the CI draw, by place. A step of a twentieth of the
+# output's transition failed the half-step check of this one in the CI run of commit 516d854.
+CASES = (("sky130_fd_sc_hd__xnor3_1", "tt_025C_1v80", "A to X when !B&!C", "rise", (0, 1)),)
+PRESENT_STEPS = 20              # the present rule: this share of the shorter of ramp and transition,
+PRESENT_SLOW_RAMP = 4           # halved again under a ramp this many times the transition
 FINE = ("tin", "tout", "tlow", "thigh", "tsettle", "stop")
 STUDY = ROOT / "build" / "step"
 
@@ -47,105 +51,39 @@ def _point_chunks(lines):
     return list(zip(starts, ends))
 
 
+def _transition(point):
+    """The transition that the rendered step follows: the neighbour's, as a deck variable, or the
+    expected one of an own grid, as a number; None for a sweep's first point, which follows its ramp."""
+    found = re.fullmatch(rf"(\S+) / {deck.STEPS_PER_EDGE}", point.step)
+    if found:
+        return found.group(1)
+    if point.step != f"{deck._number(point.ramp)} / {deck.FIRST_STEPS}":
+        raise SystemExit(f"point {point.id}: no rule reads the step {point.step}")
+    return None
+
+
 def _neighbour(point):
-    found = re.search(r"\$slew_(\d+)", point.step)
+    found = re.fullmatch(r"\$slew_(\d+)", _transition(point) or "")
     return int(found.group(1)) if found else None
 
 
-def _smaller(first, second):
-    return f"(({first}) + ({second}) - abs(({first}) - ({second}))) / 2"
-
-
-def _present_step(point, slew):
+def _present_step(point, transition):
     ramp = deck._number(point.ramp)
-    if slew is None:
-        return [f"let tmax = {ramp} / {deck.STEPS_PER_EDGE}"]
-    return [f"let tmax = ({_smaller(ramp, slew)}) / {deck.STEPS_PER_EDGE}",
-            f"if {ramp} > {deck.SLOW_RAMP} * {slew}", "let tmax = tmax / 2", "end"]
+    if transition is None:
+        return [f"let tmax = {ramp} / {PRESENT_STEPS}"]
+    smaller = f"(({ramp}) + ({transition}) - abs(({ramp}) - ({transition}))) / 2"
+    return [f"let tmax = ({smaller}) / {PRESENT_STEPS}", f"if {ramp} > {PRESENT_SLOW_RAMP} * {transition}",
+            "let tmax = tmax / 2", "end"]
 
 
-def _output_step(point, slew, share):
-    ramp = deck._number(point.ramp)
-    return [f"let tmax = {slew} / {share}", f"if {ramp} > {deck.SLOW_RAMP} * {slew}", "let tmax = tmax / 2", "end"]
-
-
-def _segmented(sweep, point, pieces):
-    v0, v1 = float(sweep["v0"]), float(sweep["v1"])
-    times = [point.t0 + point.ramp * index / pieces for index in range(pieces + 1)]
-    values = [v0 + (v1 - v0) * index / pieces for index in range(pieces + 1)]
-    pairs = " ".join(f"{time:.9e} {value:.9e}" for time, value in zip(times, values))
-    return f"alter @v_{sweep['pin']}[pwl] = [ 0 {sweep['v0']} {pairs} ]"
-
-
-def _plain(sweep, point):
-    return (f"alter @v_{sweep['pin']}[pwl] = [ 0 {sweep['v0']} {deck._number(point.t0)} {sweep['v0']} "
-            f"{deck._number(point.t1)} {sweep['v1']} ]")
-
-
-def _window(point, near, t50, spacing_share):
-    slew, delay = f"$slew_{near}", f"$delay_{near}"
-    before, after = WINDOW
-    start = deck._larger(f"{t50} + {delay} - {before} * {slew}", deck._number(point.t0))
-    return [f"let wstart = {start}", f"let wend = {t50} + {delay} + {after} * {slew}",
-            f"let spacing = {WINDOW_SPACING} * {slew} / {spacing_share}",
-            f"if {deck._number(point.ramp)} > {deck.SLOW_RAMP} * {slew}", "let spacing = spacing / 2", "end",
-            "let count = floor((wend - wstart) / spacing) + 2", "let window = vector(2 * count)",
-            "let index = 0", "while index < count", "let window[2 * index] = wstart + index * spacing",
-            "let window[2 * index + 1] = 0", "let index = index + 1", "end", "alter @v_win[pwl] = window"]
-
-
-def _setup(rule, sweep, point, near, t50, half=False):
-    """Lines that set the maximum step (and the rule's breakpoints) before a point's transient."""
-    slew = None if near is None else f"$slew_{near}"
-    ramp = deck._number(point.ramp)
-    pieces = SEGMENTS * (2 if half else 1)
-    if rule == "present" or near is None:
-        lines = _present_step(point, slew)
-        if rule == "window":
-            lines.append("alter @v_win[pwl] = [ 0 0 1 0 ]")
-    elif rule == "segments":
-        lines = _output_step(point, slew, deck.STEPS_PER_EDGE)
-        lines += [f"if {ramp} < {slew}", _segmented(sweep, point, pieces), "end"]
-    elif rule == "tolerance":
-        lines = [f"let tmax = {slew} / {TOLERANCE_STEPS}"]
-    elif rule == "window":
-        lines = [f"let tmax = {slew}", f"if {ramp} < {slew}", _segmented(sweep, point, pieces), "end"]
-        lines += _window(point, near, t50, deck.STEPS_PER_EDGE * (2 if half else 1))
-        lines.append("let fellback = 0")
-    else:
-        raise SystemExit(f"no rule {rule}")
-    return lines
-
-
-def _half(rule, sweep, point, near, t50, rerun):
-    """The half-step rerun under each rule, with every quantity that sets the step halved."""
-    if near is None or rule == "present":
-        lines = ["let tmax = tmax / 2"]
-    elif rule == "segments":
-        lines = _setup(rule, sweep, point, near, t50, half=True) + ["let tmax = tmax / 2"]
-    elif rule == "tolerance":
-        lines = [f"let tmax = $slew_{near} / {TOLERANCE_STEPS} / 2", f"option trtol={TOLERANCES['trtol'] / 8:g}"]
-    else:
-        lines = ["if fellback", "let tmax = tmax / 2", "else"]
-        lines += _setup(rule, sweep, point, near, t50, half=True)[:-1] + ["let tmax = tmax / 2", "end"]
-    lines += rerun + _fine("AXFINEHALF", point, [line for line in rerun if line.startswith("meas tran ")], False)
-    if rule == "tolerance" and near is not None:
-        lines.append(f"option trtol={TOLERANCES['trtol']:g}")
-    return lines
-
-
-def _fallback(sweep, point, near, measures):
-    """Window rule: the present rule again where the output's 20 and 80 % crossings left the window."""
-    lines = ["let first = (tlow + thigh - abs(tlow - thigh)) / 2", "let last = (tlow + thigh + abs(tlow - thigh)) / 2",
-             "if first < wstart or last > wend", f'echo "AXFALLBACK {point.id}"',
-             "alter @v_win[pwl] = [ 0 0 1 0 ]", _plain(sweep, point)]
-    lines += _present_step(point, f"$slew_{near}")
-    lines += ["tran $&tmax $&stop 0 $&tmax", f"let vlast = v({sweep['output']})[length(v({sweep['output']})) - 1]",
-              f"let vfirst = v({sweep['output']})[0]", "let fellback = 1"]
-    return lines + measures + ["end"]
-
-
-MEASURE = re.compile(r"^meas tran (\w+) when v\((\w+)\)=(\S+) (rise|fall)=(last|1)$")
+def _options(rule):
+    """The deck's options line under a rule; the halving runs take the solver's."""
+    if rule == "present":
+        return None
+    if rule == "solver":
+        return ".options klu"
+    options = dict(deck.OPTIONS, reltol=LOOSER_RELTOL) if rule == "looser" else deck.OPTIONS
+    return ".options klu " + " ".join(f"{name}={value:g}" for name, value in options.items())
 
 
 def _crossing(line):
@@ -163,6 +101,9 @@ def _crossing(line):
             "/ (ax_y[ax_j + 1] - ax_y[ax_j])"]
 
 
+MEASURE = re.compile(r"^meas tran (\w+) when v\((\w+)\)=(\S+) (rise|fall)=(last|1)$")
+
+
 def _fine(label, point, measures, stop=True):
     lines = [line for measure_line in measures for line in _crossing(measure_line)]
     names = [f"fine_{MEASURE.match(line).group(1)}" for line in measures] + (["stop"] if stop else [])
@@ -170,20 +111,20 @@ def _fine(label, point, measures, stop=True):
                     "rusage trantime tranpoints"]
 
 
-def edit(text, sweeps, views, rule, steps=None):
-    """The rendered deck with the rule's step lines. steps gives each point id a fixed (step, stop)
-    instead, for the halving runs, whose half-step reruns are left out."""
+def edit(text, sweeps, rule, steps=None):
+    """The rendered deck under a rule, with every crossing printed again at full precision. The adopted
+    rule is the deck as rendered. steps gives each point id a fixed (step, stop) instead, for the halving
+    runs, whose half-step reruns are left out."""
     lines = text.splitlines()
     chunks = _point_chunks(lines)
-    points = [(sweep, view, point) for sweep, view in zip(sweeps, views) for point in sweep.points]
+    points = [point for sweep in sweeps for point in sweep.points]
     if len(points) != len(chunks):
         raise SystemExit(f"{len(chunks)} point blocks for {len(points)} points")
+    present = rule in ("present", "solver") or steps is not None
     out, previous_end = [], -1
-    for (sweep, view, point), (start, end) in zip(points, chunks):
+    for point, (start, end) in zip(points, chunks):
         out += lines[previous_end + 1:start]
         previous_end = end
-        near = _neighbour(point)
-        t50 = next(item["t50"] for item in view["points"] if item["id"] == point.id)
         chunk = lines[start:end + 1]
         step_at = next(index for index, line in enumerate(chunk) if line.startswith("let tmax = "))
         retried_at = chunk.index("let retried = 0")
@@ -195,33 +136,40 @@ def edit(text, sweeps, views, rule, steps=None):
             step, stop = steps[point.id]
             body = [line for line in body if not line.startswith("let stop = ")]
             body += [f"let stop = {stop:.9e}", f"let tmax = {step:.9e}"]
+        elif present:
+            body += _present_step(point, _transition(point))
         else:
-            body += _setup(rule, view, point, near, t50)
+            body += chunk[step_at:step_at + 1]
         charge_at = chunk.index("let charge = 0")
-        body += chunk[retried_at:charge_at]
-        if rule == "window" and near is not None and steps is None:
-            body += _fallback(view, point, near, measures)
+        body += chunk[step_at + 1:charge_at]
         body += chunk[charge_at:echo_at + 1] + _fine("AXFINE", point, measures)
-        body += chunk[echo_at + 1:slew_at + 1] + ["let delay = tout - tin", f'set delay_{point.id} = "$&delay"']
+        body += chunk[echo_at + 1:slew_at + 1]
         rest = chunk[slew_at + 1:]
         if point.half:
-            if rest[0] != "let tmax = tmax / 2":
+            if rest[:2] != ["let tmax = tmax / 2", f"option trtol={deck.HALF_TRTOL}"]:
                 raise SystemExit(f"point {point.id}: no half-step rerun where one was rendered")
             half_end = next(index for index, line in enumerate(rest) if line.startswith('echo "AXHALF'))
             if steps is None:
-                rerun_at = next(index for index, line in enumerate(rest) if line.startswith("tran "))
-                body += _half(rule, view, point, near, t50, rest[rerun_at:half_end + 1])
+                rerun = rest[2:half_end + 1]
+                body += rest[:1 if present else 2] + rerun
+                body += _fine("AXFINEHALF", point, [line for line in rerun if line.startswith("meas tran ")], False)
             rest = rest[half_end + 1:]
         out += body + rest
     out += lines[chunks[-1][1] + 1:]
-    control = ["set numdgt=12"]
-    if rule == "tolerance" and steps is None:
-        control.append("option " + " ".join(f"{name}={value:g}" for name, value in TOLERANCES.items()))
-    deck_text = "\n".join(out) + "\n"
-    deck_text = deck_text.replace("\n.control\n", "\n.control\n" + "\n".join(control) + "\n", 1)
-    if rule == "window" and steps is None:
-        deck_text = deck_text.replace("\n.control\n", "\nv_win win 0 pwl(0 0 1 0)\nr_win win 0 1k\n.control\n", 1)
-    return deck_text
+    if present:
+        out = [line for line in out if not line.startswith("option trtol=")]
+    options = _options("solver" if steps is not None else rule)
+    found = [index for index, line in enumerate(out) if line.startswith(".options klu")]
+    control = out.index(".control")
+    if len(found) != 1 or not out[control + 1].startswith("save "):
+        raise SystemExit("the deck's options or save lines are not as rendered")
+    if options is None:
+        del out[control + 1]
+        del out[found[0]]
+    else:
+        out[found[0]] = options
+    out.insert(out.index(".control") + 1, "set numdgt=12")
+    return "\n".join(out) + "\n"
 
 
 # RUNS
@@ -230,10 +178,9 @@ def edit(text, sweeps, views, rule, steps=None):
 class Result:
     fine: dict                  # FINE names to seconds, 12 digits
     half: dict = None
-    seconds: float = 0.0        # transient time of the point, retries and fallback included
+    seconds: float = 0.0        # transient time of the point, retries included
     steps: int = 0              # time points
     half_seconds: float = 0.0
-    fallback: bool = False
     failure: str = None
 
 
@@ -259,9 +206,7 @@ def parse(sweeps, stdout, header, vdd):
     lines = stdout.splitlines()
     for number, line in enumerate(lines):
         words = line.split()
-        if words[:1] == ["AXFALLBACK"]:
-            found.setdefault(int(words[1]), Result({})).fallback = True
-        elif words[:1] in (["AXFINE"], ["AXFINEHALF"]):
+        if words[:1] in (["AXFINE"], ["AXFINEHALF"]):
             identity = int(words[1])
             names = FINE if words[0] == "AXFINE" else FINE[:4]
             values = {}
@@ -355,15 +300,49 @@ def subgrid(slews, loads):
     return [slews[0], slews[len(slews) // 2], slews[-1]], list(loads)
 
 
+def _library_tables(corner, name, arc):
+    """An arc's tables in the committed Liberty sample of the corner, as {table: (index_1, index_2, values)}."""
+    path = Path(str(LIBRARY).format(corner=corner.name))
+    group = liberty_reader.cell_group(path.read_text(), path, name)
+    pin = group.subgroup("pin", arc.output)
+    for timing_group in pin.subgroups("timing"):
+        if (timing_group.simple("related_pin"), timing_group.simple("when", "")) != (arc.pin, arc.when or ""):
+            continue
+        found = {}
+        for table in timing_group.groups:
+            axes = [[float(value) for value in table.complex(axis)[0][0].split(",")] for axis in ("index_1", "index_2")]
+            values = [[float(value) for value in row.split(",")] for row in table.complex("values")[0]]
+            found[table.kind] = (*axes, values)
+        return found
+    raise SystemExit(f"{path}: {name} has no arc {arc.title}")
+
+
+def case_points(entry):
+    """The cases of this cell and corner, as (arc index, edge, own grid), each stepped and stopped from the
+    committed library's tables as an unseen deck is from its characterisation."""
+    found = []
+    for name, corner_name, title, edge, (row, column) in CASES:
+        if (name, corner_name) != (entry.name, entry.corner.name):
+            continue
+        index = next(place for place, arc in enumerate(entry.cell.arcs) if arc.title == title)
+        arc = entry.cell.arcs[index]
+        slews, loads = entry.cell.grids[arc.output]
+        slews, loads = unseen.draw(name, title, edge, slews, loads, "ci")
+        slew, load = slews[row], loads[column]
+        tables = _library_tables(entry.corner, name, arc)
+        transition = grid.interpolate(*tables[f"{edge}_transition"], slew, load)
+        delay = grid.interpolate(*tables[f"cell_{edge}"], slew, load)
+        found.append((index, edge, ([slew], [load], [[transition]], [[delay + deck.SETTLE_TRANSITIONS * transition]])))
+    return found
+
+
 def render(entry, header, members, own, only_own=False):
     cell = entry.cell
     arcs = [cell.arcs[index] for index, _ in members]
     grids = {output: cell.grids[output] for output in cell.outputs}
     smallest = {output: cell.grids[output][1][0] for output in cell.outputs}
-    text, sweeps = deck.render(cell.name, cell.subckt, cell.path, "reduced", entry.corner, arcs, grids, header,
-                               set(), cell.models, smallest, own, only_own)
-    views = [deck._view(sweep, entry.corner.vdd, header) for sweep in sweeps]
-    return text, sweeps, views
+    return deck.render(cell.name, cell.subckt, cell.path, "reduced", entry.corner, arcs, grids, header,
+                       set(), cell.models, smallest, own, only_own)
 
 
 def job(entry, header, name, folder, text, sweeps):
@@ -373,7 +352,7 @@ def job(entry, header, name, folder, text, sweeps):
 
 
 def rule_plans(entries, header):
-    """Every rule's decks, interleaved so that the rules share the machine's load."""
+    """Every rule's decks, interleaved so that the rules share the machine's load, and the cases' decks."""
     plans = []
     for entry in entries:
         members = [(index, "study") for index in range(len(entry.cell.arcs))]
@@ -381,21 +360,24 @@ def rule_plans(entries, header):
                for index in range(len(members)) for edge in ("rise", "fall")}
         sizes = [sum(len(own[(local, edge)][0]) * len(own[(local, edge)][1]) for edge in ("rise", "fall"))
                  for local in range(len(members))]
-        for part, group in enumerate(characterise.deck_groups(sizes, DECK_POINTS), 1):
-            chosen = [members[local] for local in group]
-            chosen_own = {(position, edge): own[(local, edge)] for position, local in enumerate(group)
-                          for edge in ("rise", "fall")}
-            text, sweeps, views = render(entry, header, chosen, chosen_own)
+        groups = [([members[local] for local in group],
+                   {(position, edge): own[(local, edge)] for position, local in enumerate(group)
+                    for edge in ("rise", "fall")}, False)
+                  for group in characterise.deck_groups(sizes, DECK_POINTS)]
+        groups += [([(index, "case")], {(0, edge): grid_of}, True) for index, edge, grid_of in case_points(entry)]
+        for part, (chosen_members, chosen_own, case) in enumerate(groups, 1):
+            text, sweeps = render(entry, header, chosen_members, chosen_own, only_own=case)
             for rule in RULES:
-                plans.append((entry, part, rule, sweeps, views, chosen, edit(text, sweeps, views, rule)))
+                plans.append((entry, part, rule, sweeps, chosen_members, case, edit(text, sweeps, rule)))
     return plans
 
 
-def present_step(ramp, slew):
-    if slew is None:
-        return ramp / deck.STEPS_PER_EDGE
-    step = min(ramp, slew) / deck.STEPS_PER_EDGE
-    return step / 2 if ramp > deck.SLOW_RAMP * slew else step
+def present_step(ramp, transition):
+    """The present rule's maximum step (s) from the ramp and the transition it follows, None for a first point."""
+    if transition is None:
+        return ramp / PRESENT_STEPS
+    step = min(ramp, transition) / PRESENT_STEPS
+    return step / 2 if ramp > PRESENT_SLOW_RAMP * transition else step
 
 
 def halving_plans(entries, header, wanted, level):
@@ -408,10 +390,10 @@ def halving_plans(entries, header, wanted, level):
             members = [(item["arc"], "point") for item in chunk]
             own = {(position, item["edge"]): ([item["slew"]], [item["load"]], None)
                    for position, item in enumerate(chunk)}
-            text, sweeps, views = render(entry, header, members, own, only_own=True)
+            text, sweeps = render(entry, header, members, own, only_own=True)
             steps = {sweep.points[0].id: (item["step"] / 2 ** level, item["stop"])
                      for sweep, item in zip(sweeps, chunk)}
-            plans.append((entry, part // DECK_POINTS + 1, chunk, sweeps, edit(text, sweeps, views, "present", steps)))
+            plans.append((entry, part // DECK_POINTS + 1, chunk, sweeps, edit(text, sweeps, "present", steps)))
     return plans
 
 
@@ -425,12 +407,12 @@ def run_rules(entries, header, count):
     plans = rule_plans(entries, header)
     runs = [job(entry, header, f"step {kit.short_name(entry.name)} {entry.corner.name} {rule} {part}",
                 STUDY / entry.corner.name / rule / f"{entry.name}.{part}", text, sweeps)
-            for entry, part, rule, sweeps, views, chosen, text in plans]
+            for entry, part, rule, sweeps, members, case, text in plans]
     results = jobs.run(runs, count)
     by_plan = {(id(entry), part, rule): result
                for (entry, part, rule, *_), result in zip(plans, results)}
     items = []
-    for entry, part, rule, sweeps, views, chosen, text in plans:
+    for entry, part, rule, sweeps, members, case, text in plans:
         if rule != "present":
             continue
         present = by_plan[(id(entry), part, "present")]
@@ -439,15 +421,18 @@ def run_rules(entries, header, count):
         if failed:
             raise SystemExit(f"{entry.name} {entry.corner.name} part {part}: the present rule failed at {failed}")
         for sweep in sweeps:
-            index = chosen[sweep.arc][0]
+            index = members[sweep.arc][0]
             for point in sweep.points:
                 near = _neighbour(point)
-                slew = None if near is None else abs(present[near].fine["thigh"] - present[near].fine["tlow"])
+                if near is not None:
+                    transition = abs(present[near].fine["thigh"] - present[near].fine["tlow"])
+                else:
+                    transition = None if _transition(point) is None else float(_transition(point))
                 items.append({
                     "column": point.column, "columns": 1 + max(other.column for other in sweep.points),
                     "entry": entry, "arc": index, "title": entry.cell.arcs[index].title, "edge": sweep.edge,
-                    "slew": point.slew, "load": point.load, "row": point.row,
-                    "step": present_step(point.ramp, slew), "stop": present[point.id].fine["stop"],
+                    "slew": point.slew, "load": point.load, "row": point.row, "case": case,
+                    "step": present_step(point.ramp, transition), "stop": present[point.id].fine["stop"],
                     "values": [timing(present[point.id].fine, sweep.edge)],
                     "rules": {name: by_plan[(id(entry), part, name)][point.id] for name in RULES},
                 })
@@ -456,8 +441,8 @@ def run_rules(entries, header, count):
 
 def chosen(item):
     """Whether the point's converged value is taken: every point, or on the cells of FEWER the grid's
-    corners, its middle and its largest-slew row."""
-    if item["entry"].name not in FEWER:
+    corners, its middle and its largest-slew row, and every case."""
+    if item["case"] or item["entry"].name not in FEWER:
         return True
     last = item["columns"] - 1
     return item["row"] == 2 or (item["row"] == 0 and item["column"] in (0, last)) or \
@@ -532,54 +517,57 @@ def _core_hours():
     return seconds / 3600
 
 
-def report(entries, items, commit):
-    done = [item for item in items if "converged" in item]
+def _options_text(options):
+    return ", ".join(f"{name} {value:g}" for name, value in options.items())
+
+
+def report(entries, items, commit, jobs_count):
+    done = [item for item in items if "converged" in item and not item["case"]]
+    grid_items = [item for item in items if not item["case"]]
+    looser = dict(deck.OPTIONS, reltol=LOOSER_RELTOL)
     lines = [
         "# Step rules against converged values", "",
-        f"Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs 4`) at commit {commit}. "
-        f"Its ngspice runs took {_core_hours():.1f} core-hours, one thread a run and four runs at a time, on a machine "
-        "that other runs shared.", "",
-        "Every arc and edge of fa_2, mux2i_4 and nand2_1 was swept on the reduced netlists at both CI corners, "
-        "at the first, middle and last slew of its committed refined grid, each at every load of the grid, which "
-        "holds the grid's corners, its middle and its whole largest-slew row. The decks are rendered by deck.render "
-        "with neighbour-estimated steps and stops, as a characterisation deck is, and each rule then replaces the "
-        "lines that set the step. The four rules "
-        "ran side by side in one run, interleaved deck by deck, and the cost is ngspice's own transient time "
-        "(`rusage trantime`), so model loading is not in it. A point's cost counts its retries and, under the window "
-        "rule, its rerun at the present rule, but not its half-step rerun.", "",
-        "The converged value of a point is the present rule's measurement with the step halved again and again, each "
-        "halving a deck of one-point grids at the present step over 2, 4, 8 and so on (with the present rule's stop), "
-        f"until a further halving moved the delay and the transition by less than {CONVERGED_PS} ps. Every crossing "
-        "was taken again from the time vector at full precision, as meas keeps six digits (0.01 ps above 1 ns). "
-        "The target is "
-        f"{TARGET_PCT} % or {TARGET_PS} ps of the converged value, whichever is larger.", "",
-        "| rule | maximum step | also |", "|---|---|---|",
-        "| present | the shorter of the ramp and the neighbour's transition over 20, over 40 where the ramp is over 4 "
-        "transitions | |",
-        "| segments | the neighbour's transition over 20, over 40 where the ramp is over 4 transitions | a ramp "
-        "shorter "
-        f"than that transition is cut into {SEGMENTS} pieces, whose corners ngspice steps onto |",
-        f"| tolerance | the neighbour's transition over {TOLERANCE_STEPS} | "
-        + ", ".join(f"{name} {value:g}" for name, value in TOLERANCES.items()) + " |",
-        f"| window | the neighbour's transition | the short ramp in {SEGMENTS} pieces, and breakpoints "
-        f"{WINDOW_SPACING} output steps apart from {WINDOW[0]} transitions before the neighbour's 50 % crossing to "
-        f"{WINDOW[1]} after; the present rule again, at the same stop and with no retry, where the 20 or 80 % "
-        "crossing falls outside |", "",
-        "The present rule is the deck's rule. Under the tolerance rule each half-step rerun sets trtol to an eighth "
-        "and leaves it so for the later points of its deck, so most of that rule's points ran at trtol 0.125 and its "
-        "column does not measure trtol 1.",
-        "",
-        "The half-step rerun halves the maximum step under every rule, and also the ramp's pieces (segments, window), "
-        "the window's spacing (window) and trtol by 8 (tolerance).", "",
+        f"Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs {jobs_count}`) at commit "
+        f"{commit}. Its ngspice runs took {_core_hours():.1f} core-hours, one thread a run and {jobs_count} runs at a "
+        "time.", "",
+        "Every arc and edge of " + ", ".join(kit.short_name(name) for name in CELLS) + " was swept on the reduced "
+        "netlists at both CI corners, at the first, middle and last slew of its committed refined grid, each at every "
+        "load of the grid, which holds the grid's corners, its middle and its whole largest-slew row. The decks are "
+        "rendered by deck.render as a characterisation deck is, with steps and stops estimated from the neighbouring "
+        "points, and each rule then replaces the lines that set the step and the solver. The four rules ran side by "
+        "side in one run, interleaved deck by deck, and the cost is ngspice's own transient time (`rusage trantime`), "
+        "so model loading is not in it. A point's cost counts its retries but not its half-step rerun.", "",
+        "| rule | maximum step | solver and tolerances | half-step rerun |", "|---|---|---|---|",
+        f"| present | the shorter of the ramp and the neighbour's transition over {PRESENT_STEPS}, halved again where "
+        f"the ramp is over {PRESENT_SLOW_RAMP} transitions | Sparse 1.3, every vector kept, ngspice's defaults "
+        "(reltol 0.001, trtol 7, chgtol 1e-14) | half the step |",
+        "| solver | as present | KLU, and only the vectors that the measurements read | half the step |",
+        f"| adopted | the neighbour's transition over {deck.STEPS_PER_EDGE} | KLU, the measured vectors, "
+        f"{_options_text(deck.OPTIONS)} | half the step, trtol {deck.HALF_TRTOL:g} |",
+        f"| looser | as adopted | as adopted, but reltol {LOOSER_RELTOL:g} | half the step, trtol "
+        f"{deck.HALF_TRTOL:g} |", "",
+        "A sweep's first point has no neighbour and takes its ramp over "
+        f"{deck.FIRST_STEPS} under every rule. The adopted rule is the deck's own (`axcorner/deck.py`), so its "
+        "decks are the product's as rendered. Under it ngspice's truncation-error control chooses the step, "
+        f"bounded by the neighbour's transition over {deck.STEPS_PER_EDGE}. That control is idle at ngspice's "
+        "default charge tolerance of 1e-14 C, several times the charge that these cells switch, so the adopted rule "
+        "sets it to 1e-18 C.", "",
+        "The converged value of a point is the present step halved again and again under the solver rule, each "
+        "halving a deck of one-point grids at the present step over 2, 4, 8 and so on (with the present rule's "
+        f"stop), until a further halving moved the delay and the transition by less than {CONVERGED_PS} ps. Every "
+        "crossing was taken again from the time vector at full precision, as meas keeps six digits (0.01 ps above "
+        f"1 ns). The target is {TARGET_PCT} % or {TARGET_PS} ps of the converged value, whichever is larger.", "",
         "## Points", "",
-        "The converged values were taken at every point of nand2_1, and at the corners, the middle and the "
-        "largest-slew row of the grids of fa_2 and mux2i_4, whose other points ran under every rule for the cost "
-        f"and the neighbours' estimates. A point still moving by {CONVERGED_PS} ps or more after {HALVINGS} "
-        "halvings is judged against its last value, and the table gives the largest such last move.", "",
+        "The converged values were taken at every point of " + ", ".join(
+            kit.short_name(name) for name in CELLS if name not in FEWER) + ", and at the corners, the middle and the "
+        "largest-slew row of the grids of " + ", ".join(kit.short_name(name) for name in FEWER) + ", whose other "
+        "points ran under every rule for the cost and the neighbours' estimates. A point still moving by "
+        f"{CONVERGED_PS} ps or more after {HALVINGS} halvings is judged against its last value, and the table gives "
+        "the largest such last move.", "",
         "| cell | corner | points run | converged values | halvings | not within 0.01 ps | largest last move |",
         "|---|---|---|---|---|---|---|"]
     for entry in entries:
-        mine = [item for item in items if item["entry"] is entry]
+        mine = [item for item in grid_items if item["entry"] is entry]
         judged = [item for item in mine if "converged" in item]
         levels = [item["level"] for item in judged]
         moves = [item["residual"] for item in judged if "residual" in item]
@@ -600,23 +588,47 @@ def report(entries, items, commit):
         mine = [item for item in done if item["entry"] is entry]
         cells_text = []
         for rule in RULES:
-            worst_ps, worst_pct, share, over, failed = _errors(mine, rule)
+            worst_ps, worst_pct, share, over, failures = _errors(mine, rule)
             cells_text.append(f"{worst_ps:.3f} ps, {worst_pct:.3f} %, {share:.2f}, {over} over"
-                              + (f", {failed} failed" if failed else ""))
+                              + (f", {failures} failed" if failures else ""))
         lines.append(f"| {kit.short_name(entry.name)} | {entry.corner.name} | " + " | ".join(cells_text) + " |")
     bounded = {rule: max(_errors([item], rule)[2] + item.get("residual", 0) / _bound(min(item["converged"]))
                          for item in done if not item["rules"][rule].failure) for rule in RULES}
     lines += ["", "With each point's last move added to its error, the worst shares of the target would be "
               + ", ".join(f"{bounded[rule]:.2f} ({rule})" for rule in RULES) + "."]
+    cases = [item for item in items if item["case"]]
+    if cases:
+        lines += ["", "## Cases", "",
+                  "Points of the unseen decks, each run alone with its step from the transition of the committed "
+                  "Liberty sample's table at the point and its stop from that table's delay, as an unseen deck takes "
+                  "them from the characterisation. Each cell gives the delay and the transition in ps, and the "
+                  "half-step rerun's excess over the check's bound.", "",
+                  "| point | converged | " + " | ".join(RULES) + " |", "|---|---|" + "---|" * len(RULES)]
+        for item in cases:
+            texts = []
+            for rule in RULES:
+                result = item["rules"][rule]
+                if result.failure:
+                    texts.append(f"failed: {result.failure}")
+                    continue
+                delay, transition = timing(result.fine, item["edge"])
+                excess = measure.half_step_error(None, result.fine, result.half, item["edge"], 1.0) \
+                    if result.half else None
+                texts.append(f"{delay:.2f}, {transition:.2f}" + (f", half {excess:+.3f} ps" if excess is not None
+                                                                 else ""))
+            converged = item.get("converged")
+            lines.append(f"| {kit.short_name(item['entry'].name)} {item['entry'].corner.name} {item['title']}, "
+                         f"output {item['edge']}, {item['slew']:.4g} ns, {item['load'] * 1e3:.4g} fF | "
+                         + (f"{converged[0]:.2f}, {converged[1]:.2f}" if converged else item.get("failed", ""))
+                         + " | " + " | ".join(texts) + " |")
     lines += ["", "## Cost per transient", "",
-              "Seconds of ngspice transient time and time points a point (one transient, or more where it retried "
-              "or fell back), with the ratio to the present rule's seconds. The three slews weigh the first and the "
-              "last row more than a whole grid does, and a fast first row with a large load is where the present "
-              "rule spent most.", "",
-              "| cell | corner | " + " | ".join(RULES) + " |", "|---|---|" + "---|" * len(RULES)]
+              "Seconds of ngspice transient time and time points a point (one transient, or more where it retried), "
+              "with the ratio to the present rule's seconds. The three slews weigh the first and the last row more "
+              "than a whole grid does, and a fast first row with a large load is where the present rule spent most.",
+              "", "| cell | corner | " + " | ".join(RULES) + " |", "|---|---|" + "---|" * len(RULES)]
     totals = {rule: [0.0, 0, 0] for rule in RULES}
     for entry in entries:
-        mine = [item for item in items if item["entry"] is entry]
+        mine = [item for item in grid_items if item["entry"] is entry]
         ran = {rule: [item["rules"][rule] for item in mine if item["rules"][rule].fine] for rule in RULES}
         seconds = {rule: sum(result.seconds for result in ran[rule]) / len(ran[rule]) for rule in RULES}
         steps = {rule: sum(result.steps for result in ran[rule]) / len(ran[rule]) for rule in RULES}
@@ -631,16 +643,15 @@ def report(entries, items, commit):
     lines.append("| all | both | " + " | ".join(
         f"{mean[rule]:.3f} s, {totals[rule][1] / totals[rule][2]:.0f}, {mean[rule] / mean['present']:.2f}"
         for rule in RULES) + " |")
-    fallbacks = sum(item["rules"]["window"].fallback for item in items)
-    lines += ["", f"The window rule fell back to the present rule at {fallbacks} of {len(items)} points."]
     for rule in RULES:
         for entry in entries:
             failures = {}
-            for item in items:
+            for item in grid_items:
                 failure = item["rules"][rule].failure
                 if item["entry"] is entry and failure:
                     failures[failure] = failures.get(failure, 0) + 1
             if failures:
+                lines.append("")
                 lines.append(f"Under the {rule} rule, {kit.short_name(entry.name)} at {entry.corner.name} failed at "
                              + " and ".join(f"{count} point{'s' if count > 1 else ''} ({reason})"
                                             for reason, count in failures.items())
@@ -652,7 +663,7 @@ def report(entries, items, commit):
               "less passes), over the reruns of each deck's first arc.", "",
               "| cell | corner | reruns | " + " | ".join(RULES) + " |", "|---|---|---|" + "---|" * len(RULES)]
     for entry in entries:
-        mine = [item for item in items if item["entry"] is entry]
+        mine = [item for item in grid_items if item["entry"] is entry]
         found = {rule: _half_excess(mine, rule) for rule in RULES}
         lines.append(f"| {kit.short_name(entry.name)} | {entry.corner.name} | {found['present'][1]} | "
                      + " | ".join(f"{found[rule][0]:+.3f} ps" for rule in RULES) + " |")
@@ -672,7 +683,7 @@ def main(argv=None):
     entries = cells(ROOT / "build", header, arguments.jobs)
     items = run_rules(entries, header, arguments.jobs)
     converge(entries, header, items, arguments.jobs)
-    text = report(entries, items, _commit())
+    text = report(entries, items, _commit(), arguments.jobs)
     (ROOT / "reports" / "step-study.md").write_text(text)
     return 0
 

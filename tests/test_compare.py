@@ -143,7 +143,7 @@ def test_fixed_steps_and_stops_are_rendered_exactly():
     points = [point for sweep in sweeps for point in sweep.points]
     assert [(point.step, point.stop) for point in points[:3]] == [
         ("1.000000e-12", "1.000000e-09"), ("2.000000e-12", "2.000000e-09"), ("3.000000e-12", "3.000000e-09")]
-    assert all(point.slow == "" and point.retries == deck.FIRST_RETRIES for point in points)
+    assert all(point.retries == deck.FIRST_RETRIES for point in points)
 
 
 # NET CAPACITANCE

@@ -519,29 +519,46 @@ def _value(expression, names):
 
 
 @pytest.mark.parametrize("neighbour", [0.2, 5.0])
-def test_step_takes_the_shorter_of_ramp_and_neighbour_transition(neighbour):
+def test_step_follows_the_neighbours_transition(neighbour):
+    # a transition shorter and one longer than the ramp, so a step that took the ramp in either case shows
     point = sweeps_of([INVERTING])[0].points[1]
     near = point.id - 1
     step = _value(point.step, {f"slew_{near}": neighbour * point.ramp})
-    assert step == pytest.approx(min(point.ramp, neighbour * point.ramp) / deck.STEPS_PER_EDGE, rel=1e-6)
+    assert step == pytest.approx(neighbour * point.ramp / deck.STEPS_PER_EDGE, rel=1e-6)
 
 
-@pytest.mark.parametrize("ratio, slow", [(4.01, True), (3.99, False)])
-def test_step_halves_under_a_ramp_four_times_the_neighbours_transition(ratio, slow):
-    point = sweeps_of([INVERTING])[0].points[1]
-    near = point.id - 1
-    assert _value(point.slow, {f"slew_{near}": point.ramp / ratio}) is slow
+def test_first_point_follows_its_ramp():
+    point = sweeps_of([INVERTING])[0].points[0]
+    assert _value(point.step, {}) == pytest.approx(point.ramp / deck.FIRST_STEPS, rel=1e-6)
 
 
-@pytest.mark.parametrize("ratio, split", [(4.01, 2 * deck.STEPS_PER_EDGE), (3.99, deck.STEPS_PER_EDGE)])
-def test_an_expected_transition_halves_the_step_the_same_way(ratio, split):
+@pytest.mark.parametrize("ratio", [0.2, 5.0])
+def test_an_expected_transition_sets_the_step(ratio):
     ramp = 0.4 * 1e-9 * header.read_header().slew_derate_from_library / 0.6
-    expected = [[ramp / ratio * 1e9]]
+    expected = [[ramp * ratio * 1e9]]
     own = {(0, "rise"): ([0.4], [0.001], expected)}
     point = deck.sweeps([INVERTING], {"Y": (SLEWS, LOADS)}, header.read_header(), set(), 1.8, own=own,
                         only_own=True)[0].points[0]
     assert point.ramp == pytest.approx(ramp, rel=1e-3)
-    assert point.step.endswith(f"/ {split}") and not point.slow
+    assert _value(point.step, {}) == pytest.approx(ramp * ratio / deck.STEPS_PER_EDGE, rel=1e-6)
+
+
+def test_deck_sets_the_tolerances_and_the_half_step_quarters_trtol():
+    kit_header = header.read_header()
+    text, found = deck.render("inv", netlist.Subckt("inv", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], []), "inv.spice",
+                              "reduced", corners.parse("tt_025C_1v80"), [INVERTING], {"Y": (SLEWS, LOADS)}, kit_header,
+                              set(), "models.spice")
+    lines = text.splitlines()
+    assert ".options klu reltol=0.0001 trtol=1 chgtol=1e-18" in lines
+    assert lines[lines.index(".control") + 1] == "save v(A) v(Y) i(v_A)"
+    halves = [index for index, line in enumerate(lines) if line == "let tmax = tmax / 2"]
+    assert len(halves) == sum(point.half for sweep in found for point in sweep.points) > 0
+    for index in halves:
+        assert lines[index + 1] == f"option trtol={deck.HALF_TRTOL}"
+        assert lines[index + 2].startswith("tran ")
+        restored = next(line for line in lines[index + 2:] if line.startswith("option "))
+        assert restored == f"option trtol={deck.OPTIONS['trtol']}"
+    assert deck.HALF_TRTOL == deck.OPTIONS["trtol"] / 4
 
 
 def test_point_ids_unique():

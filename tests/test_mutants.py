@@ -15,7 +15,7 @@ KILLERS = {
     "02_gate_nets": ["tests/test_extract.py::test_gate_net_without_resistors_fails"],
     "03_charge_edge": ["tests/test_measure.py::test_measure_charge_is_kept_under_the_input_edge"],
     "04_ramp_thresholds": ["tests/test_measure.py::test_ramp_and_levels_follow_each_edge_thresholds"],
-    "05_larger_step": ["tests/test_measure.py::test_step_takes_the_shorter_of_ramp_and_neighbour_transition"],
+    "05_larger_step": ["tests/test_measure.py::test_step_follows_the_neighbours_transition"],
     "06_constant_sense": ["tests/test_liberty.py::test_round_trip"],
     "07_highest_degree": ["tests/test_ticer.py::test_lowest_degree_goes_first"],
     "08_stop_doubling": ["tests/test_measure.py::test_measure_counts_retries_and_stop_by_hand"],

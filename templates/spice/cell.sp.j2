@@ -2,6 +2,8 @@
 .include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
+.options klu{% for name, value in options.items() %} {{ name }}={{ value }}{% endfor %}
+
 
 vsupply vdd 0 {{ corner.vdd }}
 {% for pin in inputs %}
@@ -13,6 +15,7 @@ cload_{{ pin }} {{ pin }} 0 {{ outputs[pin] }}
 x1 {{ ports | join(" ") }} {{ cell }}
 
 .control
+save {{ saved | join(" ") }}
 {% for sweep in sweeps %}
 
 * {{ sweep.title }}
@@ -34,11 +37,6 @@ let stop = {{ point.t50 }} + {{ margin }} * ({{ point.estimate }})
 let stop = (stop + {{ point.t1 }} + abs(stop - {{ point.t1 }})) / 2
 {% endif %}
 let tmax = {{ point.step }}
-{% if point.slow %}
-if {{ point.slow }}
-let tmax = tmax / 2
-end
-{% endif %}
 let retried = 0
 tran $&tmax $&stop 0 $&tmax
 let vlast = v({{ sweep.output }})[length(v({{ sweep.output }})) - 1]
@@ -71,12 +69,14 @@ set need_{{ point.id }} = "$&need"
 set slew_{{ point.id }} = "$&slew"
 {% if point.half %}
 let tmax = tmax / 2
+option trtol={{ half_trtol }}
 tran $&tmax $&stop 0 $&tmax
 meas tran tin when v({{ sweep.pin }})={{ sweep.in_half }} {{ sweep.input_edge }}=1
 meas tran tout when v({{ sweep.output }})={{ sweep.half }} {{ sweep.output_edge }}=last
 meas tran tlow when v({{ sweep.output }})={{ sweep.low }} {{ sweep.output_edge }}=last
 meas tran thigh when v({{ sweep.output }})={{ sweep.high }} {{ sweep.output_edge }}=last
 echo "AXHALF {{ point.id }} $&tin $&tout $&tlow $&thigh"
+option trtol={{ options.trtol }}
 {% endif %}
 {% if point.charge %}
 * Nodes that the measured output does not show, such as fa_2's SUM when COUT is measured, may still be
