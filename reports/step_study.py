@@ -529,7 +529,7 @@ def report(entries, items, commit, jobs_count):
         "# Step rules against converged values", "",
         f"Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs {jobs_count}`) at commit "
         f"{commit}. Its ngspice runs took {_core_hours():.1f} core-hours, one thread a run and {jobs_count} runs at a "
-        "time.", "",
+        "time, and other work on the machine weighed on every rule alike because the rules ran interleaved.", "",
         "Every arc and edge of " + ", ".join(kit.short_name(name) for name in CELLS) + " was swept on the reduced "
         "netlists at both CI corners, at the first, middle and last slew of its committed refined grid, each at every "
         "load of the grid, which holds the grid's corners, its middle and its whole largest-slew row. The decks are "
