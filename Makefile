@@ -8,7 +8,7 @@ STAMP := $(VENV)/installed
 .PHONY: library correlation test pytest sample reduce compare-fault signoff pending
 
 # One corner's refined grids, written into grids/sky130_fd_sc_hd.json, then its library on them with the
-# whole set of unseen points, and reduced against full netlists at every kit grid point. The reports go
+# whole set of unseen points, and reduced against full netlists at every grid point, refined ones included. The reports go
 # to reports/, each naming its command and commit. STAGE=validate at a corner the kit ships.
 STAGE ?= run
 library: $(STAMP)

@@ -648,3 +648,122 @@ found. It withdraws the fix of case 4 of the second review of the plan.
        ``test_garbled_band_fails`` and ``test_missing_or_garbled_band_fails_in_reduce``;
        ``reports/reduction.md`` at commit aa7df00 and ``axcorner compare --corner tt_105C_1v70 --points
        smallest-load`` at commit 9fc66f8.
+
+Fixes of the comparison and cost changes
+----------------------------------------
+
+Commit a4a012b answered a review of the model subset, the single comparison and the cost table. The
+review's own notes were not kept, so the table gives each change that the commit made, the fault it
+mends as the code before it shows, and its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The full netlist took its step from the reduced table's transition rather than the step that the
+       reduced point ran at, so a difference could hold a difference of step besides the reduction.
+     - medium
+     - The characterisation records each point's maximum step and stop, and the full netlist runs under
+       exactly those.
+     - ``test_fixed_steps_and_stops_are_rendered_exactly``, ``test_characterisation_without_steps_fails``
+   * - E2
+     - ``axcorner compare`` read any characterisation in the corner's folder, one of the full netlist or
+       of another corner included, as the reduced netlist's.
+     - medium
+     - It is refused with the file named.
+     - ``test_compare_refuses_a_characterisation_of_the_full_netlist``
+   * - E3
+     - ``--points all`` compared only the kit's grid points, never the points that refinement added.
+     - medium
+     - ``all`` takes each arc's own characterised grid.
+     - ``test_all_points_are_the_refined_grid_and_the_others_the_kits``
+   * - E4
+     - A maximum step that was not positive or lay past the stop was taken into the tables.
+     - low
+     - The measurement fails the cell.
+     - ``test_measure_step_past_its_stop_or_not_positive_fails``
+   * - E5
+     - The cost table summed each job's wall time, which stretches with the load on the machine, and
+       counted every job stored since the first recorded command started, runs of other commands
+       included.
+     - medium
+     - Each job stores its tool's own CPU time, and only jobs inside a recorded command are counted.
+     - ``test_record_keeps_the_cpu_time_of_the_tool``, ``test_job_counts_only_inside_a_recorded_command``
+   * - E6
+     - The planted faults' characterisation of clkinv_8 ran on the committed refined grid, while the
+       comparison at the smallest load reads only points of the kit's grid.
+     - low
+     - ``make compare-fault`` characterises on the kit's grid.
+     - The faults check of ``signoff run`` in ``make test``
+
+Review of the step rule
+-----------------------
+
+The deck's step became the neighbour's transition over 10 under ngspice's truncation-error control
+(reltol 1e-4, trtol 1, chgtol 1e-18), on the KLU solver with only the measured vectors saved, and the
+half-step rerun also quarters trtol. One reviewer who had only the requirements, the plan and the change
+worked cases through it in ngspice. Every point of buf_1, clkinv_8, nand2_1 and nand4b_2 at both CI
+corners, of o2bb2ai_1 at tt_105C_1v70 and of two of mux2i_4's decks at tt_025C_1v80 was run against
+references at a quarter of the step, trtol 1/16 and reltol 1e-5, and none went over the time-step
+target (worst 0.56 of it, against 0.55 under the old rule). Cases that held: xnor3_1's unseen point
+at 0.105 ns and 120 fF (+0.13 ps in delay, against -11.2 ps with ngspice's default tolerances), fast
+ramps at the largest loads of xnor3_1, nand2_1, mux2i_4 and a fa_2 refinement probe, slow ramps at the
+smallest loads, a neighbour's transition longer than the point's own, a maximum step of a third of the
+transition, the trtol switch inside ``.control``, the pin charge from the saved current (within
+0.095 %), and every characterisation, comparison and unseen deck of the CI sample run to the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The half-step rerun shows only 0.55 to 0.75 of the step's error (mux2i_4 A0 to Y falling, 1.5 ns,
+       0.5 fF, tt_025C_1v80: 172.171 ps, half-step 172.103 ps, converged 172.048 ps; nand2_1 A to Y
+       falling at 1.5 ns: 0.75). With its bound equal to the target, an error of up to 1.8 times the
+       target passes.
+     - medium
+     - The rerun's bound is half the target, 0.25 % or 0.1 ps. The 2,172 reruns of the clean-clone CI
+       run of commit a24314b came to at most 0.87 of it.
+     - ``test_half_step_bound`` just either side of 0.25 % and 0.1 ps, in both orders
+   * - V2
+     - The README quoted 0.54 of the target as the worst, from the study's sample and converged values at
+       reltol 1e-3. fa_2 CIN to SUM when !A&B, rising, at 0.1225 ns and 1.443 fF (tt_105C_1v70), off the
+       sample, came to 0.62 against a reference at reltol 1e-6, and the reltol 1e-3 reference itself sat
+       0.069 ps off. Transition errors lean one way (+0.04 to +0.10 % on a cell's mean).
+     - low
+     - The README gives the sample's figure as such, the worst that the review found and the one-sided
+       lean. The study was not run again at every point.
+     - README, section Characterisation
+   * - V3
+     - The README's 0.36 is per transient on the study's three slews, which weigh the costly first row.
+       Whole CI decks measured 0.49 for characterisation, 0.60 for unseen points and 0.37 for the
+       comparison.
+     - low
+     - The README gives both, and the budget rests on the cost table of the CI runs.
+     - ``make test`` cost table; README, section Set-up
+   * - V4
+     - The comparison no longer runs both netlists on the same time points, so its floor rose from
+       0.010 ps to 0.71 ps (nand2_1 B to Y rising, 1.5 ns, 166.6 fF), 0.053 of the design target, while
+       the README said that the step study bounds it, which never ran a full netlist.
+     - low
+     - The README gives the measured floor. The band study of commit aa7df00 ran under the old rule and
+       was not run again.
+     - README, section Reduction
+   * - V5
+     - The plan's budget scaled the path decks by the step ratio, but path decks keep their fixed 1 ps
+       step, so the room left for the ff and ss sample shrinks from 46 s to about 16 s at a ratio of 0.60.
+     - low
+     - The budget in the README is the measured cost table, with the path decks at their own cost. The
+       path step is the subject of its own issue.
+     - ``make test`` cost table

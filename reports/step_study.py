@@ -25,8 +25,8 @@ CONVERGED_PS = 0.01             # a further halving moves delay and transition b
 HALVINGS = 3                    # of the present step at most, for the converged value
 # cells whose converged values are taken only at the grid's corners, its middle and its largest-slew row
 FEWER = ("sky130_fd_sc_hd__fa_2", "sky130_fd_sc_hd__mux2i_4", "sky130_fd_sc_hd__xnor3_1")
-TARGET_PCT = measure.HALF_STEP_PCT
-TARGET_PS = measure.HALF_STEP_PS
+TARGET_PCT = 0.5                # the time-step target, of the converged value
+TARGET_PS = 0.2
 # Points of unseen decks studied alone, each stepped from its table's transition as an unseen deck is:
 # cell, corner, arc, edge and the slew and load of the CI draw, by place. A step of a twentieth of the
 # output's transition failed the half-step check of this one in the CI run of commit 516d854.
@@ -503,7 +503,7 @@ def _errors(items, rule):
 
 
 def _half_excess(items, rule):
-    """Largest excess of a half-step rerun over 0.5 % or 0.2 ps, in ps, as the deck check takes it."""
+    """Largest excess of a half-step rerun over the deck check's bound, in ps."""
     excesses = [measure.half_step_error(None, item["rules"][rule].fine, item["rules"][rule].half, item["edge"], 1.0)
                 for item in items if item["rules"][rule].half and not item["rules"][rule].failure]
     return max(excesses), len(excesses)
@@ -659,8 +659,8 @@ def report(entries, items, commit, jobs_count):
                                "points of that deck never ran.")
     lines += ["",
               "## Half-step reruns", "",
-              "The largest excess of a half-step rerun over 0.5 % or 0.2 ps, as the deck's check takes it (zero or "
-              "less passes), over the reruns of each deck's first arc.", "",
+              f"The largest excess of a half-step rerun over {measure.HALF_STEP_PCT} % or {measure.HALF_STEP_PS} ps, as "
+              "the deck's check takes it (zero or less passes), over the reruns of each deck's first arc.", "",
               "| cell | corner | reruns | " + " | ".join(RULES) + " |", "|---|---|---|" + "---|" * len(RULES)]
     for entry in entries:
         mine = [item for item in grid_items if item["entry"] is entry]

@@ -78,11 +78,11 @@ The conversion is loose at the band's top. A node just quick at F_HI has 2 pi F_
 
 The default band is 10 MHz to 10 THz, so a node is quick below 0.4 ps and slow above 400 ns. F_HI is chosen from T networks driven by the fastest ramp of the grid (10 ps slew, 16.7 ps rail to rail). In `reports/reduction.md` a single eliminated node of tau = 0.4 ps moves a delay by at most 0.14 ps and a transition by at most 0.48 ps over loads of 0.1 to 30 times its own capacitance, which is 0.60 of the design target of 2 % or 0.8 ps. At 1 ps the transition moves by 1.04 ps, past the target, so 10 THz is the lowest decade of F_HI that keeps a node at the limit inside it.
 
-Every free node of the cells is quick up to F_HI = 100 THz (tau below 40 fs when it is eliminated), so every F_HI from 10 GHz to 100 THz eliminates each free node that the degree cap allows and gives the same netlists. In the band study at tt_105C_1v70 these stay within 0.010 ps of the full netlists on the CI sample's points, at most 0.007 of the design target (fa_2). F_LO does not matter for the cells, because none of their nodes is slow for any F_LO up to 1 THz, and 10 MHz puts the slow limit far above the longest stop of a deck (6.4 ns). At the default band, `axcorner compare --corner tt_105C_1v70 --points smallest-load --jobs 2` (commit 9fc66f8, `reports/reduced-against-full.smallest-load.tt_105C_1v70.md`) finds fa_2 furthest from its full netlist, at 0.010 ps (0.01 %). The run on every point would take about 90 minutes on 2 cores and was not made.
+Every free node of the cells is quick up to F_HI = 100 THz (tau below 40 fs when it is eliminated), so every F_HI from 10 GHz to 100 THz eliminates each free node that the degree cap allows and gives the same netlists. In the band study at tt_105C_1v70, run under the earlier step rule with every deck at the same fixed steps, these stay within 0.010 ps of the full netlists on the CI sample's points, at most 0.007 of the design target (fa_2). F_LO does not matter for the cells, because none of their nodes is slow for any F_LO up to 1 THz, and 10 MHz puts the slow limit far above the longest stop of a deck (6.4 ns). At the default band, `axcorner compare --corner tt_105C_1v70 --points smallest-load --jobs 2` (commit 9fc66f8, `reports/reduced-against-full.smallest-load.tt_105C_1v70.md`) finds fa_2 furthest from its full netlist, at 0.010 ps (0.01 %). The run on every point would take about 90 minutes on 2 cores and was not made. Under the present step rule each netlist picks its own steps, so a band study would now measure a floor of up to 0.71 ps (section on the comparison below), and it was not run again.
 
 The reduced element lists of the cells equal those of the band used before, 10 MHz to 100 GHz under the earlier rule of 2 pi F tau against 0.1 and 10, so the committed libraries and grids stand. Routing nets, with resistances of hundreds of ohms, come later, and the band will be studied on them then.
 
-We check the reduction in two ways. `axcorner compare` simulates the full netlist of each cell at points of its characterised grid and compares each delay and transition with the reduced netlist's characterised table at the same point. It reports the worst difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. The characterisation already holds the reduced value of every grid point, so the reduced netlist does not run again. It also records the maximum step and the stop that each point ran at, and the full netlist runs each point under exactly those and the same tolerances, so that the difference is the reduction's and not a difference of step rule. The truncation-error control picks its steps from each netlist's own charges, so the two time grids still differ within the step rule's error, which the step study bounds. The comparison reads the characterisation through its manifest and refuses one of another netlist or corner, so after a new reduction it stops until the cells are characterised again. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_105C_1v70 only, the corner that `compare` in `ci/sample.toml` names, in decks of at most 32 points that run side by side. `make library` compares every point of each arc's characterised grid, refined points included, at its corner and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
+We check the reduction in two ways. `axcorner compare` simulates the full netlist of each cell at points of its characterised grid and compares each delay and transition with the reduced netlist's characterised table at the same point. It reports the worst difference against the specification's bound (5 % or 2 ps, whichever is larger), which fails the command, and against the design target of 2 % or 0.8 ps, which is reported. The characterisation already holds the reduced value of every grid point, so the reduced netlist does not run again. It also records the maximum step and the stop that each point ran at, and the full netlist runs each point under exactly those and the same tolerances, so that the difference is the reduction's and not a difference of step rule. The truncation-error control picks its steps from each netlist's own charges, so the two time grids differ, and that difference is the comparison's floor. Over the CI sample at tt_105C_1v70 the design review of the step rule measured at most 0.71 ps (0.04 %, nand2_1 B to Y rising, at 1.5 ns and 166.6 fF), 0.053 of the design target, against 0.010 ps under the old rule. The comparison reads the characterisation through its manifest and refuses one of another netlist or corner, so after a new reduction it stops until the cells are characterised again. Where no slow node was eliminated it also compares each net pair's capacitance with the full netlist's within 1e-6, because a quick elimination only moves capacitance between the nodes of a net. CI compares the smallest-load row and the four grid corners of every arc and edge at tt_105C_1v70 only, the corner that `compare` in `ci/sample.toml` names, in decks of at most 32 points that run side by side. `make library` compares every point of each arc's characterised grid, refined points included, at its corner and writes `reports/reduced-against-full.CORNER.md`. The reducer's own properties are tested on small cases in `tests/cases/` against hand calculations, and `reports/reduction.md` holds the coupled-ladder study, the band study and the planted faults (`python reports/reduction.py`).
 
 Four planted faults of the reducer sit in `tests/faults/` as patches, each entered in `signoff/axcorner.toml`. The sign-off tool applies each to a copy of the project, reduces again, characterises clkinv_8 at tt_025C_1v80 on the kit's grid and compares it at the smallest load index, which must print `outside tolerance`. The three faults of the quick rule change no arc of our cells by more than 2 ps at that load, so the net-capacitance comparison is what catches them. The slow-rule fault is caught by the slow-node star case, because the cells never eliminate a slow node.
 
@@ -100,9 +100,9 @@ A cell's arcs are split into decks of at most 400 transients per corner and netl
 
 The maximum time step is one tenth of the neighbouring point's output transition, and a sweep's first point, which has no neighbour, takes one twentieth of its input ramp. Inside that bound ngspice's truncation-error control picks the step, with reltol 1e-4, trtol 1 and chgtol 1e-18. Its default charge tolerance of 1e-14 C is several times the charge that these cells switch, so at the defaults the control never shortens a step and the bound alone decides. Set far below, it resolves whatever switches fastest in the cell, such as a first stage that follows a fast input while the output moves slowly, and a slow input ramp no longer runs at a fine step from start to end. The decks use ngspice's KLU solver and keep only the vectors that the measurements read (the inputs, the outputs and the inputs' currents).
 
-The step study (`reports/step-study.md`, written by `reports/step_study.py`) measured this rule against values converged by halving the step, on every arc and edge of fa_2, mux2i_4, nand2_1 and xnor3_1 at both CI corners, side by side with the rule it replaced (one twentieth of the shorter of the ramp and the neighbour's transition, halved again under a ramp over four transitions) and with that rule on the KLU solver alone. Every point stayed within the time-step target of 0.5 % or 0.2 ps, at worst 0.54 of it, and the transient time fell to 0.36 of the old rule's, of which the solver alone gives 0.71. The study also runs xnor3_1's unseen point A to X when !B&!C, rising, at 0.105 ns and 120 fF (tt_025C_1v80), whose half-step check failed in the clean-clone CI run of commit 516d854 under a step of a twentieth of the output's transition with no truncation-error control, because its first stage switches with the fast input while the output moves slowly. Under the adopted rule it lies 0.14 ps from its converged delay and 0.87 ps (0.07 %) from its converged transition. A looser reltol of 3e-4 saved another fifth of the time but reached 0.94 of the target, so it was not taken.
+The step study (`reports/step-study.md`, written by `reports/step_study.py`) measured this rule against values converged by halving the step, on every arc and edge of fa_2, mux2i_4, nand2_1 and xnor3_1 at both CI corners, side by side with the rule it replaced (one twentieth of the shorter of the ramp and the neighbour's transition, halved again under a ramp over four transitions) and with that rule on the KLU solver alone. On the study's points (the first, middle and last slew of each grid, at every load) every point stayed within the time-step target of 0.5 % or 0.2 ps, at worst 0.54 of it, and the transient time fell to 0.36 of the old rule's, of which the solver alone gives 0.71. The study's converged values come from ngspice's default reltol of 1e-3 and leave out the other slews of fa_2, mux2i_4 and xnor3_1. Against references at reltol 1e-5, the design review of the rule found fa_2's CIN to SUM when !A&B, rising, at 0.1225 ns and 1.443 fF (tt_105C_1v70) at 0.62 of the target, the worst seen, and the transition errors lean one way, by +0.04 to +0.10 % on a cell's mean. Whole decks gain less than single transients, because the three slews of the study weigh the costly first row: over the decks of the CI sample the review measured 0.49 of the old CPU time for characterisation, 0.60 for unseen points and 0.37 for the comparison. The study also runs xnor3_1's unseen point A to X when !B&!C, rising, at 0.105 ns and 120 fF (tt_025C_1v80), whose half-step check failed in the clean-clone CI run of commit 516d854 under a step of a twentieth of the output's transition with no truncation-error control, because its first stage switches with the fast input while the output moves slowly. Under the adopted rule it lies 0.14 ps from its converged delay and 0.87 ps (0.07 %) from its converged transition. A looser reltol of 3e-4 saved another fifth of the time but reached 0.94 of the target, so it was not taken.
 
-The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the corners of a comparison sample lie 150 slews apart and some refinement probes 127 loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns the corners and the middle of its first arc's grid with half the maximum step and a quarter of trtol, since a trapezoidal step goes as the square root of trtol (five points, or fewer on a grid of two rows or columns), and these must agree within 0.5 % or 0.2 ps.
+The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the corners of a comparison sample lie 150 slews apart and some refinement probes 127 loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns the corners and the middle of its first arc's grid with half the maximum step and a quarter of trtol, since a trapezoidal step goes as the square root of trtol (five points, or fewer on a grid of two rows or columns). The two runs must agree within 0.25 % or 0.1 ps, half the time-step target, because the rerun shows only 0.55 to 0.75 of the step's own error (design review of the step rule, finding V1). Over the 2,172 reruns of the clean-clone CI run of commit a24314b the largest came to 0.87 of that bound.
 
 Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. Nodes that the measured output does not show may still be moving when it has settled, and their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises, and an internal node of xnor3_1 moves on after X has settled). The charge point therefore runs again to 4 and 8 times its stop, takes the charge of the longer run, and fails the cell when the two differ by more than 0.25 %. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 
