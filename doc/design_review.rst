@@ -649,6 +649,36 @@ found. It withdraws the fix of case 4 of the second review of the plan.
        ``reports/reduction.md`` at commit aa7df00 and ``axcorner compare --corner tt_105C_1v70 --points
        smallest-load`` at commit 9fc66f8.
 
+Review of the routing nets, the ff and ss corners and the CI budget
+-------------------------------------------------------------------
+
+The plan's review before the next release found five faults, N1 to N5. N2, the CI budget, is answered
+here. N1 and N3 to N5 belong to the routing nets and the ff and ss corners, and enter this table with
+those stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N2
+     - The clean-clone CI run of ea68a4b stored 12,332 core-seconds in 342 decks, about 109 minutes on 2
+       cores against the budget of 45, and every lever at its largest still left about 54 minutes, while
+       routing, path decks and the ff and ss corners had no row.
+     - high
+     - Every deck loads the model subset. The comparison takes the reduced values from the
+       characterisation, runs only the full netlist, and runs in CI at the new corner only. pytest runs
+       over the cores. The deck step follows the neighbour's transition under ngspice's
+       truncation-error control on the KLU solver (step study, review of the step rule). ``make test``
+       prints a cost table of every stage it runs, and a stage enters CI only with its measured row.
+     - ``.ci/run`` on a clean clone of commit 286e0c1 with an empty HOME: 710 s on 8 cores and 1,852 s
+       under ``taskset -c 0,1``, with SIGNOFF PASS; the cost table of each is in the README, section
+       Set-up.
+
 Fixes of the comparison and cost changes
 ----------------------------------------
 

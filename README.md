@@ -213,7 +213,7 @@ Each input below is refused with the message shown and a non-zero exit, and leav
 
 `make pytest` spreads the tests over `JOBS` workers (default: every core) with pytest-xdist and `--dist loadgroup`. Tests that share an expensive module fixture carry one `xdist_group`, so that the fixture is built on one worker only. These are the chain of every stage in `tests/test_stages.py`, the extraction of every cell in `tests/test_extract.py`, the truth tables in `tests/test_logic.py` and the two inverter decks in `tests/test_measure.py`. Every other test goes to whichever worker is free. Tests named by node id, as in `make pytest TESTS=tests/test_ticer.py::test_slow_node_star_is_the_series_capacitance`, run in one process, where starting a worker on every core would take longer than the test. Each test writes only under its own temporary folder. The ngspice runs that the tests start themselves are stopped by a cap of 1 GiB on their address space and not by a time-out, because parallel workers stretch a run's wall time several times over.
 
-On commit 11730de, with about four ngspice runs of other work on the machine (a load average of 5 to 10 on its 8 cores, our own workers included), `make pytest` took 275 s in one process, 148 s on 8 workers and 213 s on 2 workers under `taskset -c 0,1`. The one-process run used 404 core-seconds, so the 2-core figure is close to its floor. On 8 workers the run waits on the stage chain of `tests/test_stages.py`, whose set-up alone took 142 to 149 s in two further runs, and `--dist loadfile` gave the same times as `loadgroup` within the spread that the load caused.
+In the clean-clone CI runs of commit 286e0c1, `make pytest` took 44 s of wall time and 179 CPU seconds on 8 workers, and 81 s and 156 CPU seconds on 2 workers under `taskset -c 0,1`. The earlier step rule made the same tests cost 404 CPU seconds on commit 11730de, because the stage chain of `tests/test_stages.py` and the inverter decks run real transients.
 
 We keep ten deliberate bugs in `tests/mutants/`, each a patch whose first lines say so. `tests/test_mutants.py` applies each one to a copy of the package and runs the tests named for it, which must fail, and runs the same tests on the unpatched copy, which must pass. The list is fixed.
 
@@ -225,4 +225,23 @@ The machine must provide Magic, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog 
                     # (make library CORNER=tt_025C_1v80 STAGE=validate at a shipped corner)
     make test       # the tests, the CI sample with its reduced-against-full comparison, the sign-off run and the pending list
 
-`make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone. On a clean clone of commit 4ca44d3 it took 2004 s on all 8 cores and 2782 s on 6 cores (`taskset -c 2-7`), and a clean clone of commit aa67aaa took 7539 s under `taskset -c 0,1`. Both are over the budget of 20 minutes on 8 cores and 45 on 2, which `signoff/pending` lists.
+`make test` runs `signoff run signoff/axcorner.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI (`.ci/run`) checks that `magic`, `ngspice`, `sta`, `yosys`, `iverilog` and `signoff` are on the path, and runs `make test` in a fresh clone. CI must end within 20 minutes on 8 cores and 45 on 2. On a clean clone of commit 286e0c1 with an empty HOME, `.ci/run` took 710 s on all 8 cores of an otherwise idle machine, and 1,852 s under `taskset -c 0,1`, while a `make library` and some test runs held the other six cores for most of that time. Both ended with SIGNOFF PASS.
+
+`make test` ends with a table of its stages, made from the stored job records: the jobs, their CPU seconds (each tool's own) and the wall seconds in which any job of the stage ran. The table below gives the two runs of commit 286e0c1 beside the 2-core run of commit a4a012b, before the present step rule. A stage enters CI only with its row here.
+
+| stage | jobs | CPU s, 8 cores | wall s, 8 cores | CPU s, 2 cores | wall s, 2 cores | CPU s, 2 cores, a4a012b |
+|---|---|---|---|---|---|---|
+| pytest | | 179 | 44 | 156 | 81 | 196 |
+| extraction | 8 | 12 | 2 | 10 | 5 | 58, with truth tables, pin capacitance and mapping |
+| truth tables | 24 | 8 | 1 | 7 | 4 | |
+| characterisation | 48 | 2,333 | 312 | 2,240 | 1,126 | 5,226 |
+| pin capacitance | 16 | 41 | 12 | 33 | 17 | |
+| unseen points | 48 | 417 | 55 | 377 | 190 | 615 |
+| reduced against full | 41 | 318 | 40 | 312 | 157 | 814 |
+| mapping and STA | 4 | 1 | 1 | 1 | 1 | |
+| paths | 6 | 181 | 92 | 171 | 100 | 173 |
+| Python between runs | | | 41 | | 45 | |
+| sign-off run | | 213 | 73 | 149 | 92 | 262 |
+| CI wall time | | | 710 | | 1,852 | 3,851 s wall |
+
+Characterisation, unseen points and the comparison came to 0.43, 0.61 and 0.38 of their CPU time on commit a4a012b. The path decks keep their fixed step of 1 ps and did not change.
