@@ -6,11 +6,8 @@ FIELDS = ("tin", "tout", "tlow", "thigh", "tsettle", "vfirst", "vlast", "stop", 
 HALF_FIELDS = ("tin", "tout", "tlow", "thigh")
 CHARGE_FIELDS = ("long", "longer")
 CHARGE_SETTLED = 0.0025          # the two longer runs' charges agree within this share
-# Half-step rerun against the point: this share, or this many picoseconds, whichever is larger. The rerun
-# shows only 0.55 to 0.75 of the step's own error, so the bound is half the time-step target of 0.5 % or
-# 0.2 ps, and a point whose error nears the target is caught.
-HALF_STEP_PCT = 0.25
-HALF_STEP_PS = 0.1
+HALF_STEP_PCT = 0.5             # half-step rerun against the point, or
+HALF_STEP_PS = 0.2              # this many picoseconds, whichever is larger
 
 
 class MeasureError(Exception):

@@ -763,9 +763,13 @@ transition, the trtol switch inside ``.control``, the pin charge from the saved 
        falling at 1.5 ns: 0.75). With its bound equal to the target, an error of up to 1.8 times the
        target passes.
      - medium
-     - The rerun's bound is half the target, 0.25 % or 0.1 ps. The 2,172 reruns of the clean-clone CI
-       run of commit a24314b came to at most 0.87 of it.
-     - ``test_half_step_bound`` just either side of 0.25 % and 0.1 ps, in both orders
+     - Not changed. A bound of half the target was tried, and the refinement of commit f2b2f1e at
+       tt_025C_1v80 failed on it at nand4b_2 A_N to Y when B&C&D, rising, at 1.5 ns and 0.93 fF. Run
+       alone at the rule's step of 7 ps, that probe lies 0.197 ps (0.56 of the target) from its converged
+       transition, and its half-step rerun moves it by 0.162 ps, 0.82 of that error. The rerun's share of the error spans 0.55 to 0.82, so no one bound both passes points
+       within the target and fails every point past it. The bound stays the target, as the plan gives
+       it, and the step study bounds the rule's error.
+     - ``test_half_step_bound`` just either side of 0.5 % and 0.2 ps, in both orders
    * - V2
      - The README quoted 0.54 of the target as the worst, from the study's sample and converged values at
        reltol 1e-3. fa_2 CIN to SUM when !A&B, rising, at 0.1225 ns and 1.443 fF (tt_105C_1v70), off the

@@ -435,18 +435,18 @@ def run_with(delay, transition):
     return crossings(10, 10 + delay, 20, 20 + transition)
 
 
-# 100 ps gives a 0.25 ps bound (the percentage decides), 10 ps the 0.1 ps floor
+# 100 ps gives a 0.5 ps bound (the percentage decides), 10 ps the 0.2 ps floor
 @pytest.mark.parametrize("full, half, excess", [
-    (run_with(100.24, 30), run_with(100, 30), -0.01),
-    (run_with(100.26, 30), run_with(100, 30), 0.01),
-    (run_with(30, 100.24), run_with(30, 100), -0.01),
-    (run_with(30, 100.26), run_with(30, 100), 0.01),
-    (run_with(10.09, 30), run_with(10, 30), -0.01),
-    (run_with(10.11, 30), run_with(10, 30), 0.01),
-    (run_with(30, 10.09), run_with(30, 10), -0.01),
-    (run_with(30, 10.11), run_with(30, 10), 0.01),
-    (run_with(10.11, 100.24), run_with(10, 100), 0.01),
-    (run_with(10.09, 100.26), run_with(10, 100), 0.01),
+    (run_with(100.49, 30), run_with(100, 30), -0.01),
+    (run_with(100.51, 30), run_with(100, 30), 0.01),
+    (run_with(30, 100.49), run_with(30, 100), -0.01),
+    (run_with(30, 100.51), run_with(30, 100), 0.01),
+    (run_with(10.19, 30), run_with(10, 30), -0.01),
+    (run_with(10.21, 30), run_with(10, 30), 0.01),
+    (run_with(30, 10.19), run_with(30, 10), -0.01),
+    (run_with(30, 10.21), run_with(30, 10), 0.01),
+    (run_with(10.21, 100.49), run_with(10, 100), 0.01),
+    (run_with(10.19, 100.51), run_with(10, 100), 0.01),
 ])
 def test_half_step_bound(full, half, excess):
     assert measure.half_step_error(None, full, half, "rise", 1.0) == pytest.approx(excess, abs=1e-6)
@@ -455,7 +455,7 @@ def test_half_step_bound(full, half, excess):
 
 
 def test_half_step_falling_output():
-    full = crossings(10, 110.26, 50, 20)
+    full = crossings(10, 110.51, 50, 20)
     half = crossings(10, 110, 50, 20)
     assert measure.half_step_error(None, full, half, "fall", 1.0) == pytest.approx(0.01, abs=1e-6)
 

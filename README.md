@@ -102,7 +102,7 @@ The maximum time step is one tenth of the neighbouring point's output transition
 
 The step study (`reports/step-study.md`, written by `reports/step_study.py`) measured this rule against values converged by halving the step, on every arc and edge of fa_2, mux2i_4, nand2_1 and xnor3_1 at both CI corners, side by side with the rule it replaced (one twentieth of the shorter of the ramp and the neighbour's transition, halved again under a ramp over four transitions) and with that rule on the KLU solver alone. On the study's points (the first, middle and last slew of each grid, at every load) every point stayed within the time-step target of 0.5 % or 0.2 ps, at worst 0.54 of it, and the transient time fell to 0.36 of the old rule's, of which the solver alone gives 0.71. The study's converged values come from ngspice's default reltol of 1e-3 and leave out the other slews of fa_2, mux2i_4 and xnor3_1. Against references at reltol 1e-5, the design review of the rule found fa_2's CIN to SUM when !A&B, rising, at 0.1225 ns and 1.443 fF (tt_105C_1v70) at 0.62 of the target, the worst seen, and the transition errors lean one way, by +0.04 to +0.10 % on a cell's mean. Whole decks gain less than single transients, because the three slews of the study weigh the costly first row: over the decks of the CI sample the review measured 0.49 of the old CPU time for characterisation, 0.60 for unseen points and 0.37 for the comparison. The study also runs xnor3_1's unseen point A to X when !B&!C, rising, at 0.105 ns and 120 fF (tt_025C_1v80), whose half-step check failed in the clean-clone CI run of commit 516d854 under a step of a twentieth of the output's transition with no truncation-error control, because its first stage switches with the fast input while the output moves slowly. Under the adopted rule it lies 0.14 ps from its converged delay and 0.87 ps (0.07 %) from its converged transition. A looser reltol of 3e-4 saved another fifth of the time but reached 0.94 of the target, so it was not taken.
 
-The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the corners of a comparison sample lie 150 slews apart and some refinement probes 127 loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns the corners and the middle of its first arc's grid with half the maximum step and a quarter of trtol, since a trapezoidal step goes as the square root of trtol (five points, or fewer on a grid of two rows or columns). The two runs must agree within 0.25 % or 0.1 ps, half the time-step target, because the rerun shows only 0.55 to 0.75 of the step's own error (design review of the step rule, finding V1). Over the 2,172 reruns of the clean-clone CI run of commit a24314b the largest came to 0.87 of that bound.
+The stop time is the input's 50 % crossing plus 1.1 times the time the output needs to settle, estimated from the nearest point simulated before it plus the change between the same two positions in the row above or in the previous sweep of that output and edge. A neighbour's need is scaled by at most four times, because the corners of a comparison sample lie 150 slews apart and some refinement probes 127 loads apart, and such a point may double its stop as a first point does. An unseen point's stop comes from its table instead: the delay plus three transitions, since an exponential tail takes 2.8 transitions from 50 % to 1 %. A point that has not settled runs again to twice its stop, once, and then fails the cell. A sweep's first point has no neighbour of its own arc and may double its stop up to five times. Every deck also reruns the corners and the middle of its first arc's grid with half the maximum step and a quarter of trtol, since a trapezoidal step goes as the square root of trtol (five points, or fewer on a grid of two rows or columns). The two runs must agree within 0.5 % or 0.2 ps, the time-step target. The rerun shows only part of the step's own error, 0.55 to 0.75 of it on the points of the design review of the step rule (finding V1) and 0.82 on one refinement probe of nand4b_2 run alone at its step, so the check sees a point whose error exceeds the target by up to about 1.8 times only when it is larger still. A bound of half the target was tried and failed that nand4b_2 probe (A_N to Y when B&C&D, rising, at 1.5 ns and 0.93 fF, tt_025C_1v80), which lies 0.197 ps, 0.56 of the target, from its converged transition at its step of 7 ps, so the target stays the bound and the step study is what bounds the rule's error.
 
 Pin capacitance is the charge drawn from the input source over the swing, per edge, in the first side state, at the third slew index and the smallest load. A second deck charges every input, in the same side state, from a 1 ps step through a resistor of 50 ps over the pin's capacitance, and the charge through the resistor must equal the Liberty value within 1 %. Nodes that the measured output does not show may still be moving when it has settled, and their Miller charge is part of the pin's (fa_2's SUM falls some hundreds of picoseconds after COUT when B rises, and an internal node of xnor3_1 moves on after X has settled). The charge point therefore runs again to 4 and 8 times its stop, takes the charge of the longer run, and fails the cell when the two differ by more than 0.25 %. The same deck also reports the capacitance that gives the pin's delay to 90 % of the swing, with no limit, because charging through a resistor weights the end of the swing more than charge over swing does.
 

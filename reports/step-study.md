@@ -1,6 +1,6 @@
 # Step rules against converged values
 
-Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs 7`) at commit 976cf27. Its ngspice runs took 3.6 core-hours, one thread a run and 7 runs at a time, and other work on the machine weighed on every rule alike because the rules ran interleaved.
+Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs 7`) at commit 6872d2f-dirty. Its ngspice runs took 3.6 core-hours, one thread a run and 7 runs at a time, and other work on the machine weighed on every rule alike because the rules ran interleaved.
 
 Every arc and edge of fa_2, mux2i_4, nand2_1, xnor3_1 was swept on the reduced netlists at both CI corners, at the first, middle and last slew of its committed refined grid, each at every load of the grid, which holds the grid's corners, its middle and its whole largest-slew row. The decks are rendered by deck.render as a characterisation deck is, with steps and stops estimated from the neighbouring points, and each rule then replaces the lines that set the step and the solver. The four rules ran side by side in one run, interleaved deck by deck, and the cost is ngspice's own transient time (`rusage trantime`), so model loading is not in it. A point's cost counts its retries but not its half-step rerun.
 
@@ -53,7 +53,7 @@ Points of the unseen decks, each run alone with its step from the transition of 
 
 | point | converged | present | solver | adopted | looser |
 |---|---|---|---|---|---|
-| xnor3_1 tt_025C_1v80 A to X when !B&!C, output rise, 0.1052 ns, 120.2 fF | 1274.11, 1285.09 | 1274.14, 1285.10, half -3.158 ps | 1274.14, 1285.10, half -3.158 ps | 1274.25, 1285.96, half -2.656 ps | 1274.19, 1286.76, half -1.986 ps |
+| xnor3_1 tt_025C_1v80 A to X when !B&!C, output rise, 0.1052 ns, 120.2 fF | 1274.11, 1285.09 | 1274.14, 1285.10, half -6.344 ps | 1274.14, 1285.10, half -6.344 ps | 1274.25, 1285.96, half -5.870 ps | 1274.19, 1286.76, half -5.200 ps |
 
 ## Cost per transient
 
@@ -73,15 +73,15 @@ Seconds of ngspice transient time and time points a point (one transient, or mor
 
 ## Half-step reruns
 
-The largest excess of a half-step rerun over 0.25 % or 0.1 ps, as the deck's check takes it (zero or less passes), over the reruns of each deck's first arc.
+The largest excess of a half-step rerun over 0.5 % or 0.2 ps, as the deck's check takes it (zero or less passes), over the reruns of each deck's first arc.
 
 | cell | corner | reruns | present | solver | adopted | looser |
 |---|---|---|---|---|---|---|
-| fa_2 | tt_025C_1v80 | 60 | -0.089 ps | -0.089 ps | -0.027 ps | -0.008 ps |
-| mux2i_4 | tt_025C_1v80 | 30 | -0.083 ps | -0.083 ps | -0.094 ps | -0.094 ps |
-| nand2_1 | tt_025C_1v80 | 10 | -0.093 ps | -0.093 ps | -0.089 ps | -0.093 ps |
-| xnor3_1 | tt_025C_1v80 | 40 | -0.093 ps | -0.093 ps | -0.057 ps | +0.009 ps |
-| fa_2 | tt_105C_1v70 | 60 | -0.084 ps | -0.084 ps | -0.038 ps | +0.029 ps |
-| mux2i_4 | tt_105C_1v70 | 20 | -0.067 ps | -0.067 ps | -0.096 ps | -0.093 ps |
-| nand2_1 | tt_105C_1v70 | 10 | -0.094 ps | -0.094 ps | -0.098 ps | -0.095 ps |
-| xnor3_1 | tt_105C_1v70 | 40 | -0.094 ps | -0.094 ps | -0.068 ps | +0.006 ps |
+| fa_2 | tt_025C_1v80 | 60 | -0.189 ps | -0.189 ps | -0.127 ps | -0.108 ps |
+| mux2i_4 | tt_025C_1v80 | 30 | -0.183 ps | -0.183 ps | -0.194 ps | -0.194 ps |
+| nand2_1 | tt_025C_1v80 | 10 | -0.193 ps | -0.193 ps | -0.189 ps | -0.193 ps |
+| xnor3_1 | tt_025C_1v80 | 40 | -0.193 ps | -0.193 ps | -0.158 ps | -0.091 ps |
+| fa_2 | tt_105C_1v70 | 60 | -0.184 ps | -0.184 ps | -0.154 ps | -0.083 ps |
+| mux2i_4 | tt_105C_1v70 | 20 | -0.167 ps | -0.167 ps | -0.196 ps | -0.193 ps |
+| nand2_1 | tt_105C_1v70 | 10 | -0.194 ps | -0.194 ps | -0.198 ps | -0.195 ps |
+| xnor3_1 | tt_105C_1v70 | 40 | -0.194 ps | -0.194 ps | -0.177 ps | -0.110 ps |
