@@ -1,6 +1,6 @@
 # Step rules against converged values
 
-Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs 7`) at commit 6872d2f-dirty. Its ngspice runs took 3.6 core-hours, one thread a run and 7 runs at a time, and other work on the machine weighed on every rule alike because the rules ran interleaved.
+Written by reports/step_study.py (`.venv/bin/python reports/step_study.py --jobs 7`) at commit 5e99e1b. Its ngspice runs took 3.6 core-hours, one thread a run and 7 runs at a time, and other work on the machine weighed on every rule alike because the rules ran interleaved.
 
 Every arc and edge of fa_2, mux2i_4, nand2_1, xnor3_1 was swept on the reduced netlists at both CI corners, at the first, middle and last slew of its committed refined grid, each at every load of the grid, which holds the grid's corners, its middle and its whole largest-slew row. The decks are rendered by deck.render as a characterisation deck is, with steps and stops estimated from the neighbouring points, and each rule then replaces the lines that set the step and the solver. The four rules ran side by side in one run, interleaved deck by deck, and the cost is ngspice's own transient time (`rusage trantime`), so model loading is not in it. A point's cost counts its retries but not its half-step rerun.
 
