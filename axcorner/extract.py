@@ -12,7 +12,8 @@ EXTRESIST_TOLERANCE = 1         # low enough that every net is split into pieces
 # The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS,
 # with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with
 # their contacts. The extraction therefore takes diffusion and diffusion contacts as ideal conductors,
-# or that resistance would be in the netlist twice.
+# or that resistance would be in the netlist twice for a finger contacted along its width (README,
+# section Extraction).
 IDEAL_LAYERS = (
     re.compile(r"^(\s*resist\s+\(\*(?:mv)?[np]diff,[^)]*\)/active\s+)(\d+)(\s*)$"),
     re.compile(r"^(\s*contact\s+(?:mv)?[np]d(?:i)?c[a-z,]*\s+)(\d+)(\s*)$"),

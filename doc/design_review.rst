@@ -1042,3 +1042,23 @@ deck rendering or the stop-time estimate assumes that a probe lies on a grid lin
      - low
      - The README and ``refine`` say that the errors of both axes add up at a centre.
      - ``test_a_centre_misses_where_the_errors_of_both_axes_add_up``
+
+Diffusion contacts
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Section Extraction implied the models hold all diffusion resistance. NRD and NRS depend on W
+       alone, so a single-contact finger (most pfets of mux2i_4) lacks its contact's and diffusion's
+       resistance.
+     - low
+     - README says so; extraction unchanged.
+     - none, documents only

@@ -60,7 +60,7 @@ Every command that writes under `build/` holds an exclusive lock on `build/.lock
 
 ### Extraction
 
-We extract each cell twice with Magic from the kit's `mag` view, with resistance (`extresist`) and with capacitance only. The resistance run uses a copy of the kit's technology file in which diffusion and diffusion contacts are ideal conductors. The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS, with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with their contacts, so extracting that resistance again would count it twice. Poly, poly contacts, li1, metals and wells keep the kit's values.
+We extract each cell twice with Magic from the kit's `mag` view, with resistance (`extresist`) and with capacitance only. The resistance run uses a copy of the kit's technology file in which diffusion and diffusion contacts are ideal conductors. The sky130 MOSFET models carry their own source and drain series resistance (RSH times NRD and NRS, with NRD = NRS = 0.14/W when the netlist gives none, as Magic's does), fitted to measured devices with their contacts, so extracting that resistance again would count it twice. The models' NRD and NRS depend on W alone, so they stand for a finger contacted along its width. Where a finger's diffusion has a single contact, as in most pfets of mux2i_4 and some of xnor3_1 and fa_2, the extra resistance of that contact and of the diffusion along the width is in neither the models nor our netlist, so the tables leave it out. Poly, poly contacts, li1, metals and wells keep the kit's values.
 
 The RC netlist keeps Magic's resistors and devices, and takes its capacitors from the C-only extraction. A coupling between two nets keeps its C-only value and joins the two nets' anchor nodes: the port node, or for an internal net the piece with the largest capacitance to `VNB`. A net's capacitance to `VNB` is the C-only value, spread over the net's pieces in proportion to the capacitance that Magic's RC run gave each piece.
 
