@@ -153,7 +153,7 @@ Against the kit's tables the library stays within the specification's 10 % (the 
 The inverter family shows the trend with no model bin in the way, so `reports/bias-study.md` (written by `reports/bias_study.py` at commit 0c4c095) characterises the five inverters at tt_025C_1v80 on the kit's grid, with one change at a time against the present netlist and deck, and takes each median over the kit's 49 points. The candidates and the reason for each:
 
 - No layout parameters. The stress model raises the hvt PMOS current on a short diffusion, and a single finger has the shortest, so leaving the parameters out should slow the rise of the small cells most.
-- Resistive diffusion. The diffusion and its contacts extracted with the kit's sheet resistance add series resistance at every finger. The models hold their own, so this counts it twice (section Extraction), but it shows how far a cell's tables move with resistance at its fingers.
+- Resistive diffusion. The diffusion and its contacts extracted with the kit's sheet resistance add series resistance at every finger. The models hold their own for a finger contacted along its width, so for such a finger this counts it twice (section Extraction), but it shows how far a cell's tables move with resistance at its fingers.
 - Lumped wiring. Every resistor of the extraction is shorted, so each net carries its capacitance on one node. A wide cell has the longest gate and output wiring, so its delay should fall most.
 - Driven input. The input is driven by the reduced inv_4, whose own load is set so that the edge has the grid's slew, in place of a ramp. A real edge has a slower tail than a ramp. This is for the report only, because the decks keep the kit header's ramp.
 
